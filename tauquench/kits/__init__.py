@@ -1,0 +1,81 @@
+"""Kit map: device names, supplies, corner libraries and tool entry points per process."""
+
+import os
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+KIT_DIR = Path(__file__).parent
+
+
+class KitError(Exception):
+    pass
+
+
+@dataclass
+class Kit:
+    name: str
+    table: dict
+    pdk_root: Path
+
+    @property
+    def pdk_dir(self) -> Path:
+        return self.pdk_root / self.table["pdk"]
+
+    def path(self, relative: str) -> Path:
+        return self.pdk_dir / relative
+
+    def device(self, role: str) -> dict:
+        try:
+            return self.table["devices"][role]
+        except KeyError:
+            raise KitError(f"kit {self.name}: no device role '{role}'") from None
+
+    def model(self, role: str) -> str:
+        return self.device(role)["model"]
+
+    def supply(self, name: str) -> dict:
+        return self.table["supplies"][name]
+
+    def rating(self, device_class: str) -> float:
+        return float(self.table["ratings"][device_class]["volts"])
+
+    def env(self) -> dict:
+        """Environment a simulation of this kit needs."""
+        values = {"PDK_ROOT": str(self.pdk_root)}
+        values.update(self.table.get("env", {}))
+        return values
+
+    def paths(self):
+        """Every file of the kit that the map names, as (key, absolute path)."""
+        found = []
+        models = self.table["models"]
+        for key in ("lib", "lib_hv", "lib_lv", "spiceinit"):
+            if models.get(key):
+                found.append((f"models.{key}", self.path(models[key])))
+        for section in ("drc", "lvs"):
+            for key, value in self.table.get(section, {}).items():
+                found.append((f"{section}.{key}", self.path(value)))
+        return found
+
+
+def available() -> list[str]:
+    return sorted(p.stem for p in KIT_DIR.glob("*.toml"))
+
+
+def load(name: str, pdk_root: str | os.PathLike | None = None, check_paths: bool = True) -> Kit:
+    file = KIT_DIR / f"{name}.toml"
+    if not file.is_file():
+        raise KitError(f"unknown kit '{name}': the kit map has {', '.join(available())}")
+    with open(file, "rb") as handle:
+        table = tomllib.load(handle)
+    if pdk_root is None:
+        pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise KitError("PDK_ROOT is not set")
+    kit = Kit(name=name, table=table, pdk_root=Path(pdk_root))
+    if check_paths:
+        missing = [f"{key} -> {path}" for key, path in kit.paths() if not path.exists()]
+        if missing:
+            raise KitError(f"kit {name}: files missing under PDK_ROOT: " + "; ".join(missing))
+    return kit
