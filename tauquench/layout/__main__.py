@@ -1,0 +1,52 @@
+"""python -m tauquench.layout --kit sky130 --netlist NETLIST --cell CELL --out FOLDER"""
+
+import argparse
+import sys
+import time
+
+from .. import kits
+from . import build, devices, magic, netlist, placer, router
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m tauquench.layout",
+                                     description="Draw a flat transistor netlist as a Magic layout inside a double guard ring.")
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--netlist", required=True)
+    parser.add_argument("--cell", help="the .subckt to draw (default: the only one)")
+    parser.add_argument("--out", required=True, help="folder for the .mag, .gds, scripts and logs")
+    parser.add_argument("--floorplan", help="TOML with rows = [[device names], ...], bottom row first")
+    parser.add_argument("--rows", type=int, help="number of rows of thick devices (default: near square)")
+    parser.add_argument("--drc", action="store_true", help="also count Magic's full DRC errors")
+    args = parser.parse_args(argv)
+
+    started = time.time()
+    try:
+        kit = kits.load(args.kit)
+        if "layout" not in kit.table:
+            raise build.LayoutError(f"kit {args.kit} has no [layout] table")
+        hint = placer.read_hint(args.floorplan) if args.floorplan else None
+        result = build.build(kit, args.netlist, args.cell, args.out, hint=hint, rows=args.rows, check=args.drc)
+    except (kits.KitError, netlist.NetlistError, devices.DeviceError, placer.PlacementError, router.RoutingError,
+            magic.MagicError, build.LayoutError) as error:
+        print(f"layout: {error}", file=sys.stderr)
+        return 1
+
+    width, height = result.size
+    print(f"layout {result.cell}: back end Magic {magic.version()} (batch, -dnull), kit {args.kit}")
+    print(f"  devices   {result.parts} drawn by the kit generators, rows {' '.join(map(str, result.rows))} (last row core)"
+          if len(result.rows) > 1 else f"  devices   {result.parts} drawn by the kit generators")
+    print(f"  routing   tracks per channel {' '.join(map(str, result.tracks))}, {result.columns} metal3 columns")
+    print(f"  size      {width:.2f} x {height:.2f} um = {width * height:.0f} um2")
+    if result.drc >= 0:
+        print(f"  drc       Magic full rules: {result.drc} errors")
+        for count, why in result.drc_why:
+            print(f"            {count:>5}  {why}")
+    print(f"  wrote     {result.mag} and {result.gds}")
+    print(f"  time      {result.seconds['devices']:.1f} s devices, {result.seconds['layout']:.1f} s layout, "
+          f"{time.time() - started:.1f} s in all")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

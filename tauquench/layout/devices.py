@@ -1,0 +1,153 @@
+"""Kit devices as Magic draws them, and the metal1 that joins each one's fingers."""
+
+from dataclasses import dataclass, field
+
+from .magic import read_mag
+from .shapes import Rect, bounds, groups
+
+ROLES = ("thick_nmos", "thick_pmos", "core_nmos", "core_pmos")
+DIFF_CONTACTS = {"ndiffc", "pdiffc", "mvndiffc", "mvpdiffc"}
+TAP_CONTACTS = {"psubdiffcont", "nsubdiffcont", "mvpsubdiffcont", "mvnsubdiffcont"}
+TAPS = {"psubdiff", "nsubdiff", "mvpsubdiff", "mvnsubdiff"} | TAP_CONTACTS
+
+
+class DeviceError(Exception):
+    pass
+
+
+def units(rules, microns):
+    """um to Magic internal units, which must land on the grid."""
+    count = microns / rules["grid"]
+    if abs(count - round(count)) > 1e-6:
+        raise DeviceError(f"{microns} um is off the {rules['grid']} um grid")
+    return int(round(count))
+
+
+def snap(rules, microns):
+    return round(microns / rules["grid"]) * rules["grid"]
+
+
+@dataclass
+class Part:
+    """One drawn device. A netlist device becomes several parts when it has m > 1 or fingers that are drawn apart."""
+
+    name: str
+    source: object  # netlist Device
+    role: str
+    key: str
+    cell: object = None  # CellShape, once Magic has drawn it
+    x: int = 0
+    y: int = 0
+
+    @property
+    def thick(self):
+        return self.role.startswith("thick")
+
+    @property
+    def nets(self):
+        return {"d": self.source.drain, "g": self.source.gate, "s": self.source.source, "b": self.source.body}
+
+
+def body_net(role, rules):
+    return {"thick_nmos": rules["ground"], "core_nmos": rules["ground"],
+            "thick_pmos": rules["thick_supply"], "core_pmos": rules["core_supply"]}[role]
+
+
+def plan(circuit, kit):
+    """Parts to draw, and {key: (generator, parameters)} for the distinct Magic cells."""
+    rules = kit.table["layout"]
+    by_model = {kit.model(role): role for role in ROLES}
+    parts, specs = [], {}
+    for device in circuit.devices:
+        role = by_model.get(device.model)
+        where = f"{device.name} (line {device.line})"
+        if role is None:
+            raise DeviceError(f"{where}: {device.model} is not a kit device")
+        table = kit.device(role)
+        if device.body != body_net(role, rules):
+            raise DeviceError(f"{where}: a {role} body must be on {body_net(role, rules)}, not {device.body}")
+        if device.l < table["l_min"] - 1e-9:
+            raise DeviceError(f"{where}: l={device.l:g} is below the kit's {table['l_min']:g}")
+        fingers, copies = device.nf, device.m
+        if fingers > 1 and device.l < rules["split_fingers_below_l"] - 1e-9:
+            fingers, copies = 1, copies * device.nf
+        finger = snap(rules, device.w / device.nf)
+        if finger < table["w_min"] - 1e-9:
+            raise DeviceError(f"{where}: w/nf = {device.w / device.nf:g} um is below the kit's {table['w_min']:g}")
+        if abs(finger * device.nf - device.w) > 0.005 * device.w:
+            raise DeviceError(f"{where}: w={device.w:g} does not split into {device.nf} fingers on the grid")
+        length = snap(rules, device.l)
+        key = f"{role}_w{finger:g}_l{length:g}_nf{fingers}"
+        specs[key] = (table["magic"], {"w": finger, "l": length, "nf": fingers, "m": 1, "guard": 1,
+                                       "topc": 1, "botc": 0, "viagl": 100})
+        for copy in range(copies):
+            name = device.name if copies == 1 else f"{device.name}_{copy}"
+            parts.append(Part(name, device, role, key))
+    return parts, specs
+
+
+# CELL SHAPES
+
+@dataclass
+class Pin:
+    terminal: str  # d, s, g or b
+    x0: int
+    x1: int
+    top: int  # a drop from a track reaches up to here
+
+    @property
+    def centre(self):
+        return (self.x0 + self.x1) // 2
+
+
+@dataclass
+class CellShape:
+    name: str
+    rects: list
+    anchor: tuple
+    box: tuple  # everything drawn, with the gate strap and its drop
+    pins: list = field(default_factory=list)
+    wiring: list = field(default_factory=list)  # metal1 in cell coordinates
+
+
+def shape(path, name, rules):
+    """Find the fingers, gate contacts and guard ring of a generated cell, and add the gate strap."""
+    rects, properties = read_mag(path)
+    paint = bounds(rects)
+    if "FIXED_BBOX" in properties:
+        anchor = tuple(int(word) for word in properties["FIXED_BBOX"].split()[:2])
+    else:
+        anchor = paint[:2]
+
+    def touching(piece, layers):
+        return any(piece_rect.touches(other) for piece_rect in piece for other in rects if other.layer in layers)
+
+    strips, pads, ring = [], [], []
+    for piece in groups(r for r in rects if r.layer == "metal1"):
+        outline = Rect("metal1", *bounds(piece))
+        if touching(piece, DIFF_CONTACTS):
+            strips.append(outline)
+        elif touching(piece, {"polycont"}):
+            pads.append(outline)
+        elif touching(piece, TAP_CONTACTS):
+            ring.append(outline)
+    if len(strips) < 2 or not pads or len(ring) != 1:
+        raise DeviceError(f"{name}: expected fingers, gate contacts and one guard ring side on metal1, found "
+                          f"{len(strips)}, {len(pads)} and {len(ring)}")
+    strips.sort(key=lambda r: r.x0)
+    if any(pad.y0 < max(strip.y1 for strip in strips) for pad in pads):
+        raise DeviceError(f"{name}: gate contacts below the top of the fingers")
+
+    space, stub, bar = (units(rules, rules[key]) for key in ("metal1_space", "metal1_stub", "gate_bar"))
+    taps = bounds(r for r in rects if r.layer in TAPS)
+    low = max(min(pad.y0 for pad in pads), max(strip.y1 for strip in strips) + space)
+    high = max(max(pad.y1 for pad in pads), low + bar)
+    drop = Rect("metal1", taps[2], low, taps[2] + stub, high)
+    wiring = [Rect("metal1", pad.x0, pad.y0, pad.x1, high) for pad in pads]
+    wiring.append(Rect("metal1", min(pad.x0 for pad in pads), low, drop.x1, high))
+
+    pins = [Pin("ds"[index % 2], strip.x0, strip.x1, strip.y0 + 2) for index, strip in enumerate(strips)]
+    pins.append(Pin("b", ring[0].x0, ring[0].x1, ring[0].y0 + 2))
+    pins.append(Pin("g", drop.x0, drop.x1, high))
+    box = (paint[0], paint[1], max(paint[2], drop.x1), max(paint[3], high))
+    return CellShape(name, rects, anchor, box, pins, wiring)

@@ -1,0 +1,138 @@
+"""Magic back end: Tcl scripts, batch runs and .mag files."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from .shapes import Rect
+
+SKIPPED = {"checkpaint", "properties", "labels", "end"}
+
+
+class MagicError(Exception):
+    pass
+
+
+def command(kit):
+    magic = shutil.which("magic")
+    if magic is None:
+        raise MagicError("magic is not on PATH")
+    return [magic, "-dnull", "-noconsole", "-rcfile", str(kit.path(kit.table["drc"]["magicrc"]))]
+
+
+def version():
+    magic = shutil.which("magic")
+    if magic is None:
+        return "not found"
+    done = subprocess.run([magic, "--version"], capture_output=True, text=True)
+    return done.stdout.strip() or "unknown"
+
+
+def run(kit, script, folder, log_name, timeout=600):
+    """Run a Tcl script in batch Magic inside folder; returns its printed output."""
+    folder = Path(folder)
+    path = folder / (log_name + ".tcl")
+    path.write_text(script)
+    env = {**os.environ, **kit.env()}
+    try:
+        done = subprocess.run(command(kit) + [path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout, env=env, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise MagicError(f"magic ran past {timeout} s on {path}") from None
+    output = done.stdout + done.stderr
+    (folder / (log_name + ".log")).write_text(output)
+    if "TQ_DONE" not in done.stdout:
+        tail = "\n".join(output.splitlines()[-15:])
+        raise MagicError(f"magic did not finish {path.name} (see {folder / (log_name + '.log')}):\n{tail}")
+    return done.stdout
+
+
+def read_mag(path):
+    """Paint rectangles and string properties of one .mag file."""
+    rects, properties, layer = [], {}, None
+    scale = None
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "magscale":
+            scale = (int(words[1]), int(words[2]))
+        elif words[0] == "<<":
+            layer = words[1]
+        elif words[0] == "rect" and layer not in SKIPPED:
+            rects.append(Rect(layer, *map(int, words[1:5])))
+        elif words[0] == "string" and layer == "properties":
+            properties[words[1]] = " ".join(words[2:])
+    if scale != (1, 2):
+        raise MagicError(f"{path}: expected magscale 1 2, found {scale}")
+    return rects, properties
+
+
+# SCRIPTS
+
+def header(folder):
+    return "\n".join([
+        f"cd {{{Path(folder).resolve()}}}",
+        "drc off",
+        "units internal",
+        "snap internal",
+        "",
+    ])
+
+
+def quote(value):
+    text = f"{value:g}" if isinstance(value, float) else str(value)
+    return f"{{{text}}}" if re.search(r"\s", text) else text
+
+
+def generate_cells(folder, specs):
+    """specs: {key: (generator, parameters)}; prints 'TQ_CELL key name' for each."""
+    lines = [header(folder)]
+    for key, (generator, parameters) in specs.items():
+        words = " ".join(f"{name} {quote(value)}" for name, value in parameters.items())
+        lines += [
+            f"set name [magic::gencell_makecell sky130::{generator} {words}]",
+            "load $name",
+            "save $name",
+            f"puts \"TQ_CELL {key} $name\"",
+        ]
+    lines += ["puts TQ_DONE", "quit -noprompt", ""]
+    return "\n".join(lines)
+
+
+def box(rect):
+    return f"box values {rect.x0} {rect.y0} {rect.x1} {rect.y1}"
+
+
+def draw(folder, drawing, gds=True, drc_style=None):
+    """Script that builds drawing as a top cell over already saved subcells, saves it and writes GDS."""
+    name = drawing.name
+    lines = [header(folder), f"load {name} -force", "select top cell", "tech unlock *", ""]
+    lines.append("# INSTANCES")
+    for instance in drawing.instances:
+        x, y = instance.x + instance.anchor[0], instance.y + instance.anchor[1]
+        lines += [f"box values {x} {y} {x} {y}", f"getcell {instance.cell}", f"identify {instance.name}"]
+    lines.append("")
+    lines.append("# PAINT")
+    for layer in dict.fromkeys(rect.layer for rect in drawing.rects):
+        for rect in drawing.rects:
+            if rect.layer == layer:
+                lines += [box(rect), f"paint {layer}"]
+    lines.append("")
+    lines.append("# LABELS")
+    for label in drawing.labels:
+        lines += [box(label.rect), f"label {label.text} c {label.rect.layer}"]
+        if label.port:
+            lines += [f"port make {label.port}", "port use signal", "port class inout"]
+    lines += ["", "select top cell", f"save {name}"]
+    if gds:
+        lines += ["gds compress 0", f"gds write {name}.gds"]
+    if drc_style:
+        lines += [f"drc style {drc_style}", "drc on", "select top cell", "drc check", "drc catchup",
+                  "set count [drc list count total]", "puts \"TQ_DRC $count\"",
+                  "set why [drc listall why]",
+                  "foreach {text boxes} $why { puts \"TQ_WHY [llength $boxes] $text\" }"]
+    lines += ["puts TQ_DONE", "quit -noprompt", ""]
+    return "\n".join(lines)
