@@ -32,12 +32,16 @@ def main(argv=None):
         print(f"layout: {error}", file=sys.stderr)
         return 1
 
-    width, height = result.size
+    plan = result.plan
+    width, height = plan.size
+    counts = [len(row.parts) for row in plan.rows]
     print(f"layout {result.cell}: back end Magic {magic.version()} (batch, -dnull), kit {args.kit}")
-    print(f"  devices   {result.parts} drawn by the kit generators, rows {' '.join(map(str, result.rows))} (last row core)"
-          if len(result.rows) > 1 else f"  devices   {result.parts} drawn by the kit generators")
-    print(f"  routing   tracks per channel {' '.join(map(str, result.tracks))}, {result.columns} metal3 columns")
+    print(f"  devices   {result.parts} drawn by the kit generators in rows of {' '.join(map(str, counts))}, bottom first"
+          + (", core row last" if any(not part.thick for part in plan.rows[-1].parts) else ""))
+    print(f"  routing   {' '.join(str(c.count) for c in plan.channels)} tracks per channel, {len(plan.columns)} metal3 columns")
     print(f"  size      {width:.2f} x {height:.2f} um = {width * height:.0f} um2")
+    for note in result.notes:
+        print(f"  note      {note}")
     if result.drc >= 0:
         print(f"  drc       Magic full rules: {result.drc} errors")
         for count, why in result.drc_why:

@@ -23,7 +23,7 @@ def internal(table):
 
     rules = {key: du(key) for key in ("metal1_space", "metal1_stub", "via1_size", "via1_extension", "metal2_space",
                                       "track_width", "via2_size", "via2_extension", "metal3_space", "column_width",
-                                      "gate_bar", "device_gap", "row_gap", "channel_clearance", "ring_clearance",
+                                      "gate_bar", "device_gap", "well_gap", "row_gap", "channel_clearance", "ring_clearance",
                                       "ring_pitch", "core_gap", "tap_width", "contact_size", "ring_metal1",
                                       "ring_nwell_surround")}
     rules.update(track=rules["track_width"], m2space=rules["metal2_space"], via1=rules["via1_size"],
@@ -70,53 +70,43 @@ def ring(drawing, box, rules, tap, contact, well=None):
 # BUILD
 
 @dataclass
+class Plan:
+    drawing: Drawing
+    rows: list  # placer.Row, the core row last when there is one
+    channels: list
+    columns: dict
+    inner: tuple  # centre lines of the p+ and n+ rings
+    outer: tuple
+    size: tuple  # um
+
+
+@dataclass
 class Result:
     cell: str
     mag: Path
     gds: Path
     parts: int
-    rows: list
-    tracks: list
-    columns: int
-    size: tuple  # um
+    plan: Plan
+    notes: list = field(default_factory=list)
     seconds: dict = field(default_factory=dict)
     drc: int = -1
     drc_why: list = field(default_factory=list)
 
 
-def build(kit, netlist_path, cell, out, hint=None, rows=None, check=False):
-    started = time.time()
-    table = kit.table["layout"]
+def compose(circuit, parts, table, hint=None, rows=None):
+    """Place, route and ring parts whose cells are known; returns the top cell's drawing."""
     rules = internal(table)
-    models = {kit.model(role) for role in devices.ROLES}
-    circuit = netlist.read(netlist_path, models)
-    if cell and circuit.name != cell:
-        raise LayoutError(f"{netlist_path} holds .subckt {circuit.name}, not {cell}")
     for supply in (table["ground"], table["thick_supply"]):
         if supply not in circuit.ports:
             raise LayoutError(f".subckt {circuit.name} has no port {supply}, which the guard rings are tied to")
-    parts, specs = devices.plan(circuit, kit)
-
-    out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    for old in (out / f"{circuit.name}.mag", out / f"{circuit.name}.gds"):
-        old.unlink(missing_ok=True)
-    printed = magic.run(kit, magic.generate_cells(out, specs), out, "cells")
-    names = dict(re.findall(r"^TQ_CELL (\S+) (\S+)$", printed, re.M))
-    if set(names) != set(specs):
-        raise LayoutError(f"magic drew {len(names)} of {len(specs)} device cells; see {out / 'cells.log'}")
-    shapes = {key: devices.shape(out / f"{name}.mag", name, table) for key, name in names.items()}
-    for part in parts:
-        part.cell = shapes[part.key]
-    generated = time.time()
-
     drawing = Drawing(circuit.name)
     thick = [p for p in parts if p.thick]
     core = [p for p in parts if not p.thick]
     supplies = (table["ground"], table["thick_supply"], table["core_supply"])
-    lines = placer.arrange(thick, rules["device_gap"], 4 * rules["row_gap"], rows, hint, supplies) if thick else []
+    gaps = (rules["device_gap"], rules["well_gap"])
+    lines = placer.arrange(thick, gaps, 2 * rules["row_gap"], rows, hint, supplies) if thick else []
     if core:
-        lines.append(placer.line(placer.order(core, set(supplies)), rules["device_gap"]))
+        lines.append(placer.line(placer.order(core, set(supplies)), gaps))
     core_row = lines[-1] if core else None
     thick_rows = lines[:-1] if core else lines
 
@@ -215,12 +205,40 @@ def build(kit, netlist_path, cell, out, hint=None, rows=None, check=False):
         rect = Rect("metal2", x0, yc - rules["track"] // 2, x0 + rules["track"], yc + rules["track"] // 2)
         drawing.labels.append(Label(net, rect))
 
-    printed = magic.run(kit, magic.draw(out, drawing, drc_style="drc(full)" if check else None), out, "layout")
-    finished = time.time()
-    result = Result(circuit.name, out / f"{circuit.name}.mag", out / f"{circuit.name}.gds", len(parts),
-                    [len(line.parts) for line in lines], [c.count for c in channels], len(wanted),
-                    ((outer[2] - outer[0] + 2 * well_half) * table["grid"], (edge - outer_low + well_half) * table["grid"]),
-                    {"devices": generated - started, "layout": finished - generated})
+    size = ((outer[2] - outer[0] + 2 * well_half) * table["grid"], (edge - outer_low + well_half) * table["grid"])
+    return Plan(drawing, lines, channels, wanted, inner, outer, size)
+
+
+def build(kit, netlist_path, cell, out, hint=None, rows=None, check=False):
+    started = time.time()
+    table = kit.table["layout"]
+    models = {kit.model(role) for role in devices.ROLES}
+    circuit = netlist.read(netlist_path, models)
+    if cell and circuit.name != cell:
+        raise LayoutError(f"{netlist_path} holds .subckt {circuit.name}, not {cell}")
+    parts, specs = devices.plan(circuit, kit)
+
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    for old in (out / f"{circuit.name}.mag", out / f"{circuit.name}.gds"):
+        old.unlink(missing_ok=True)
+    printed = magic.run(kit, magic.generate_cells(out, specs), out, "cells")
+    names = dict(re.findall(r"^TQ_CELL (\S+) (\S+)$", printed, re.M))
+    if set(names) != set(specs):
+        raise LayoutError(f"magic drew {len(names)} of {len(specs)} device cells; see {out / 'cells.log'}")
+    shapes = {key: devices.shape(out / f"{name}.mag", name, table) for key, name in names.items()}
+    for part in parts:
+        part.cell = shapes[part.key]
+    generated = time.time()
+
+    plan = compose(circuit, parts, table, hint, rows)
+    printed = magic.run(kit, magic.draw(out, plan.drawing, drc_style="drc(full)" if check else None), out, "layout")
+    result = Result(circuit.name, out / f"{circuit.name}.mag", out / f"{circuit.name}.gds", len(parts), plan,
+                    seconds={"devices": generated - started, "layout": time.time() - generated})
+    supplies = {"thick_pmos": table["thick_supply"], "core_pmos": table["core_supply"]}
+    for part in parts:
+        if part.role in supplies and part.nets["b"] != supplies[part.role]:
+            result.notes.append(f"{part.name}: n-well on {part.nets['b']}, not {supplies[part.role]}")
     if check:
         found = re.search(r"^TQ_DRC (\d+)", printed, re.M)
         result.drc = int(found[1]) if found else -1

@@ -44,6 +44,10 @@ class Part:
         return self.role.startswith("thick")
 
     @property
+    def well(self):
+        return self.role.endswith("pmos")
+
+    @property
     def nets(self):
         return {"d": self.source.drain, "g": self.source.gate, "s": self.source.source, "b": self.source.body}
 
@@ -64,8 +68,8 @@ def plan(circuit, kit):
         if role is None:
             raise DeviceError(f"{where}: {device.model} is not a kit device")
         table = kit.device(role)
-        if device.body != body_net(role, rules):
-            raise DeviceError(f"{where}: a {role} body must be on {body_net(role, rules)}, not {device.body}")
+        if role.endswith("nmos") and device.body != body_net(role, rules):
+            raise DeviceError(f"{where}: an {role} body is the substrate, so it must be on {rules['ground']}, not {device.body}")
         if device.l < table["l_min"] - 1e-9:
             raise DeviceError(f"{where}: l={device.l:g} is below the kit's {table['l_min']:g}")
         fingers, copies = device.nf, device.m

@@ -82,7 +82,7 @@ def parse(text, source="netlist", models=None):
     """One flat .subckt of four-terminal MOS devices (d g s b model w= l= [nf=] [m=])."""
     circuits, current = [], None
     for number, card in _cards(text):
-        where = f"{source}:{number}"
+        where = f"{source}, line {number}"
         words = card.split()
         keyword = words[0].lower()
         if keyword == ".subckt":

@@ -70,7 +70,7 @@ def hinted(parts, hint):
 
 def cut(chain, count, gap):
     """Split the chain into count rows of near equal width, keeping its order."""
-    total = sum(width(p) for p in chain) + gap * max(len(chain) - count, 0)
+    total = sum(width(p) for p in chain) + gap[1] * max(len(chain) - count, 0)
     target = total / count
     rows, current, run = [], [], 0
     for part in chain:
@@ -78,7 +78,7 @@ def cut(chain, count, gap):
             rows.append(current)
             current, run = [], 0
         current.append(part)
-        run += width(part) + gap
+        run += width(part) + gap[1]
     rows.append(current)
     return rows
 
@@ -90,7 +90,7 @@ def arrange(parts, gap, channel_guess, rows=None, hint=None, supplies=()):
         groups = hinted(chain, hint)
     else:
         if rows is None:
-            area = sum((width(p) + gap) * (height(p) + channel_guess) for p in chain)
+            area = sum((width(p) + gap[1]) * (height(p) + channel_guess) for p in chain)
             pitch = sum(height(p) for p in chain) / len(chain) + channel_guess
             rows = max(1, round(math.sqrt(area) / pitch))
         groups = cut(chain, min(rows, len(chain)), gap)
@@ -98,11 +98,16 @@ def arrange(parts, gap, channel_guess, rows=None, hint=None, supplies=()):
 
 
 def line(parts, gap, x=0):
+    """gap: (between outlines, between two n-well outlines)."""
     row = Row(list(parts))
+    previous = None
     for part in row.parts:
+        if previous is not None:
+            x += gap[1] if previous.well and part.well else gap[0]
         part.x = x - part.cell.box[0]
-        x += width(part) + gap
-    row.width = x - gap
+        x += width(part)
+        previous = part
+    row.width = x
     row.height = max(height(p) for p in row.parts)
     return row
 

@@ -1,0 +1,31 @@
+import os
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from tauquench import kits
+from tauquench.layout import build
+
+CASES = Path(__file__).parent / "cases" / "layout"
+
+pytestmark = pytest.mark.skipif(
+    not shutil.which("magic") or not os.environ.get("PDK_ROOT")
+    or not (Path(os.environ.get("PDK_ROOT", "")) / "sky130A").is_dir(),
+    reason="needs Magic and the sky130A kit under PDK_ROOT")
+
+
+def test_small_case_builds_clean_in_magic(tmp_path):
+    kit = kits.load("sky130")
+    result = build.build(kit, CASES / "small.spice", "small", tmp_path, check=True)
+    assert result.mag.is_file() and result.gds.stat().st_size > 0
+    assert result.drc == 0, result.drc_why
+    text = result.mag.read_text()
+    ports = re.findall(r"rlabel metal3 .* (\S+)\nport (\d+)", text)
+    assert ports == [(name, str(n)) for n, name in enumerate(["IN", "OUT", "HOLD", "VDDH", "VDDL", "VSS"], 1)]
+    assert re.search(r"rlabel metal2 .* hold_end\n(?!port)", text)
+    generated = [line.split()[1] for line in text.splitlines() if line.startswith("use ")]
+    assert len(generated) == 7 and all(name.startswith("sky130_fd_pr__") for name in generated)
+    for name in set(generated):
+        assert "string gencell" in (tmp_path / f"{name}.mag").read_text()
