@@ -35,10 +35,16 @@ class Kit:
         return self.device(role)["model"]
 
     def supply(self, name: str) -> dict:
-        return self.table["supplies"][name]
+        try:
+            return self.table["supplies"][name]
+        except KeyError:
+            raise KitError(f"kit {self.name}: no supply '{name}'") from None
 
     def rating(self, device_class: str) -> float:
-        return float(self.table["ratings"][device_class]["volts"])
+        try:
+            return float(self.table["ratings"][device_class]["volts"])
+        except KeyError:
+            raise KitError(f"kit {self.name}: no rating for device class '{device_class}'") from None
 
     def env(self) -> dict:
         """Environment a simulation of this kit needs."""
@@ -64,11 +70,14 @@ def available() -> list[str]:
 
 
 def load(name: str, pdk_root: str | os.PathLike | None = None, check_paths: bool = True) -> Kit:
-    file = KIT_DIR / f"{name}.toml"
-    if not file.is_file():
+    if name not in available():
         raise KitError(f"unknown kit '{name}': the kit map has {', '.join(available())}")
-    with open(file, "rb") as handle:
-        table = tomllib.load(handle)
+    file = KIT_DIR / f"{name}.toml"
+    try:
+        with open(file, "rb") as handle:
+            table = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise KitError(f"kit {name}: {file.name} does not parse: {error}") from None
     if pdk_root is None:
         pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
