@@ -33,7 +33,7 @@ def fake_cell(part):
     pins.append(devices.Pin("g", half, half + 52, height // 2 - 60))
     grow = 70 if part.well else 0
     box = (-half - grow, -height // 2 - grow, half + 52 + grow, height // 2 + grow)
-    return devices.CellShape(part.key, [], box[:2], box, pins, [])
+    return devices.CellShape(part.key, [], box[:2], box, pins, [], box if part.well else None)
 
 
 def composed(kit, table, name, **options):

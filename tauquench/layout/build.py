@@ -23,7 +23,7 @@ def internal(table):
 
     rules = {key: du(key) for key in ("metal1_space", "metal1_stub", "via1_size", "via1_extension", "metal2_space",
                                       "track_width", "via2_size", "via2_extension", "metal3_space", "column_width",
-                                      "gate_bar", "device_gap", "well_gap", "row_gap", "channel_clearance", "ring_clearance",
+                                      "gate_bar", "device_gap", "mixed_gap", "shared_gap", "well_gap", "row_gap", "channel_clearance", "ring_clearance",
                                       "ring_pitch", "core_gap", "tap_width", "contact_size", "ring_metal1",
                                       "ring_nwell_surround")}
     rules.update(track=rules["track_width"], m2space=rules["metal2_space"], via1=rules["via1_size"],
@@ -93,7 +93,7 @@ class Result:
     drc_why: list = field(default_factory=list)
 
 
-def compose(circuit, parts, table, hint=None, rows=None):
+def compose(circuit, parts, table, hint=None, rows=None, by="nets"):
     """Place, route and ring parts whose cells are known; returns the top cell's drawing."""
     rules = internal(table)
     for supply in (table["ground"], table["thick_supply"]):
@@ -103,10 +103,10 @@ def compose(circuit, parts, table, hint=None, rows=None):
     thick = [p for p in parts if p.thick]
     core = [p for p in parts if not p.thick]
     supplies = (table["ground"], table["thick_supply"], table["core_supply"])
-    gaps = (rules["device_gap"], rules["well_gap"])
-    lines = placer.arrange(thick, gaps, 2 * rules["row_gap"], rows, hint, supplies) if thick else []
+    spacing = placer.Spacing(rules["device_gap"], rules["mixed_gap"], rules["shared_gap"], rules["well_gap"])
+    lines = placer.arrange(thick, spacing, 2 * rules["row_gap"], rows, hint, supplies, by) if thick else []
     if core:
-        lines.append(placer.line(placer.order(core, set(supplies)), gaps))
+        lines.append(placer.line(placer.order(core, set(supplies)), spacing))
     core_row = lines[-1] if core else None
     thick_rows = lines[:-1] if core else lines
 
@@ -170,6 +170,10 @@ def compose(circuit, parts, table, hint=None, rows=None):
         drawing.instances.append(_instance(part))
         for rect in part.cell.wiring:
             drawing.rects.append(rect.moved(part.x, part.y))
+    for line in lines:
+        for left, right in zip(line.parts, line.parts[1:]):
+            if left.well and right.well and left.nets["b"] == right.nets["b"]:
+                bridge(drawing, left, right)
     ring(drawing, inner, rules, "mvpsubdiff", "mvpsubdiffcont")
     ring(drawing, outer, rules, "mvnsubdiff", "mvnsubdiffcont", well="nwell")
     for channel in channels:
@@ -209,6 +213,23 @@ def compose(circuit, parts, table, hint=None, rows=None):
     return Plan(drawing, lines, channels, wanted, inner, outer, size)
 
 
+def search(circuit, parts, table, hint=None, rows=None):
+    """The smallest of the plans over both orders and the row counts near the placer's own choice."""
+    if hint:
+        return compose(circuit, parts, table, hint=hint)
+    tried = []
+    for by in placer.ORDERS:
+        counts = [rows] if rows else None
+        if counts is None:
+            guess = len(compose(circuit, parts, table, by=by).rows)
+            counts = range(max(1, guess - 2), guess + 3)
+        for count in counts:
+            plan = compose(circuit, parts, table, rows=count, by=by)
+            tried.append((plan.size[0] * plan.size[1], by, count))
+    _, by, count = min(tried)
+    return compose(circuit, parts, table, rows=count, by=by)
+
+
 def build(kit, netlist_path, cell, out, hint=None, rows=None, check=False):
     started = time.time()
     table = kit.table["layout"]
@@ -231,7 +252,7 @@ def build(kit, netlist_path, cell, out, hint=None, rows=None, check=False):
         part.cell = shapes[part.key]
     generated = time.time()
 
-    plan = compose(circuit, parts, table, hint, rows)
+    plan = search(circuit, parts, table, hint, rows)
     printed = magic.run(kit, magic.draw(out, plan.drawing, drc_style="drc(full)" if check else None), out, "layout")
     result = Result(circuit.name, out / f"{circuit.name}.mag", out / f"{circuit.name}.gds", len(parts), plan,
                     seconds={"devices": generated - started, "layout": time.time() - generated})
@@ -246,6 +267,15 @@ def build(kit, netlist_path, cell, out, hint=None, rows=None, check=False):
     if not result.mag.is_file() or not result.gds.is_file():
         raise LayoutError(f"magic wrote no {result.mag.name} or {result.gds.name}; see {out / 'layout.log'}")
     return result
+
+
+def bridge(drawing, left, right):
+    """One n-well under two neighbours on the same net, so that their wells need no spacing."""
+    a = [v + d for v, d in zip(left.cell.well, (left.x, left.y) * 2)]
+    b = [v + d for v, d in zip(right.cell.well, (right.x, right.y) * 2)]
+    low, high = max(a[1], b[1]), min(a[3], b[3])
+    if a[2] < b[0] and low < high:
+        drawing.add("nwell", a[2], low, b[0], high)
 
 
 def _instance(part):

@@ -112,6 +112,7 @@ class CellShape:
     box: tuple  # everything drawn, with the gate strap and its drop
     pins: list = field(default_factory=list)
     wiring: list = field(default_factory=list)  # metal1 in cell coordinates
+    well: tuple = None  # the n-well's bounds, for a PMOS
 
 
 def shape(path, name, rules):
@@ -154,4 +155,5 @@ def shape(path, name, rules):
     pins.append(Pin("b", ring[0].x0, ring[0].x1, ring[0].y0 + 2))
     pins.append(Pin("g", drop.x0, drop.x1, high))
     box = (paint[0], paint[1], max(paint[2], drop.x1), max(paint[3], high))
-    return CellShape(name, rects, anchor, box, pins, wiring)
+    wells = [r for r in rects if r.layer == "nwell"]
+    return CellShape(name, rects, anchor, box, pins, wiring, bounds(wells) if wells else None)

@@ -1,6 +1,5 @@
 """Rows of devices: an ordering by shared nets, cut into rows of about equal width."""
 
-import math
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -68,42 +67,85 @@ def hinted(parts, hint):
     return [row for row in rows if row]
 
 
-def cut(chain, count, gap):
-    """Split the chain into count rows of near equal width, keeping its order."""
-    total = sum(width(p) for p in chain) + gap[1] * max(len(chain) - count, 0)
-    target = total / count
-    rows, current, run = [], [], 0
-    for part in chain:
-        if current and run + width(part) / 2 > target and len(rows) < count - 1:
-            rows.append(current)
-            current, run = [], 0
-        current.append(part)
-        run += width(part) + gap[1]
-    rows.append(current)
-    return rows
+@dataclass
+class Spacing:
+    """Gaps between neighbouring outlines, in internal units."""
+
+    plain: int  # neither has an n-well
+    mixed: int  # one n-well
+    shared: int  # two n-wells on the same net, bridged into one
+    apart: int  # two n-wells on different nets
+
+    def between(self, left, right):
+        if left.well and right.well:
+            return self.shared if left.nets["b"] == right.nets["b"] else self.apart
+        return self.mixed if left.well or right.well else self.plain
 
 
-def arrange(parts, gap, channel_guess, rows=None, hint=None, supplies=()):
-    """Rows of the thick parts. rows: how many (default: near square)."""
+def span(parts, spacing):
+    return sum(width(p) for p in parts) + sum(spacing.between(a, b) for a, b in zip(parts, parts[1:]))
+
+
+def cut(chain, count, spacing):
+    """Split the chain into count rows, keeping its order, so that the widest row is as narrow as it can be."""
+    size = len(chain)
+    widths, gaps = [0], [0]
+    for index, part in enumerate(chain):
+        widths.append(widths[-1] + width(part))
+        gaps.append(gaps[-1] + (spacing.between(chain[index - 1], part) if index else 0))
+
+    def run(start, end):
+        return widths[end] - widths[start] + gaps[end] - gaps[start + 1]
+
+    best = {(0, 0): (0, None)}
+    for rows in range(1, count + 1):
+        for end in range(rows, size + 1):
+            choices = []
+            for start in range(rows - 1, end):
+                if (start, rows - 1) in best:
+                    choices.append((max(best[(start, rows - 1)][0], run(start, end)), start))
+            if choices:
+                best[(end, rows)] = min(choices)
+    groups, end = [], size
+    for rows in range(count, 0, -1):
+        start = best[(end, rows)][1]
+        groups.append(chain[start:end])
+        end = start
+    return groups[::-1]
+
+
+ORDERS = ("nets", "height")
+
+
+def arrange(parts, spacing, channel, rows=None, hint=None, supplies=(), by="nets"):
+    """Rows of the thick parts, in an order by shared nets, or by height with shared nets breaking ties.
+    rows: how many (default: the count that gives the smallest near-square outline)."""
     chain = order(parts, set(supplies))
+    if by == "height":
+        chain.sort(key=lambda part: -height(part))
     if hint:
         groups = hinted(chain, hint)
+    elif rows is not None:
+        groups = cut(chain, min(rows, len(chain)), spacing)
     else:
-        if rows is None:
-            area = sum((width(p) + gap[1]) * (height(p) + channel_guess) for p in chain)
-            pitch = sum(height(p) for p in chain) / len(chain) + channel_guess
-            rows = max(1, round(math.sqrt(area) / pitch))
-        groups = cut(chain, min(rows, len(chain)), gap)
-    return [line(group, gap) for group in groups]
+        options = []
+        for count in range(1, len(chain) + 1):
+            groups = cut(chain, count, spacing)
+            wide = max(span(group, spacing) for group in groups)
+            high = sum(max(height(p) for p in group) + channel for group in groups)
+            options.append((wide * high * max(1.0, wide / high, high / wide) ** 0.5, count, groups))
+            if high > 3 * wide:
+                break
+        groups = min(options, key=lambda option: option[:2])[2]
+    return [line(group, spacing) for group in groups]
 
 
-def line(parts, gap, x=0):
-    """gap: (between outlines, between two n-well outlines)."""
+def line(parts, spacing, x=0):
     row = Row(list(parts))
     previous = None
     for part in row.parts:
         if previous is not None:
-            x += gap[1] if previous.well and part.well else gap[0]
+            x += spacing.between(previous, part)
         part.x = x - part.cell.box[0]
         x += width(part)
         previous = part
