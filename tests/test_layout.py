@@ -121,12 +121,11 @@ def test_every_device_is_placed_once_without_overlap(kit, table, name):
     placed = [part for row in plan.rows for part in row.parts]
     assert sorted(p.name for p in placed) == sorted(p.name for p in parts)
     assert len({id(p) for p in placed}) == len(parts)
-    gap = devices.units(table, table["device_gap"])
-    well_gap = devices.units(table, table["well_gap"])
+    spacing = placer.Spacing(*(devices.units(table, table[key]) for key in ("device_gap", "mixed_gap", "shared_gap", "well_gap")))
     outlines = {p.name: Rect("box", p.x + p.cell.box[0], p.y + p.cell.box[1], p.x + p.cell.box[2], p.y + p.cell.box[3])
                 for p in parts}
     for one, other in combinations(parts, 2):
-        margin = well_gap if one.well and other.well else gap
+        margin = min(spacing.between(one, other), spacing.between(other, one))
         assert not outlines[one.name].overlaps(outlines[other.name], margin - 1), (one.name, other.name)
 
 
@@ -166,8 +165,9 @@ def test_rings_are_closed_on_every_layer(table):
 def test_composed_rings_are_closed(kit, table):
     _, _, plan = composed(kit, table, "large")
     drawing = plan.drawing
-    assert loop(drawing.on("mvpsubdiff")) and loop(drawing.on("mvnsubdiff")) and loop(drawing.on("nwell"))
     inner, outer = Rect("r", *plan.inner), Rect("r", *plan.outer)
+    ring_well = [r for r in drawing.on("nwell") if outer.overlaps(r, 200) and not inner.overlaps(r)]
+    assert loop(drawing.on("mvpsubdiff")) and loop(drawing.on("mvnsubdiff")) and loop(ring_well)
     assert outer.x0 < inner.x0 and inner.x1 < outer.x1 and outer.y0 < inner.y0 and inner.y1 < outer.y1
 
 
