@@ -115,7 +115,7 @@ def test_refuses_devices_that_cannot_be_drawn(kit, line, says):
 
 # PLACEMENT
 
-@pytest.mark.parametrize("name", ["small", "large"])
+@pytest.mark.parametrize("name", ["small", "large", "extremes"])
 def test_every_device_is_placed_once_without_overlap(kit, table, name):
     circuit, parts, plan = composed(kit, table, name)
     placed = [part for row in plan.rows for part in row.parts]
@@ -146,6 +146,21 @@ def test_floorplan_hint_sets_the_rows(kit, table):
     assert [[p.name for p in row.parts] for row in plan.rows[:2]] == hint
     with pytest.raises(placer.PlacementError, match="not a thick device"):
         composed(kit, table, "small", hint=[["Mnone"]])
+
+
+def test_floorplan_file_is_read_or_refused(tmp_path):
+    good = tmp_path / "plan.toml"
+    good.write_text('rows = [["XMn1", "XMp1"], ["XMcap"]]\n')
+    assert placer.read_hint(good) == [["XMn1", "XMp1"], ["XMcap"]]
+    bad = tmp_path / "bad.toml"
+    bad.write_text("rows = [[XMn1]]\n")
+    with pytest.raises(placer.PlacementError, match="does not parse"):
+        placer.read_hint(bad)
+    bad.write_text('rows = "XMn1"\n')
+    with pytest.raises(placer.PlacementError, match="list of lists"):
+        placer.read_hint(bad)
+    with pytest.raises(placer.PlacementError, match="does not exist"):
+        placer.read_hint(tmp_path / "none.toml")
 
 
 # RINGS AND LABELS
