@@ -5,7 +5,7 @@ import sys
 import time
 
 from .. import kits
-from . import build, devices, magic, netlist, placer, router
+from . import build, devices, magic, netlist, placer
 
 
 def main(argv=None):
@@ -27,8 +27,8 @@ def main(argv=None):
             raise build.LayoutError(f"kit {args.kit} has no [layout] table")
         hint = placer.read_hint(args.floorplan) if args.floorplan else None
         result = build.build(kit, args.netlist, args.cell, args.out, hint=hint, rows=args.rows, check=args.drc)
-    except (kits.KitError, netlist.NetlistError, devices.DeviceError, placer.PlacementError, router.RoutingError,
-            magic.MagicError, build.LayoutError) as error:
+    except (kits.KitError, netlist.NetlistError, devices.DeviceError, placer.PlacementError, magic.MagicError,
+            build.LayoutError) as error:
         print(f"layout: {error}", file=sys.stderr)
         return 1
 

@@ -21,11 +21,11 @@ def internal(table):
     def du(key):
         return devices.units(table, table[key])
 
-    rules = {key: du(key) for key in ("metal1_space", "metal1_stub", "via1_size", "via1_extension", "metal2_space",
-                                      "track_width", "via2_size", "via2_extension", "metal3_space", "column_width",
-                                      "gate_bar", "device_gap", "mixed_gap", "shared_gap", "well_gap", "row_gap", "channel_clearance", "ring_clearance",
-                                      "ring_pitch", "core_gap", "tap_width", "contact_size", "ring_metal1",
-                                      "ring_nwell_surround")}
+    keys = ("metal1_space", "metal1_stub", "via1_size", "via1_extension", "metal2_space", "track_width", "via2_size",
+            "via2_extension", "metal3_space", "column_width", "gate_bar", "device_gap", "mixed_gap", "shared_gap",
+            "well_gap", "row_gap", "channel_clearance", "ring_clearance", "ring_pitch", "core_gap", "tap_width",
+            "contact_size", "ring_metal1", "ring_nwell_surround")
+    rules = {key: du(key) for key in keys}
     rules.update(track=rules["track_width"], m2space=rules["metal2_space"], via1=rules["via1_size"],
                  via1_ext=rules["via1_extension"], via2=rules["via2_size"], via2_ext=rules["via2_extension"],
                  column=rules["column_width"], m3space=rules["metal3_space"])

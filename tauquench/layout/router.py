@@ -4,10 +4,6 @@ and metal3 columns between channels."""
 from dataclasses import dataclass, field
 
 
-class RoutingError(Exception):
-    pass
-
-
 @dataclass
 class Drop:
     net: str
@@ -79,8 +75,7 @@ def columns(channels, rings, ports, top, span, rules):
         xs = sorted(drop.centre for channel in channels for drop in channel.drops if drop.net == column.net)
         return xs[len(xs) // 2] if xs else (low + high) // 2
 
-    order = sorted(wanted.values(), key=lambda c: (-(c.high - c.low), c.net))
-    for column in order:
+    for column in sorted(wanted.values(), key=lambda c: (-(c.high - c.low), c.net)):
         aim = preferred(column)
         clashes = [other.x for other in placed if other.low <= column.high and column.low <= other.high]
         free = [x for x in slots if all(abs(x - other) >= pitch for other in clashes)]
