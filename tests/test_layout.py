@@ -129,13 +129,19 @@ def test_every_device_is_placed_once_without_overlap(kit, table, name):
         assert not outlines[one.name].overlaps(outlines[other.name], margin - 1), (one.name, other.name)
 
 
-def test_thick_devices_sit_inside_the_rings_and_core_outside(kit, table, name="small"):
+@pytest.mark.parametrize("name", ["small", "extremes"])
+def test_thick_devices_sit_inside_the_rings_and_core_outside(kit, table, name):
     circuit, parts, plan = composed(kit, table, name)
     x0, y0, x1, y1 = plan.inner
+    rules = build.internal(table)
+    well = (rules["tap_width"] // 2 + rules["ring_nwell_surround"]) - rules["ring_pitch"]
     for part in parts:
         box = (part.x + part.cell.box[0], part.y + part.cell.box[1], part.x + part.cell.box[2], part.y + part.cell.box[3])
         inside = x0 < box[0] and box[2] < x1 and y0 < box[1] and box[3] < y1
         assert inside == part.thick, part.name
+        if part.thick:
+            room = min(box[0] - x0, x1 - box[2], box[1] - y0, y1 - box[3]) - well
+            assert room >= rules["well_gap"], part.name
         if not part.thick:
             assert box[1] > plan.outer[3] + devices.units(table, table["core_gap"])
 

@@ -130,21 +130,22 @@ def compose(circuit, parts, table, hint=None, rows=None, by="nets"):
     tap_half = rules["tap_width"] // 2
     well_half = tap_half + rules["ring_nwell_surround"]
     clear = rules["channel_clearance"]
+    metal_room = rules["ring_clearance"] + tap_half  # inner ring centre line to tracks and columns
+    device_room = max(metal_room, rules["well_gap"] - rules["ring_pitch"] + well_half)  # to outlines
     inner_low = 0
-    y = inner_low + tap_half + rules["ring_clearance"]
+    y = inner_low + metal_room
     previous = None
     for index, line in enumerate(thick_rows):
         channel = channels[index]
         base = y + channel.height(rules) + clear
-        if previous is not None:
-            base = max(base, previous + rules["row_gap"])
+        base = max(base, previous + rules["row_gap"] if previous is not None else inner_low + device_room)
         channel.top = base - clear
         placer.set_base(line, base)
         previous = base + line.height
         y = previous + clear
     if previous is None:
-        previous = y + rules["row_gap"]
-    inner_high = previous + rules["ring_clearance"] + tap_half
+        previous = y
+    inner_high = previous + device_room
     outer_low, outer_high = inner_low - rules["ring_pitch"], inner_high + rules["ring_pitch"]
     edge = outer_high + well_half + clear
     if core_row:
@@ -158,10 +159,11 @@ def compose(circuit, parts, table, hint=None, rows=None, by="nets"):
         drop.top = part.y + pin.top
 
     # WIDTHS
-    xs = [0, width] + [c.x - rules["column"] for c in wanted.values()] + [c.x + rules["column"] for c in wanted.values()]
+    xs = [c.x - rules["column"] for c in wanted.values()] + [c.x + rules["column"] for c in wanted.values()]
     xs += [x for channel in channels for span in channel.spans.values() for x in span]
-    inner_left = min(xs) - rules["ring_clearance"] - tap_half
-    inner_right = max(xs) + rules["ring_clearance"] + tap_half
+    thick_width = max((line.width for line in thick_rows), default=0)
+    inner_left = min([x - metal_room for x in xs] + [-device_room])
+    inner_right = max([x + metal_room for x in xs] + [thick_width + device_room])
     inner = (inner_left, inner_low, inner_right, inner_high)
     outer = (inner_left - rules["ring_pitch"], outer_low, inner_right + rules["ring_pitch"], outer_high)
 
