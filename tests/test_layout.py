@@ -202,6 +202,15 @@ def test_ports_are_labelled_in_order_and_hold_end_plainly(kit, table):
     assert len(hold) == 1 and not hold[0].port and hold[0].rect.layer.startswith("metal")
 
 
+@pytest.mark.parametrize("name", ["small", "nmos_only"])
+def test_ring_supplies_reach_their_rings(kit, table, name):
+    _, _, plan = composed(kit, table, name)
+    assert plan.columns[table["ground"]].low == -1
+    assert plan.columns[table["thick_supply"]].low == -2
+    stacks = [r for r in plan.drawing.on("via1") if r.y0 < plan.inner[1] < r.y1 or r.y0 < plan.outer[1] < r.y1]
+    assert len(stacks) == 2
+
+
 def test_tracks_of_a_channel_never_overlap(kit, table):
     _, _, plan = composed(kit, table, "large")
     space = devices.units(table, table["metal2_space"])

@@ -56,13 +56,10 @@ def columns(channels, rings, ports, top, span, rules):
         ends = set(where) | ({rings[net]} if net in rings else set()) | ({top} if net in ports else set())
         if len(ends) > 1:
             wanted[net] = Column(net, min(ends), max(ends), set(where))
-    for net in ports:
-        if net not in wanted and net not in found:
-            wanted[net] = Column(net, top, top, set())
-    for net in rings:
-        if net not in wanted:
-            ends = {rings[net], top} if net in ports else {rings[net]}
-            wanted[net] = Column(net, min(ends), max(ends), set())
+    for net in [*ports, *rings]:
+        if net not in wanted and (net not in found or net in rings):
+            ends = ({rings[net]} if net in rings else set()) | ({top} if net in ports else set())
+            wanted[net] = Column(net, min(ends), max(ends), found.get(net, set()))
 
     pitch = rules["column"] + rules["m3space"]
     low, high = span
