@@ -147,7 +147,9 @@ def shape(path, name, rules):
     taps = bounds(r for r in rects if r.layer in TAPS)
     low = max(min(pad.y0 for pad in pads), max(strip.y1 for strip in strips) + space)
     high = max(max(pad.y1 for pad in pads), low + bar)
-    drop = Rect("metal1", taps[2], low, taps[2] + stub, high)
+    # The gate drop runs down over the right side of the guard ring, which carries no metal1 of its own.
+    right = max(taps[2] - stub, strips[-1].x1 + space)
+    drop = Rect("metal1", right, low, right + stub, high)
     wiring = [Rect("metal1", pad.x0, pad.y0, pad.x1, high) for pad in pads]
     wiring.append(Rect("metal1", min(pad.x0 for pad in pads), low, drop.x1, high))
 
