@@ -69,7 +69,8 @@ def plan(circuit, kit):
             raise DeviceError(f"{where}: {device.model} is not a kit device")
         table = kit.device(role)
         if role.endswith("nmos") and device.body != body_net(role, rules):
-            raise DeviceError(f"{where}: an {role} body is the substrate, so it must be on {rules['ground']}, not {device.body}")
+            raise DeviceError(f"{where}: an {role} body is the substrate, so it must be on {rules['ground']}, "
+                              f"not {device.body}")
         if device.l < table["l_min"] - 1e-9:
             raise DeviceError(f"{where}: l={device.l:g} is below the kit's {table['l_min']:g}")
         fingers, copies = device.nf, device.m

@@ -83,7 +83,7 @@ def header(folder):
 
 
 def quote(value):
-    text = f"{value:g}" if isinstance(value, float) else str(value)
+    text = format(round(value, 4), ".10g") if isinstance(value, float) else str(value)
     return f"{{{text}}}" if re.search(r"\s", text) else text
 
 
