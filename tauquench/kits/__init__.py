@@ -52,6 +52,22 @@ class Kit:
         values.update(self.table.get("env", {}))
         return values
 
+    def model_lines(self, process: str) -> list[str]:
+        """Deck lines that load every model of the kit at one process corner."""
+        models = self.table["models"]
+        section = models["corners"].get(process)
+        if section is None:
+            raise KitError(f"kit {self.name}: no model section for process '{process}'")
+        files = [models[key] for key in ("lib", "lib_hv", "lib_lv") if models.get(key)]
+        return [f".lib {self.path(file)} {section}" for file in files]
+
+    def prepare_run_dir(self, folder) -> None:
+        """Copy what a deck of this kit needs beside it (SG13G2 loads its OSDI models from .spiceinit)."""
+        spiceinit = self.table["models"].get("spiceinit")
+        if spiceinit:
+            import shutil
+            shutil.copy(self.path(spiceinit), Path(folder) / ".spiceinit")
+
     def paths(self):
         """Every file of the kit that the map names, as (key, absolute path)."""
         found = []

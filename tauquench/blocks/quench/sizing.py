@@ -1,0 +1,324 @@
+"""Sizes the quench front end from the kit map's device figures and prints the hand calculation."""
+
+import argparse
+import json
+import math
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from tauquench import kits, spad
+
+# HAND-MODEL CONSTANTS
+EPS_OX = 3.45e-11  # F/m, SiO2
+THETA = {"nmos": 0.1, "pmos": 0.5}  # 1/V, mobility degradation about the overdrive at which beta was read
+OVERDRIVE_READ = {"thick": 1.0, "core": 0.5}  # V, as in tauquench.kits.figures
+OVERLAP_FRACTION = 0.25  # gate-drain and gate-source overlap, as a share of W*L*Cox at L = 0.5 um
+
+# SPECIFICATION TARGETS USED BY THE SIZING
+DELAY_NS = 1.5
+RECHARGE_NS = 5.0
+HOLD_SHORTEST_NS = 5.0
+OUT_LOAD_F = 50e-15  # maximum load on OUT, stated in the port table
+HOLD_UNITS = (1, 2, 4, 8)
+VEX_POINTS = (1.0, 2.0, 3.3)
+SHIFTER_RATIO = 3.0  # pull-down current over the core PMOS it overpowers, worst corner
+RECHARGE_MARGIN = 2.0
+
+# FIXED SIZES
+# Devices whose size follows from the calculation are set in size(); the rest are logic
+# and switches at near-minimum size, listed here as (w, l) in um; no length means the rated minimum.
+LOGIC = {
+    "Mpass": (4, None), "Mground": (1, None), "Mzero": (0.42, None), "Mzerosrc": (0.42, 1),
+    "Mkick": (2, 2), "Mcasc": (4, None),
+    "Mdetkeep": (0.42, 8), "Mdetpre": (2, None), "Mdetlatch": (0.42, 1),
+    "Mhitp": (4, None), "Mhitn": (0.42, 1),
+    "Menp1": (2, None), "Menp2": (2, None), "Menn1": (1, None), "Menn2": (1, None),
+    "Mqp": (10, None), "Mqn": (10, None),
+    "Mtrst1": (1, None), "Mtrst2": (2, None),
+    "Msw1a": (2, None), "Msw1b": (2, None), "Msw2": (2, None), "Msw4a": (4, None), "Msw4b": (4, None),
+    "Mtip": (1, None), "Mtin": (1, None), "Mhep": (1, None), "Mhen": (0.5, None),
+    "Mqbp1": (1, None), "Mqbp2": (1, None), "Mqbp3": (1, None),
+    "Mqbn1": (3, None), "Mqbn2": (3, None), "Mqbn3": (3, None),
+    "Msetp1": (1, None), "Msetp2": (1, None), "Msetn1": (1, None), "Msetn2": (1, None),
+    "Mrlp1": (2, None), "Mrlp2": (2, None), "Mrln1": (2, None), "Mrln2": (2, None),
+    "Mrbp1": (1, None), "Mrbp2": (1, None), "Mrbn1": (1, None), "Mrbn2": (1, None),
+    "Mpwp": (1, None), "Mpwn": (0.42, 2), "Mpwcap": (2, 4),
+    "Mpw2p": (1, None), "Mpw2n": (0.5, None), "Mpw3p": (1, None), "Mpw3n": (0.5, None),
+    "Mlspa": (0.42, None), "Mlspb": (0.42, None), "Moutn": (1, None),
+}
+MAX_FINGER_WIDTH = 5.0  # um; wider devices are split into fingers for the layout
+
+
+class SizingError(Exception):
+    pass
+
+
+@dataclass
+class Design:
+    kit: str
+    devices: dict = field(default_factory=dict)
+    figures: dict = field(default_factory=dict)
+    lines: list = field(default_factory=list)
+
+    def say(self, text=""):
+        self.lines.append(text)
+
+    def put(self, name, w, l):
+        w = round(w, 2)
+        nf = max(1, math.ceil(w / MAX_FINGER_WIDTH - 1e-9))
+        self.devices[name] = {"w": w, "l": l, "nf": nf}
+
+
+def limits_corners(kit_name: str, root: Path) -> dict:
+    path = root / "signoff" / f"{kit_name}.limits.toml"
+    if not path.is_file():
+        raise SizingError(f"no locked limits file {path}")
+    with open(path, "rb") as handle:
+        corners = tomllib.load(handle)["corner"]
+    return {corner["name"]: corner for corner in corners}
+
+
+class Devices:
+    """Square-law figures of the kit map's devices, one corner at a time."""
+
+    def __init__(self, kit):
+        self.kit = kit
+        try:
+            self.table = kit.table["figures"]
+        except KeyError:
+            raise SizingError(f"kit {kit.name} has no [figures] table") from None
+        try:
+            self.cox = {cls: EPS_OX / (kit.table["process"][f"tox_{cls}_nm"] * 1e-9) for cls in ("thick", "core")}
+        except KeyError:
+            raise SizingError(f"kit {kit.name} has no [process] oxide thicknesses") from None
+
+    def vth(self, role, corner):
+        return self.table[role][corner][0]
+
+    def beta(self, role, corner):
+        return self.table[role][corner][1] * 1e-6
+
+    def degradation(self, role, overdrive):
+        theta = THETA[role.split("_")[1][0] + "mos"]
+        reference = OVERDRIVE_READ[role.split("_")[0]]
+        return (1 + theta * reference) / (1 + theta * overdrive)
+
+    def saturation(self, role, corner, w, l, vgs):
+        overdrive = vgs - self.vth(role, corner)
+        if overdrive <= 0:
+            return 0.0
+        return 0.5 * self.beta(role, corner) * (w / l) * overdrive ** 2 * self.degradation(role, overdrive)
+
+    def on_resistance(self, role, corner, w, l, vgs):
+        overdrive = vgs - self.vth(role, corner)
+        if overdrive <= 0:
+            raise SizingError(f"{role} is off at {corner} with Vgs = {vgs} V")
+        return 1 / (self.beta(role, corner) * (w / l) * overdrive * self.degradation(role, overdrive))
+
+    def gate_cap(self, cls, w, l):
+        return self.cox[cls] * w * l * 1e-12
+
+
+def size(kit_name: str, root: Path | None = None) -> Design:
+    root = root or Path.cwd()
+    kit = kits.load(kit_name)
+    dev = Devices(kit)
+    corners = limits_corners(kit_name, root)
+    standin = spad.parameters()
+    rs, cj, i_release = standin["rs"], standin["cj"], standin["i_release"]
+    design = Design(kit=kit_name)
+    say = design.say
+    l_n = float(kit.device("thick_nmos").get("l_min_rated", kit.device("thick_nmos")["l_min"]))
+    l_p = float(kit.device("thick_pmos").get("l_min_rated", kit.device("thick_pmos")["l_min"]))
+    l_core = float(kit.device("core_nmos")["l_min"])
+    vddh = {name: float(c["params"]["vddh"]) for name, c in corners.items()}
+    vddl = {name: float(c["vdd"]) for name, c in corners.items()}
+
+    for name, (w, l) in LOGIC.items():
+        if name in CORE_NAMES:
+            design.put(name, w, l_core)
+        elif l is None:
+            design.put(name, w, l_p if name in PMOS_NAMES else l_n)
+        else:
+            design.put(name, w, l)
+
+    say(f"quench_frontend sizing, {kit_name}")
+    say(f"stand-in: Rs = {rs:g} ohm, Cj = {cj * 1e15:g} fF, I_release = {i_release * 1e6:g} uA")
+    say()
+
+    # DETECTOR COUPLING
+    say("DETECTOR (AC coupled, zeroed during recharge)")
+    w_det, l_det = 8.0, l_n
+    w_cc, l_cc = 8.0, 4.0
+    design.put("Mdet", w_det, l_det)
+    design.put("Mcouple", w_cc, l_cc)
+    c_couple = dev.gate_cap("thick", w_cc, l_cc)
+    w_kick, l_kick = design.devices["Mkick"]["w"], design.devices["Mkick"]["l"]
+    c_gate = dev.gate_cap("thick", w_det, l_det) * (1 + 2 * OVERLAP_FRACTION)
+    c_kick = dev.gate_cap("thick", w_kick, l_kick)
+    c_g = c_couple + c_gate + 0.3 * c_kick
+    ratio = c_couple / c_g
+    say(f"  coupling {w_cc:g}/{l_cc:g} PMOS cap = {c_couple * 1e15:.0f} fF, detector gate {c_gate * 1e15:.0f} fF,"
+        f" kick cap off {0.3 * c_kick * 1e15:.0f} fF: ratio {ratio:.2f}")
+    corner = "ss_cold"
+    w_zs, l_zs = design.devices["Mzerosrc"]["w"], design.devices["Mzerosrc"]["l"]
+    i_zero = dev.saturation("thick_pmos", corner, w_zs, l_zs, vddh[corner])
+    v_zero = dev.vth("thick_nmos", corner) + math.sqrt(2 * i_zero / (dev.beta("thick_nmos", corner) * w_det / l_det))
+    kick = c_kick * (vddh[corner] - v_zero - dev.vth("thick_nmos", corner)) / (c_g + c_kick)
+    plateau = 1.0 - rs * i_release
+    step = ratio * plateau
+    overdrive = v_zero - kick + step - dev.vth("thick_nmos", corner)
+    i_det = dev.saturation("thick_nmos", corner, w_det, l_det, dev.vth("thick_nmos", corner) + overdrive)
+    say(f"  {corner}: zeroing current {i_zero * 1e6:.0f} uA sets the gate at {v_zero:.2f} V, kick {kick * 1e3:.0f} mV")
+    say(f"  {corner}, VEX = 1.0 V: anode plateau {plateau:.2f} V lifts the gate {step:.2f} V,"
+        f" overdrive {overdrive:.2f} V, detector current {i_det * 1e6:.0f} uA")
+    design.figures["detector_overdrive_v"] = round(overdrive, 3)
+
+    # ANODE NODE
+    c_anode = cj + c_couple * (c_gate / (c_couple + c_gate)) + 15e-15
+    tau_rise = rs * c_anode
+    say(f"  anode node {c_anode * 1e15:.0f} fF with the stand-in, rise tau {tau_rise * 1e12:.0f} ps")
+    say()
+
+    # QUENCH STACK AND KEEPER
+    say("QUENCH STACK AND KEEPER")
+    for corner in ("ss_cold", "ff_hot"):
+        top = vddh[corner] - dev.vth("thick_nmos", corner) * 1.2
+        say(f"  {corner}: stack pulls ANODE to about VDDH - 1.2 Vtn = {top:.2f} V, above VEX = 1.0 V by {top - 1.0:.2f} V")
+    w_keep = kit.device("thick_nmos")["w_min"]
+    corner = "ss_cold"
+    l_keep = 20.0
+    i_keep = dev.saturation("thick_nmos", corner, w_keep, l_keep, vddl[corner])
+    design.put("Mkeep", w_keep, l_keep)
+    say(f"  keeper {w_keep:g}/{l_keep:g}, gate on VDDL, saturated: {i_keep * 1e9:.0f} nA at {corner},"
+        f" anode droop {i_keep / c_anode * 1e-6:.1f} mV/ns")
+    i_keep_hot = dev.saturation("thick_nmos", "ff_hot", w_keep, l_keep, vddl["ff_hot"])
+    say(f"  keeper at ff_hot {i_keep_hot * 1e6:.2f} uA")
+    say()
+
+    # RECHARGE SWITCH
+    say("RECHARGE SWITCH")
+    corner = "ss_hot"
+    worst_start = max(vddh[corner] - 1.2 * dev.vth("thick_nmos", corner), max(VEX_POINTS) - rs * i_release)
+    settle = math.log(worst_start / (0.02 * min(VEX_POINTS)))
+    budget = RECHARGE_NS * 1e-9 / RECHARGE_MARGIN - 0.5e-9
+    c_total = c_anode + 20e-15
+    r_max = budget / (settle * c_total)
+    w_rch = l_n * dev.on_resistance("thick_nmos", corner, 1.0, 1.0, vddh[corner]) / r_max
+    w_rch = math.ceil(w_rch * 2) / 2
+    design.put("Mrch", w_rch, l_n)
+    r_on = dev.on_resistance("thick_nmos", corner, w_rch, l_n, vddh[corner])
+    say(f"  worst start {worst_start:.2f} V to 0.02 VEX = {0.02 * min(VEX_POINTS) * 1e3:.0f} mV: {settle:.1f} time constants")
+    say(f"  budget {RECHARGE_NS:g} ns / margin {RECHARGE_MARGIN:g} less 0.5 ns break before make: Ron below {r_max:.0f} ohm")
+    say(f"  Mrch {w_rch:g}/{l_n:g}: Ron = {r_on:.0f} ohm at {corner}, settling {settle * r_on * c_total * 1e9:.2f} ns")
+    design.figures["recharge_ron_ohm_ss_hot"] = round(r_on, 1)
+    design.figures["recharge_ron_w_um"] = w_rch
+    say()
+
+    # HOLD TIMER
+    say("HOLD TIMER")
+    corner = "tt"
+    w_src, l_src = 0.42, 2.0
+    i_src = dev.saturation("thick_pmos", corner, w_src, l_src, vddh[corner])
+    v_trip = 0.45 * vddh[corner]
+    c_parasitic = 20e-15
+    c_unit = i_src * HOLD_SHORTEST_NS * 1e-9 / v_trip
+    if c_unit < 2 * c_parasitic:
+        raise SizingError(f"timer unit {c_unit * 1e15:.0f} fF is too close to the node's parasitics")
+    l_cap = 4.0
+    w_cap = math.ceil(c_unit / (dev.cox["thick"] * 1e-12) / l_cap * 10) / 10
+    w_base = math.ceil((c_unit - c_parasitic) / (dev.cox["thick"] * 1e-12) / l_cap * 10) / 10
+    design.put("Mtsrc", w_src, l_src)
+    design.put("Mcap0", w_base, l_cap)
+    for name, units in (("Mcap1", 1), ("Mcap2", 2), ("Mcap4", 4)):
+        design.put(name, w_cap * units, l_cap)
+    say(f"  source {w_src:g}/{l_src:g} PMOS, gate on DET: {i_src * 1e6:.0f} uA at {corner}; trip at 0.45 VDDH = {v_trip:.2f} V (the 1/0.5 inverter on the timing node)")
+    say(f"  unit {w_cap:g}/{l_cap:g} PMOS cap = {dev.gate_cap('thick', w_cap, l_cap) * 1e15:.0f} fF; the fixed"
+        f" {w_base:g}/{l_cap:g} cap and an estimated {c_parasitic * 1e15:.0f} fF of wiring and gates make the first unit")
+    say("  HOLD[1:0] add 0, 1, 3 and 7 units: NMOS switches on the timing node connect unit 1 on")
+    say("  HOLD0 or HOLD1, unit 2 on HOLD1 and unit 4 on HOLD0 and HOLD1")
+    holds = []
+    for units in HOLD_UNITS:
+        c = (units - 1) * dev.gate_cap("thick", w_cap, l_cap) + dev.gate_cap("thick", w_base, l_cap) + c_parasitic
+        holds.append(c * v_trip / i_src * 1e9)
+    say("  hold at tt: " + ", ".join(f"{h:.1f} ns" for h in holds))
+    design.figures["hold_ns_tt_hand"] = [round(h, 2) for h in holds]
+    say()
+
+    # LEVEL SHIFTER
+    say("LEVEL SHIFTER (pull-down pair sized at maximum VDDL)")
+    w_core_p = design.devices["Mlspa"]["w"]
+    worst = None
+    for corner in corners:
+        i_p = dev.saturation("core_pmos", corner, w_core_p, l_core, vddl[corner])
+        i_n_per_um = dev.saturation("thick_nmos", corner, 1.0, l_n, vddh[corner])
+        need = SHIFTER_RATIO * i_p / i_n_per_um
+        if worst is None or need > worst[0]:
+            worst = (need, corner, i_p)
+    w_ls = max(math.ceil(worst[0] * 2) / 2, 1.0)
+    design.put("Mlsl", w_ls, l_n)
+    design.put("Mlsr", w_ls, l_n)
+    say(f"  core PMOS {w_core_p:g}/{l_core:g} gives {worst[2] * 1e6:.0f} uA at {worst[1]} (VDDL {vddl[worst[1]]:g} V);"
+        f" pull-down {w_ls:g}/{l_n:g} for a ratio of {SHIFTER_RATIO:g}")
+    say()
+
+    # OUTPUT INVERTER
+    say("OUTPUT (load on OUT)")
+    corner = "ss_cold"
+    t_edge = 0.15e-9
+    i_need = OUT_LOAD_F * vddl[corner] / 2 / t_edge
+    i_per_um = dev.saturation("core_pmos", corner, 1.0, l_core, vddl[corner])
+    w_out = math.ceil(i_need / i_per_um * 2) / 2
+    design.put("Moutp", w_out, l_core)
+    say(f"  {OUT_LOAD_F * 1e15:g} fF to VDDL/2 in {t_edge * 1e9:g} ns at {corner} needs {i_need * 1e6:.0f} uA:"
+        f" PMOS {w_out:g}/{l_core:g}")
+    say()
+
+    missing = sorted(set(TEMPLATE_DEVICES) - set(design.devices))
+    if missing:
+        raise SizingError("devices without a size: " + ", ".join(missing))
+    return design
+
+
+PMOS_NAMES = {
+    "Mzerosrc", "Mdetkeep", "Mdetpre", "Mhitp", "Menp1", "Menp2", "Mqp", "Mtip", "Mhep", "Mqbp1", "Mqbp2", "Mqbp3", "Msetp1", "Msetp2",
+    "Mrlp1", "Mrlp2", "Mrbp1", "Mrbp2", "Mpwp", "Mpw2p", "Mpw3p", "Mcouple", "Mtsrc", "Mcap0",
+    "Mcap1", "Mcap2", "Mcap4",
+}
+CORE_NAMES = {"Mlspa", "Mlspb", "Moutn", "Moutp"}
+TEMPLATE_DEVICES = set(LOGIC) | {"Mdet", "Mcouple", "Mkeep", "Mrch", "Mtsrc", "Mcap0", "Mcap1", "Mcap2",
+                                 "Mcap4", "Mlsl", "Mlsr", "Moutp"}
+
+
+def write(design: Design, path: Path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    data = {
+        "generator": f"python -m tauquench.blocks.quench.sizing --kit {design.kit}",
+        "kit": design.kit,
+        "figures": design.figures,
+        "devices": design.devices,
+    }
+    path.write_text(json.dumps(data, indent=1) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--out", help="sizes file (default build/KIT/sizes.json)")
+    args = parser.parse_args(argv)
+    try:
+        design = size(args.kit)
+    except (SizingError, kits.KitError) as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(design.lines))
+    out = Path(args.out or f"build/{args.kit}/sizes.json")
+    write(design, out)
+    print(f"sizes written to {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
