@@ -41,7 +41,7 @@ def _supply(kit, role, corner):
     return float(corner["vdd"])
 
 
-def deck(kit, corner: dict) -> str:
+def deck(kit, corner: dict) -> tuple[str, list]:
     lines = [f"* device figures, {kit.name} {corner['name']}"]
     lines += kit.model_lines(corner["process"])
     lines.append(f".temp {corner['temp']}")
@@ -62,6 +62,7 @@ def deck(kit, corner: dict) -> str:
         lines.append(f"Vg{index} {gate} 0 0")
         sweeps.append((index, role, supply, p_type, length))
     lines.append(".control")
+    lines.append("set num_threads=1")
     for index, role, supply, p_type, length in sweeps:
         lines.append(f"dc Vg{index} 0 {supply} 0.005")
         lines.append(f"wrdata sweep{index}.txt i(Vd{index})")
@@ -73,18 +74,24 @@ def deck(kit, corner: dict) -> str:
 def read_sweep(path: Path) -> tuple[np.ndarray, np.ndarray]:
     if not path.is_file():
         raise MeasureError(f"sweep output {path.name} is missing")
+    if not path.read_bytes().strip():
+        raise MeasureError(f"sweep output {path.name} is empty")
     try:
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise MeasureError(f"sweep output {path.name} does not parse: {error}") from None
     if data.shape[0] < 10 or data.shape[1] < 2:
         raise MeasureError(f"sweep output {path.name} has too few points")
+    if not np.all(np.isfinite(data[:, :2])):
+        raise MeasureError(f"sweep output {path.name} holds values that are not finite")
     return data[:, 0], np.abs(data[:, 1])
 
 
 def extract(gate: np.ndarray, current: np.ndarray, supply: float, p_type: bool,
             squares: float, overdrive: float) -> tuple[float, float]:
     """Threshold magnitude and current factor from one gate sweep (gate voltage against ground)."""
+    if len(gate) != len(current) or not (np.all(np.isfinite(gate)) and np.all(np.isfinite(current))):
+        raise MeasureError("gate and current sweeps differ in length or hold values that are not finite")
     vgs = supply - gate if p_type else gate
     order = np.argsort(vgs)
     vgs, current = vgs[order], current[order]
@@ -93,6 +100,8 @@ def extract(gate: np.ndarray, current: np.ndarray, supply: float, p_type: bool,
     if len(above) == 0 or above[0] == 0:
         raise MeasureError("threshold current is not crossed inside the sweep")
     k = above[0]
+    if current[k - 1] <= 0:
+        raise MeasureError("current below the threshold is not positive, so it cannot be interpolated")
     fraction = (np.log(target) - np.log(current[k - 1])) / (np.log(current[k]) - np.log(current[k - 1]))
     vth = vgs[k - 1] + fraction * (vgs[k] - vgs[k - 1])
     if vth + overdrive > vgs[-1]:
