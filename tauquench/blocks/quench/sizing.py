@@ -279,7 +279,27 @@ def size(kit_name: str, root: Path | None = None) -> Design:
     missing = sorted(set(TEMPLATE_DEVICES) - set(design.devices))
     if missing:
         raise SizingError("devices without a size: " + ", ".join(missing))
+
+    # RATED LENGTH OF THICK DEVICES
+    for name, values in design.devices.items():
+        if name in CORE_NAMES:
+            continue
+        role = "thick_pmos" if name in PMOS_NAMES else "thick_nmos"
+        rated = float(kit.device(role).get("l_min_rated", kit.device(role)["l_min"]))
+        if values["l"] < rated - 1e-9:
+            raise SizingError(f"{name}: L = {values['l']:g} um is below the rated {rated:g} um of {role}")
     return design
+
+
+def check_ratio(hand: float, simulated: float, low: float = 0.67, high: float = 1.5) -> float:
+    """Ratio of a hand figure to its simulated value, failing outside low to high."""
+    if not (math.isfinite(hand) and math.isfinite(simulated)) or hand <= 0 or simulated <= 0:
+        raise SizingError(f"cannot compare hand figure {hand!r} with simulated {simulated!r}")
+    ratio = hand / simulated
+    if not low <= ratio <= high:
+        raise SizingError(f"hand figure {hand:.4g} against simulated {simulated:.4g} gives a ratio of"
+                          f" {ratio:.3f}, outside {low:g} to {high:g}")
+    return ratio
 
 
 PMOS_NAMES = {

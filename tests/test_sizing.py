@@ -1,0 +1,186 @@
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from tauquench import kits
+from tauquench.blocks.quench import sizing
+from tauquench.blocks.quench.sizing import SizingError
+from tauquench.spad.measure import run_ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+TEMPLATE = ROOT / "tauquench" / "blocks" / "quench" / "quench_frontend.spice.j2"
+RON_CORNER = "ss_hot"
+RON_VDS = 0.1
+SECTIONS = ("DETECTOR", "RECHARGE SWITCH", "HOLD TIMER", "LEVEL SHIFTER")
+
+
+def template_roles():
+    return dict(re.findall(r'm\("(\w+)", "[^"]*", "(\w+)"\)', TEMPLATE.read_text()))
+
+
+@pytest.fixture(scope="module")
+def design():
+    return sizing.size("sky130", ROOT)
+
+
+# SIZES
+
+def test_every_template_device_has_a_size(design):
+    roles = template_roles()
+    assert len(roles) > 60
+    assert set(design.devices) == set(roles)
+    for name, values in design.devices.items():
+        assert values["w"] > 0 and values["l"] > 0, name
+        assert isinstance(values["nf"], int) and values["nf"] >= 1, name
+        assert values["w"] / values["nf"] <= sizing.MAX_FINGER_WIDTH + 1e-9, name
+
+
+def test_name_lists_follow_the_template():
+    roles = template_roles()
+    assert sizing.PMOS_NAMES == {name for name, role in roles.items() if role == "thick_pmos"}
+    assert sizing.CORE_NAMES == {name for name, role in roles.items() if role.startswith("core")}
+
+
+def test_thick_devices_keep_the_rated_length(design):
+    kit = kits.load("sky130")
+    for name, role in template_roles().items():
+        device = kit.device(role)
+        shortest = device.get("l_min_rated", device["l_min"]) if role.startswith("thick") else device["l_min"]
+        assert design.devices[name]["l"] >= shortest, name
+
+
+@pytest.mark.parametrize("name,length,passes", [
+    ("Mcasc", 0.5, True), ("Mcasc", 0.49, False),
+    ("Mzerosrc", 0.5, True), ("Mzerosrc", 0.49, False),
+])
+def test_short_thick_device_fails(monkeypatch, name, length, passes):
+    logic = dict(sizing.LOGIC)
+    logic[name] = (logic[name][0], length)
+    monkeypatch.setattr(sizing, "LOGIC", logic)
+    if passes:
+        assert sizing.size("sky130", ROOT).devices[name]["l"] == length
+    else:
+        with pytest.raises(SizingError, match=f"{name}: L = {length:g} um is below the rated 0.5 um"):
+            sizing.size("sky130", ROOT)
+
+
+def test_hold_settings_are_binary_weighted(design):
+    holds = design.figures["hold_ns_tt_hand"]
+    assert len(holds) == 4
+    for hold, units in zip(holds, sizing.HOLD_UNITS):
+        assert hold / holds[0] == pytest.approx(units, rel=0.10)
+    assert holds[0] == pytest.approx(sizing.HOLD_SHORTEST_NS, rel=0.10)
+
+
+def test_printed_calculation_has_every_section(design):
+    headings = [line for line in design.lines if line and not line.startswith(" ")]
+    for section in SECTIONS:
+        assert any(heading.startswith(section) for heading in headings), section
+    ron = design.figures["recharge_ron_ohm_ss_hot"]
+    assert any(f"Ron = {ron:.0f} ohm at {RON_CORNER}" in line for line in design.lines)
+
+
+def test_sizes_file(design, tmp_path):
+    path = tmp_path / "sky130" / "sizes.json"
+    sizing.write(design, path)
+    data = json.loads(path.read_text())
+    assert data["kit"] == "sky130"
+    assert data["generator"] == "python -m tauquench.blocks.quench.sizing --kit sky130"
+    assert data["devices"] == design.devices
+    assert data["figures"]["hold_ns_tt_hand"] == design.figures["hold_ns_tt_hand"]
+
+
+# KITS THAT CANNOT BE SIZED
+
+def test_unknown_kit_fails(tmp_path):
+    with pytest.raises(kits.KitError, match="nokit"):
+        sizing.size("nokit", ROOT)
+    out = tmp_path / "sizes.json"
+    assert sizing.main(["--kit", "nokit", "--out", str(out)]) == 1
+    assert not out.exists()
+
+
+def test_kit_without_figures_fails(monkeypatch):
+    load = kits.load
+
+    def without_figures(name, *args, **kwargs):
+        kit = load(name, *args, **kwargs)
+        kit.table = {key: value for key, value in kit.table.items() if key != "figures"}
+        return kit
+
+    monkeypatch.setattr(kits, "load", without_figures)
+    with pytest.raises(SizingError, match="no \\[figures\\] table"):
+        sizing.size("sky130", ROOT)
+
+
+def test_missing_limits_file_fails(tmp_path):
+    with pytest.raises(SizingError, match="locked limits"):
+        sizing.size("sky130", tmp_path)
+
+
+# HAND FIGURE AGAINST SIMULATION
+
+@pytest.mark.parametrize("hand,simulated,passes", [
+    (1.0, 1.0, True),
+    (1.49, 1.0, True), (1.51, 1.0, False),
+    (1.0, 1.49, True), (1.0, 1.51, False),
+    (0.68, 1.0, True), (0.66, 1.0, False),
+    (2.0, 1.0, False), (1.0, 2.0, False),
+])
+def test_check_ratio_limits(hand, simulated, passes):
+    if passes:
+        assert sizing.check_ratio(hand, simulated) == pytest.approx(hand / simulated)
+    else:
+        with pytest.raises(SizingError, match="outside 0.67 to 1.5"):
+            sizing.check_ratio(hand, simulated)
+
+
+@pytest.mark.parametrize("hand,simulated", [
+    (1200.0, 0.0), (1200.0, -1150.0), (1200.0, float("nan")), (1200.0, float("inf")),
+    (0.0, 1150.0), (float("nan"), 1150.0),
+])
+def test_check_ratio_rejects_unusable_values(hand, simulated):
+    with pytest.raises(SizingError, match="cannot compare"):
+        sizing.check_ratio(hand, simulated)
+
+
+RON_DECK = """* recharge switch on-resistance, {kit} {corner}
+{models}
+.temp {temp}
+Xrch drain gate 0 0 {model} w={w} l={l}
+Vgate gate 0 {vgs}
+Vdrain drain 0 {vds}
+.control
+set num_threads=1
+op
+let ron = {vds} / abs(i(Vdrain))
+echo "ron_ohm = $&ron"
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def simulated_ron(design, tmp_path_factory):
+    kit = kits.load("sky130")
+    corner = sizing.limits_corners("sky130", ROOT)[RON_CORNER]
+    switch = design.devices["Mrch"]
+    folder = tmp_path_factory.mktemp("ron")
+    deck = folder / "ron.spice"
+    deck.write_text(RON_DECK.format(
+        kit=kit.name, corner=RON_CORNER, models="\n".join(kit.model_lines(corner["process"])),
+        temp=corner["temp"], model=kit.model("thick_nmos"), w=design.figures["recharge_ron_w_um"],
+        l=switch["l"], vgs=corner["params"]["vddh"], vds=RON_VDS))
+    kit.prepare_run_dir(folder)
+    log = run_ngspice(deck, env=kit.env())
+    found = re.search(r"^ron_ohm = (\S+)$", log, re.MULTILINE)
+    assert found, "ngspice printed no ron_ohm"
+    return float(found.group(1))
+
+
+def test_recharge_ron_hand_figure_against_ngspice(design, simulated_ron):
+    assert design.devices["Mrch"]["w"] == design.figures["recharge_ron_w_um"]
+    assert design.devices["Mrch"]["l"] == 0.5
+    sizing.check_ratio(design.figures["recharge_ron_ohm_ss_hot"], simulated_ron)
