@@ -426,3 +426,45 @@ def test_ngspice_failures_are_errors(tmp_path):
     slow.write_text(RC_DECK.format(format="").replace("tran 5p 8n", "tran 1f 8n"))
     with pytest.raises(MeasureError, match="did not finish"):
         measure.run_ngspice(slow, timeout=0.2)
+
+
+# ANODE STEPPED WITH THE SWITCH OPEN
+# The second anode starts above VEX, as the quench stack leaves it, so the step takes the excess
+# bias across Rs*i_release. A latch control that landed inside the switch's hysteresis band on
+# that step closed the switch in ngspice without a photon.
+HELD_DECK = """spad stand-in with TRIG low and the anode stepped by a source
+.include standin.spice
+vcathode cathode 0 {cathode}
+vdark t_dark 0 0
+vanode_low a_low 0 pwl(0 0.4 {step_at} 0.4 {step_end} 0.3)
+vanode_high a_high 0 pwl(0 {high} {step_at} {high} {step_end} 0.3)
+x1 cathode a_low t_dark spad_standin
+x2 cathode a_high t_dark spad_standin
+
+.control
+set num_threads=1
+tran {step} {stop}
+write held.raw all
+quit
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def held_open(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("standin_held")
+    spad.render(folder / "standin.spice")
+    deck = folder / "standin_held.spice"
+    deck.write_text(HELD_DECK.format(cathode=VBD + VEX, high=VEX + 0.2, step_at=40e-9, step_end=40.01e-9,
+                                     step=T_STEP, stop=T_STOP))
+    measure.run_ngspice(deck)
+    return measure.read_raw(folder / "held.raw", plot="tran")
+
+
+@pytest.mark.parametrize("case", [1, 2])
+def test_anode_step_without_photon_starts_no_avalanche(held_open, case):
+    time = held_open["time"]
+    assert time[-1] == pytest.approx(T_STOP)
+    assert measure.vector(held_open, "a_low" if case == 1 else "a_high")[-1] == pytest.approx(0.3)
+    assert np.abs(current(held_open, case)).max() < NO_CURRENT
