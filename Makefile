@@ -1,0 +1,53 @@
+PYTHON ?= python3
+KIT ?= sky130
+KITS := sky130
+JOBS ?= $(shell nproc)
+export PDK_ROOT ?= /opt/pdk
+
+BUILD = build/$(1)
+SIZES = build/$(1)/sizes.json
+NETLIST = build/$(1)/spice/quench_frontend.spice
+LAYOUT = build/$(1)/layout/quench_frontend.gds
+BENCHES = build/$(1)/benches/photon.sp
+
+.PHONY: all build signoff test pytest pending clean $(KITS)
+
+all: build signoff
+
+build: $(KITS)
+
+$(KITS): %: build/%/layout/quench_frontend.gds build/%/benches/photon.sp
+
+# SIZING AND SCHEMATIC
+build/%/sizes.json: tauquench/blocks/quench/sizing.py tauquench/kits/%.toml tauquench/spad/standin.toml
+	$(PYTHON) -m tauquench.blocks.quench.sizing --kit $* --out $@ > build/$*/sizing.txt || (cat build/$*/sizing.txt; false)
+
+build/%/spice/quench_frontend.spice: build/%/sizes.json tauquench/blocks/quench/quench_frontend.spice.j2 tauquench/blocks/quench/schematic.py
+	$(PYTHON) -m tauquench.blocks.quench.schematic --kit $* --sizes $< --out $@
+
+# BENCHES AND STAND-IN
+build/%/benches/photon.sp: build/%/sizes.json $(wildcard tauquench/benches/*.j2) tauquench/benches/render.py tauquench/spad/standin.spice.j2
+	$(PYTHON) -m tauquench.benches.render --kit $* --sizes $< --out build/$*/benches
+
+# LAYOUT
+build/%/layout/quench_frontend.gds: build/%/spice/quench_frontend.spice $(wildcard tauquench/layout/*.py)
+	$(PYTHON) -m tauquench.layout --kit $* --netlist $< --cell quench_frontend --out build/$*/layout > build/$*/layout.txt || (cat build/$*/layout.txt; false)
+
+# SIGN-OFF
+signoff: $(KIT)
+	signoff run signoff/$(KIT).toml -j $(JOBS)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+test: build
+	$(PYTHON) -m pytest -q tests
+	status=0; for kit in $(KITS); do signoff run signoff/$$kit.toml -j $(JOBS) || status=1; done; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build

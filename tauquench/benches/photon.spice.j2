@@ -1,0 +1,85 @@
+* photon bench, {{ kit }} quench_frontend: one photon at each hold setting, and at the shortest a second photon 1 ns after re-arming
+.param hold0=0 hold1=0 t2=1
+.param tphoton={{ t_photon }}
+
+* SUPPLIES, STARTED FROM ZERO
+Vvddh VDDH 0 pwl(0 0 20n {vddh})
+Vvddl VDDL 0 pwl(0 0 20n {vdd})
+Vcathode CATHODE 0 pwl(0 {{ vbd }} 20n {{ vbd }} 60n {{ cathode }})
+Vhold0 HOLD0 0 pwl(0 0 100n 0 101n {hold0*vddh})
+Vhold1 HOLD1 0 pwl(0 0 100n 0 101n {hold1*vddh})
+Vtrig TRIG 0 pwl(0 0 {tphoton} 0 {tphoton+10p} 1 {tphoton+60p} 1 {tphoton+70p} 0 {t2} 0 {t2+10p} 1 {t2+60p} 1 {t2+70p} 0)
+
+* DEVICE UNDER TEST
+Xdut ANODE OUT HOLD0 HOLD1 VDDH VDDL 0 quench_frontend
+Xspad CATHODE ANODE TRIG spad_standin
+Cload OUT 0 {{ out_load }}
+
+* PARAMETER PROBES
+Vprobe_vdd probe_vdd 0 {vdd}
+Vprobe_vddh probe_vddh 0 {vddh}
+Vprobe_vex probe_vex 0 {vex}
+
+.control
+set num_threads=1
+{% for setting in settings %}
+* HOLD SETTING {{ setting.code }}
+alterparam hold0 = {{ setting.hold0 }}
+alterparam hold1 = {{ setting.hold1 }}
+alterparam t2 = 1
+reset
+tran {{ step }} {{ setting.t_stop }} 0 {{ max_step }}
+let vdd_level = v(probe_vdd)[0]
+let vddh_level = v(probe_vddh)[0]
+let vex_level = v(probe_vex)[0]
+let out_mid = 0.5*vdd_level
+let hv_mid = 0.5*vddh_level
+let recharged = 0.02*vex_level
+meas tran t_edge when v(OUT)=out_mid rise=1 from={{ t_photon }}
+meas tran t_trip when v(xdut.det)=hv_mid fall=1 from={{ t_photon }}
+meas tran t_hold when v(xdut.hold_end)=hv_mid rise=1 from={{ t_photon }}
+meas tran t_qb when v(xdut.qb)=hv_mid rise=1 from={{ t_photon }}
+meas tran t_rch_on when v(xdut.rch)=hv_mid rise=1 from={{ t_photon }}
+meas tran t_rch_off when v(xdut.rch)=hv_mid fall=1 from={{ t_photon }}
+meas tran t_anode when v(ANODE)=recharged fall=last from={{ t_photon }}
+let t_after = t_trip + 1n
+meas tran i_after find i(v.xspad.vbreakdown) at=$&t_after
+let t_out_ns = (t_edge - {{ t_photon }})*1e9
+let t_recharge_ns = (t_anode - t_hold)*1e9
+let t_end = t_anode
+if t_rch_off gt t_anode
+  let t_end = t_rch_off
+end
+let t_dead = (t_end - {{ t_photon }})*1e9
+let t_bbm_ns = (t_rch_on - t_qb)*1e9
+let i_spad_ua = abs(i_after)*1e6
+echo "t_out_ns = $&t_out_ns"
+echo "t_recharge_ns = $&t_recharge_ns"
+echo "{{ setting.dead_name }} = $&t_dead"
+echo "t_bbm_ns = $&t_bbm_ns"
+echo "i_spad_ua = $&i_spad_ua"
+
+{% if setting.second %}
+* SECOND PHOTON, SHORTEST HOLD
+let t_second = t_end + 1n
+set second_at = "$&t_second"
+alterparam t2 = $second_at
+reset
+tran {{ step }} {{ setting.t_stop_second }} 0 {{ max_step }}
+let vdd_level = v(probe_vdd)[0]
+let out_mid = 0.5*vdd_level
+let t_second = $second_at
+let t_look = t_second + {{ second_window }}
+meas tran out_before find v(OUT) at=$second_at
+meas tran out_peak max v(OUT) from=$second_at to=$&t_look
+let second_edge = (out_before lt out_mid) * (out_peak gt out_mid)
+echo "second_edge = $&second_edge"
+if second_edge gt 0.5
+  meas tran t_edge2 when v(OUT)=out_mid rise=1 from=$second_at
+  let t_out_ns = (t_edge2 - t_second)*1e9
+  echo "t_out_ns = $&t_out_ns"
+end
+{% endif %}
+{% endfor %}
+.endc
+.end

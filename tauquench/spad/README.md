@@ -60,7 +60,7 @@ The current at release reads about 2 % high because the deck's 10 ps maximum ste
 
 ## Numerics
 
-The switch is ngspice's hysteretic voltage-controlled switch, closing above 3 V and opening below 1 V of an internal control node. Its 1 ohm on-resistance is taken out of the series resistor, so the path stays at Rs. The control is linear in V(TRIG), because a steep function of TRIG let a Newton iterate overshoot below 1 V and open the switch in the middle of an avalanche. The release comparison is smoothed over 5 % of I_release. An earlier version with a capacitor-held latch released early or rang with large time steps, and it was replaced for that reason.
+The switch is ngspice's hysteretic voltage-controlled switch, closing above 3 V and opening below 1 V of an internal control node. Its 1 ohm on-resistance is taken out of the series resistor, so the path stays at Rs. A photon adds 4 V to the control while the excess bias exceeds Rs·I_release, and the avalanche current itself holds the control at 3 V while it stays above I_release. With the switch open no current flows and the control rests near 0 V. An earlier control rested inside the band whenever the excess bias was above Rs·I_release, and ngspice closed the switch from there without a photon in a front-end bench. The photon term is linear in V(TRIG), because a steep function of TRIG let a Newton iterate overshoot below 1 V and open the switch in the middle of an avalanche. The release comparison is smoothed over 5 % of I_release. An earlier version with a capacitor-held latch released early or rang with large time steps, and it was replaced for that reason.
 
 The avalanche current can be probed as the branch current of the breakdown source, for example `i(v.x1.vbreakdown)` for instance `x1`. The internal nodes are `avl` (below the breakdown source), `sw` (between Rs and the switch) and `latch` (the control).
 
