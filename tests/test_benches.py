@@ -99,3 +99,17 @@ def test_sizes_without_figures_fail(sizes):
 def test_unknown_bench_fails(sizes):
     with pytest.raises(BenchError, match="unknown bench 'jitter'"):
         render.render("sky130", sizes, "jitter")
+
+
+@pytest.mark.parametrize("bad", [-5.0, 0.0, float("nan"), float("inf"), "5", True])
+def test_unusable_hold_figure_fails(sizes, bad):
+    broken = copy.deepcopy(sizes)
+    broken["figures"]["hold_ns_tt_hand"] = [5.0, 10.0, bad, 40.0]
+    with pytest.raises(BenchError, match="is not a positive number"):
+        render.render("sky130", broken, "photon")
+
+
+def test_unknown_kit_fails(sizes):
+    from tauquench.kits import KitError
+    with pytest.raises(KitError, match="unknown kit 'nokit'"):
+        render.render("nokit", sizes, "photon")
