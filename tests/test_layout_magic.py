@@ -29,3 +29,10 @@ def test_small_case_builds_clean_in_magic(tmp_path):
     assert len(generated) == 7 and all(name.startswith("sky130_fd_pr__") for name in generated)
     for name in set(generated):
         assert "string gencell" in (tmp_path / f"{name}.mag").read_text()
+    assert re.search(r"^transform 1 0 -?\d+ 0 -1 -?\d+$", text, re.M), "no row faces up"
+
+
+def test_widest_longest_and_ringed_devices_build_clean_in_magic(tmp_path):
+    kit = kits.load("sky130")
+    result = build.build(kit, CASES / "extremes.spice", "extremes", tmp_path, check=True, steps=200)
+    assert result.drc == 0, result.drc_why

@@ -5,7 +5,7 @@ import sys
 import time
 
 from .. import kits
-from . import build, devices, magic, netlist, placer
+from . import build, devices, magic, netlist, placer, router, spacing
 
 
 def main(argv=None):
@@ -15,8 +15,11 @@ def main(argv=None):
     parser.add_argument("--netlist", required=True)
     parser.add_argument("--cell", help="the .subckt to draw (default: the only one)")
     parser.add_argument("--out", required=True, help="folder for the .mag, .gds, scripts and logs")
-    parser.add_argument("--floorplan", help="TOML with rows = [[device names], ...], bottom row first")
-    parser.add_argument("--rows", type=int, help="number of rows of thick devices (default: near square)")
+    parser.add_argument("--floorplan", help="TOML with net weights, and optionally rows = [[device names], ...] "
+                                            "bottom row first")
+    parser.add_argument("--rows", type=int, help="number of rows of thick devices (default: the best of several)")
+    parser.add_argument("--steps", type=int, help="annealing steps per plan (default: 60 per thick device)")
+    parser.add_argument("--seed", type=int, default=1, help="annealing seed")
     parser.add_argument("--drc", action="store_true", help="also count Magic's full DRC errors")
     args = parser.parse_args(argv)
 
@@ -25,20 +28,21 @@ def main(argv=None):
         kit = kits.load(args.kit)
         if "layout" not in kit.table:
             raise build.LayoutError(f"kit {args.kit} has no [layout] table")
-        hint = placer.read_hint(args.floorplan) if args.floorplan else None
-        result = build.build(kit, args.netlist, args.cell, args.out, hint=hint, rows=args.rows, check=args.drc)
+        floorplan = placer.read_hint(args.floorplan) if args.floorplan else None
+        result = build.build(kit, args.netlist, args.cell, args.out, floorplan=floorplan, rows=args.rows,
+                             check=args.drc, steps=args.steps, seed=args.seed)
     except (kits.KitError, netlist.NetlistError, devices.DeviceError, placer.PlacementError, magic.MagicError,
-            build.LayoutError) as error:
+            router.RoutingError, spacing.RuleError, build.LayoutError) as error:
         print(f"layout: {error}", file=sys.stderr)
         return 1
 
     plan = result.plan
     width, height = plan.size
-    counts = [len(row.parts) for row in plan.rows]
+    counts = [f"{len(row.parts)}{row.kind}" for row in plan.rows]
     print(f"layout {result.cell}: back end Magic {magic.version()} (batch, -dnull), kit {args.kit}")
-    print(f"  devices   {result.parts} drawn by the kit generators in rows of {' '.join(map(str, counts))}, bottom first"
-          + (", core row last" if any(not part.thick for part in plan.rows[-1].parts) else ""))
-    print(f"  routing   {' '.join(str(c.count) for c in plan.channels)} tracks per channel, {len(plan.columns)} metal3 columns")
+    print(f"  devices   {result.parts} drawn by the kit generators in rows of {' '.join(counts)}, bottom first")
+    print(f"  routing   {' '.join(str(c.count) for c in plan.channels)} tracks per channel, "
+          f"{len(plan.columns)} metal3 columns, {len(plan.jogs)} jogs")
     print(f"  size      {width:.2f} x {height:.2f} um = {width * height:.0f} um2")
     for note in result.notes:
         print(f"  note      {note}")
@@ -47,7 +51,8 @@ def main(argv=None):
         for count, why in result.drc_why:
             print(f"            {count:>5}  {why}")
     print(f"  wrote     {result.mag} and {result.gds}")
-    print(f"  time      {result.seconds['devices']:.1f} s devices, {result.seconds['layout']:.1f} s layout, "
+    print(f"  time      {result.seconds['devices']:.1f} s devices, {result.seconds['placement']:.1f} s placement, "
+          f"{result.seconds['layout']:.1f} s layout, "
           f"{time.time() - started:.1f} s in all")
     return 0
 

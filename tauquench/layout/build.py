@@ -1,15 +1,19 @@
-"""Netlist to Magic layout: devices from the kit generators, rows, channels, and the double guard ring."""
+"""Netlist to Magic layout: devices from the kit generators in rows over tap strips, channels between the rows of
+each pair, and the double guard ring."""
 
+import random
 import re
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import devices, magic, netlist, placer, router
+from . import devices, magic, netlist, placer, router, spacing
 from .shapes import Drawing, Instance, Label, Rect
 
 LAYER_ORDER = ["nwell", "mvpsubdiff", "mvnsubdiff", "locali", "mvpsubdiffcont", "mvnsubdiffcont",
                "metal1", "viali", "metal2", "via1", "metal3", "via2"]
+DIFFUSION = {"n": {"mvndiff", "mvndiffc", "mvnmos"}, "p": {"mvpdiff", "mvpdiffc", "mvpmos"}}
+FAR = 10 ** 7  # half width of a strip or ring side that spans the whole cell, in stacking checks
 
 
 class LayoutError(Exception):
@@ -23,19 +27,23 @@ def internal(table):
 
     keys = ("metal1_space", "metal1_stub", "via1_size", "via1_extension", "metal2_space", "track_width", "via2_size",
             "via2_extension", "metal3_space", "column_width", "gate_bar", "device_gap", "mixed_gap", "shared_gap",
-            "well_gap", "row_gap", "channel_clearance", "ring_clearance", "ring_pitch", "core_gap", "tap_width",
-            "contact_size", "ring_metal1", "ring_nwell_surround")
+            "well_gap", "channel_clearance", "ring_clearance", "ring_pitch", "core_gap", "tap_width",
+            "contact_size", "ring_metal1", "ring_nwell_surround", "well_surround", "strip_metal1")
     rules = {key: du(key) for key in keys}
     rules.update(track=rules["track_width"], m2space=rules["metal2_space"], via1=rules["via1_size"],
                  via1_ext=rules["via1_extension"], via2=rules["via2_size"], via2_ext=rules["via2_extension"],
                  column=rules["column_width"], m3space=rules["metal3_space"])
     rules["via1_pad"] = rules["via1"] // 2 + rules["via1_ext"]
+    rules["via1_pitch"] = rules["via1"] + devices.units(table, table["via1_space"])
     rules["via2_pad"] = rules["via2"] // 2 + rules["via2_ext"]
     rules["track_min"] = rules["track"]
+    rules["grid"] = table["grid"]
+    rules["strip_estimate"] = 2 * rules["well_gap"] // 3
+    rules["top_estimate"] = 2 * rules["ring_pitch"] + rules["core_gap"] + 4 * rules["well_gap"]
     return rules
 
 
-# GUARD RINGS
+# GUARD RINGS AND TAP STRIPS
 
 def ring(drawing, box, rules, tap, contact, well=None):
     """A closed tap ring on the centre line box, contacted all round on li and metal1."""
@@ -67,17 +75,49 @@ def ring(drawing, box, rules, tap, contact, well=None):
         drawing.add("viali", *strip)
 
 
+def strip_rects(kind, x0, x1, y, rules, inset=None):
+    """A contacted tap strip on the centre line y from x0 to x1: p+ on the ground, n+ on the thick supply."""
+    tap, contact = ("mvpsubdiff", "mvpsubdiffcont") if kind == "n" else ("mvnsubdiff", "mvnsubdiffcont")
+    half, cut, metal = rules["tap_width"] // 2, rules["contact_size"] // 2, rules["strip_metal1"] // 2
+    inset = 2 * rules["tap_width"] if inset is None else inset
+    rects = [Rect(tap, x0, y - half, x1, y + half), Rect("locali", x0, y - cut, x1, y + cut),
+             Rect("metal1", x0, y - metal, x1, y + metal)]
+    if x1 - x0 > 2 * inset + rules["contact_size"]:
+        rects += [Rect(contact, x0 + inset, y - cut, x1 - inset, y + cut),
+                  Rect("viali", x0 + inset, y - cut, x1 - inset, y + cut)]
+    return rects
+
+
+def ring_side(rules, horizontal, outward):
+    """Stacking shapes of one side of the double ring on the centre line 0: the p+ ring, and the n+ ring's well
+    on the side given by outward (+1 or -1)."""
+    half, cut, metal = rules["tap_width"] // 2, rules["contact_size"] // 2, rules["ring_metal1"] // 2
+    grow = half + rules["ring_nwell_surround"]
+    pitch = rules["ring_pitch"] * outward
+
+    def band(layer, low, high):
+        return Rect(layer, -FAR, low, FAR, high) if horizontal else Rect(layer, low, -FAR, high, FAR)
+
+    rects = [band("mvpsubdiff", -half, half), band("locali", -cut, cut), band("metal1", -metal, metal),
+             band("nwell", pitch - grow, pitch + grow), band("mvnsubdiff", pitch - half, pitch + half)]
+    return rects, [("ring",) if r.layer == "nwell" else None for r in rects]
+
+
 # BUILD
 
 @dataclass
 class Plan:
     drawing: Drawing
-    rows: list  # placer.Row, the core row last when there is one
+    rows: list  # placer.Row, thick rows bottom first, then the core row when there is one
     channels: list
     columns: dict
     inner: tuple  # centre lines of the p+ and n+ rings
     outer: tuple
     size: tuple  # um
+    jogs: list = field(default_factory=list)
+    strips: list = field(default_factory=list)  # kind of the rows served, y, span and those rows' indices
+    wells: list = field(default_factory=list)  # n-well rectangles of the PMOS rows
+    wiring: dict = field(default_factory=dict)  # net: um of routed metal
 
 
 @dataclass
@@ -93,105 +133,272 @@ class Result:
     drc_why: list = field(default_factory=list)
 
 
-def compose(circuit, parts, table, hint=None, rows=None, by="nets"):
-    """Place, route and ring parts whose cells are known; returns the top cell's drawing."""
+def diffusion(part, kind):
+    return [part.to_top(r) for r in part.cell.rects if r.layer in DIFFUSION[kind]]
+
+
+def core_row(core, rules, supplies):
+    gaps = {"plain": rules["device_gap"], "mixed": rules["mixed_gap"], "shared": rules["shared_gap"],
+            "apart": rules["well_gap"]}
+    return placer.core_line(placer.order(core, set(supplies)), gaps) if core else None
+
+
+def compose(circuit, parts, table, rows=None, spacer=None):
+    """Place, route and ring parts whose cells are known; returns the plan with the top cell's drawing.
+    rows: thick device names bottom row first (default: the placer's first guess)."""
     rules = internal(table)
-    for supply in (table["ground"], table["thick_supply"]):
+    kit_rules = spacing.load(table)
+    ground, thick_supply, core_supply = table["ground"], table["thick_supply"], table["core_supply"]
+    for supply in (ground, thick_supply):
         if supply not in circuit.ports:
             raise LayoutError(f".subckt {circuit.name} has no port {supply}, which the guard rings are tied to")
     drawing = Drawing(circuit.name)
     thick = [p for p in parts if p.thick]
     core = [p for p in parts if not p.thick]
-    supplies = (table["ground"], table["thick_supply"], table["core_supply"])
-    spacing = placer.Spacing(rules["device_gap"], rules["mixed_gap"], rules["shared_gap"], rules["well_gap"])
-    lines = placer.arrange(thick, spacing, 2 * rules["row_gap"], rows, hint, supplies, by) if thick else []
-    if core:
-        lines.append(placer.line(placer.order(core, set(supplies)), spacing))
-    core_row = lines[-1] if core else None
-    thick_rows = lines[:-1] if core else lines
+    supplies = {"n": ground, "p": thick_supply}
+    spacer = spacer or placer.Spacer(kit_rules)
 
-    # CHANNELS AND COLUMNS
-    channels = [router.Channel(index) for index in range(len(lines))]
-    hooks = []
+    # ROWS
+    top_row = core_row(core, rules, (ground, thick_supply, core_supply))
+    if thick:
+        if rows is None:
+            kinds = placer.pattern(default_count(thick), "n" if any(p.kind != "p" for p in thick) else "p")
+            if not any(p.kind == "p" for p in thick):
+                kinds = ["n"] * len(kinds)
+            chain = placer.order(thick, set(supplies.values()))
+            rows = [[p.name for p in r] for r in placer.deal(chain, kinds) if r]
+        lines = [placer.line(r, spacer) for r in placer.hinted(thick, rows)]
+    else:
+        lines = []
     for index, line in enumerate(lines):
+        line.kind, line.flip = placer.row_kind(line.parts[0]), index % 2 == 0
+        placer.set_base(line, 0)
+    if top_row:
+        placer.set_base(top_row, 0)
+
+    # CHANNELS
+    pairs = (len(lines) + 1) // 2
+    top_level = pairs + 3
+    channels = [router.Channel(k, level=k) for k in range(pairs)]
+    hooks, stubs = [], []
+    for index, line in enumerate(lines):
+        channel = channels[index // 2]
+        side = router.LOWER if line.flip else router.UPPER
         for part in line.parts:
             for pin in part.cell.pins:
-                drop = router.Drop(part.nets[pin.terminal], part.x + pin.x0, part.x + pin.x1, 0)
-                channels[index].drops.append(drop)
+                net = part.nets[pin.terminal]
+                if part.kind in ("n", "p") and pin.terminal in "ds" and net == supplies[line.kind]:
+                    stubs.append((part, pin, index))
+                    continue
+                drop = router.Drop(net, part.x + pin.x0, part.x + pin.x1, side=side)
+                channel.drops.append(drop)
                 hooks.append((drop, part, pin))
-    top = len(channels)
-    rings = {table["ground"]: -1, table["thick_supply"]: -2}
-    width = max(line.width for line in lines) if lines else rules["column"]
-    wanted = router.columns(channels, rings, circuit.ports, top, (0, width), rules)
-    for channel in channels:
-        router.pack(channel, wanted, rules)
+    core_channel = None
+    if top_row:
+        core_channel = router.Channel(pairs, level=pairs + 2)
+        for part in top_row.parts:
+            for pin in part.cell.pins:
+                drop = router.Drop(part.nets[pin.terminal], part.x + pin.x0, part.x + pin.x1, side=router.UPPER)
+                core_channel.drops.append(drop)
+                hooks.append((drop, part, pin))
+    every = channels + ([core_channel] if core_channel else [])
+    for channel in every:
+        channel.parted = router.split(channel, rules)
+    rings = {ground: pairs, thick_supply: pairs + 1}
+    width = max([line.width for line in lines] + ([top_row.width] if top_row else []) + [rules["column"]])
+    wanted, jogs = router.columns(every, rings, circuit.ports, top_level, (0, width), rules)
+    for channel in every:
+        here = [c for c in wanted.values() if channel.level in c.levels] + [j for j in jogs if j.low == channel.level]
+        router.pack(channel, here, rules)
+
+    # WELLS OF THE PMOS ROWS
+    groups, current = [], None
+    for index, line in enumerate(lines):
+        if line.kind == "p":
+            if current is None:
+                current = []
+                groups.append(current)
+            current.append(index)
+        else:
+            current = None
+    surround = rules["well_surround"]
+    row_well = {}
+    for group in groups:
+        xs = [r for index in group for part in lines[index].parts for r in diffusion(part, "p")]
+        x0, x1 = min(r.x0 for r in xs) - surround, max(r.x1 for r in xs) + surround
+        for index in group:
+            local = [r for part in lines[index].parts for r in diffusion(part, "p")]
+            row_well[index] = (x0, min(r.y0 for r in local) - surround, x1, max(r.y1 for r in local) + surround)
+
+    def row_shapes(index):
+        line = lines[index]
+        rects = [part.to_top(r) for part in line.parts for r in list(part.cell.rects) + list(part.cell.wiring)]
+        nets = [(("island", part.name) if part.kind == "island" else thick_supply) if r.layer == "nwell" else None
+                for part in line.parts for r in list(part.cell.rects) + list(part.cell.wiring)]
+        if index in row_well:
+            rects.append(Rect("nwell", *row_well[index]))
+            nets.append(thick_supply)
+        return spacing.Shapes(kit_rules, rects, nets)
+
+    def group_span(index):
+        for group in groups:
+            if index in group:
+                box = row_well[group[0]]
+                return box[0] + surround, box[2] - surround
+        return None
+
+    def strip_shapes(kind, span):
+        x0, x1 = span if span else (-FAR, FAR)
+        rects = strip_rects(kind, x0, x1, 0, rules)
+        nets = [None] * len(rects)
+        if kind == "p":
+            grow = rules["tap_width"] // 2 + surround
+            rects.append(Rect("nwell", x0 - surround, -grow, x1 + surround, grow))
+            nets.append(thick_supply)
+        return spacing.Shapes(kit_rules, rects, nets)
 
     # HEIGHTS
+    placed = []  # (what, absolute Shapes) of everything stacked so far
+
+    def lowest(local, floor):
+        bottom = local.bounds()
+        near = [shapes for _, shapes in placed
+                if shapes.bounds() and shapes.bounds()[3] + kit_rules.reach > floor + bottom[1]]
+        y, moved = floor, True
+        while moved:
+            moved = False
+            for shapes in near:
+                need = spacing.offset(shapes, local, 1, at_least=y)
+                if need > y:
+                    y, moved = need, True
+        return y
+
+    clear = rules["channel_clearance"]
     tap_half = rules["tap_width"] // 2
     well_half = tap_half + rules["ring_nwell_surround"]
-    clear = rules["channel_clearance"]
-    metal_room = rules["ring_clearance"] + tap_half  # inner ring centre line to tracks and columns
-    device_room = max(metal_room, rules["well_gap"] - rules["ring_pitch"] + well_half)  # to outlines
+    metal_room = rules["ring_clearance"] + tap_half
+    bottom_ring, bottom_nets = ring_side(rules, True, -1)
+    placed.append(("ring", spacing.Shapes(kit_rules, bottom_ring, bottom_nets)))
+    strips = []
+
+    def add_strip(index, floor):
+        kind = lines[index].kind
+        span = group_span(index)
+        local = strip_shapes(kind, span)
+        y = lowest(local, floor)
+        placed.append(("strip " + kind, local.moved(0, y)))
+        strips.append({"kind": kind, "y": y, "span": span, "rows": [index]})
+        return y
+
+    y = 0
+    for index, line in enumerate(lines):
+        local = row_shapes(index)
+        channel = channels[index // 2]
+        if line.flip:
+            if index == 0 or lines[index - 1].kind != line.kind:
+                y = add_strip(index, y)
+            else:
+                strips[-1]["rows"].append(index)
+            base = lowest(local, y - local.bounds()[1])
+            placer.set_base(line, base)
+            placed.append(("row", local.moved(0, base)))
+            channel.top = base + clear + channel.height(rules)
+            y = channel.top + clear
+        else:
+            base = lowest(local, y)
+            placer.set_base(line, base)
+            placed.append(("row", local.moved(0, base)))
+            channel.top = base - clear
+            y = add_strip(index, base + line.height)
+    last_channel = channels[-1] if lines and lines[-1].flip else None
+    floor = last_channel.top + metal_room if last_channel else y
+    top_ring, top_nets = ring_side(rules, True, 1)
+    inner_high = lowest(spacing.Shapes(kit_rules, top_ring, top_nets), floor)
     inner_low = 0
-    y = inner_low + metal_room
-    previous = None
-    for index, line in enumerate(thick_rows):
-        channel = channels[index]
-        base = y + channel.height(rules) + clear
-        base = max(base, previous + rules["row_gap"] if previous is not None else inner_low + device_room)
-        channel.top = base - clear
-        placer.set_base(line, base)
-        previous = base + line.height
-        y = previous + clear
-    if previous is None:
-        previous = y
-    inner_high = previous + device_room
     outer_low, outer_high = inner_low - rules["ring_pitch"], inner_high + rules["ring_pitch"]
     edge = outer_high + well_half + clear
-    if core_row:
-        channel = channels[-1]
+    if top_row:
         base = max(outer_high + well_half + rules["core_gap"],
-                   outer_high + rules["ring_metal1"] + clear + channel.height(rules) + clear)
-        channel.top = base - clear
-        placer.set_base(core_row, base)
-        edge = base + core_row.height + clear
+                   outer_high + rules["ring_metal1"] + clear + core_channel.height(rules) + clear)
+        core_channel.top = base - clear
+        placer.set_base(top_row, base)
+        edge = base + top_row.height + clear
     for drop, part, pin in hooks:
-        drop.top = part.y + pin.top
+        drop.end = part.y - pin.top if part.flip else part.y + pin.top
 
     # WIDTHS
-    xs = [c.x - rules["column"] for c in wanted.values()] + [c.x + rules["column"] for c in wanted.values()]
-    xs += [x for channel in channels for span in channel.spans.values() for x in span]
-    thick_width = max((line.width for line in thick_rows), default=0)
-    inner_left = min([x - metal_room for x in xs] + [-device_room])
-    inner_right = max([x + metal_room for x in xs] + [thick_width + device_room])
+    xs = [c.x + sign * rules["column"] for c in list(wanted.values()) + jogs for sign in (-1, 1)]
+    xs += [x for channel in every for span in channel.spans.values() for x in span]
+    inner_left = min(xs) - metal_room if xs else 0
+    inner_right = max(xs) + metal_room if xs else 0
+    left_ring, left_nets = ring_side(rules, False, -1)
+    right_ring, right_nets = ring_side(rules, False, 1)
+    left_shapes = spacing.Shapes(kit_rules, left_ring, left_nets)
+    right_shapes = spacing.Shapes(kit_rules, right_ring, right_nets)
+    sized = [shapes for what, shapes in placed if what in ("row", "strip p")]
+    moved = True
+    while moved:
+        moved = False
+        for shapes in sized:
+            need = spacing.offset(left_shapes.moved(inner_left, 0), shapes, 0, at_least=0)
+            if need > 0:
+                inner_left, moved = inner_left - need, True
+            need = spacing.offset(shapes, right_shapes.moved(inner_right, 0), 0, at_least=0)
+            if need > 0:
+                inner_right, moved = inner_right + need, True
     inner = (inner_left, inner_low, inner_right, inner_high)
     outer = (inner_left - rules["ring_pitch"], outer_low, inner_right + rules["ring_pitch"], outer_high)
 
     # DRAWING
     for part in parts:
-        drawing.instances.append(_instance(part))
+        drawing.instances.append(Instance(part.cell.name, part.name, part.x, part.y, part.flip))
         for rect in part.cell.wiring:
-            drawing.rects.append(rect.moved(part.x, part.y))
-    for line in lines:
-        for left, right in zip(line.parts, line.parts[1:]):
+            drawing.rects.append(part.to_top(rect))
+    if top_row:
+        for left, right in zip(top_row.parts, top_row.parts[1:]):
             if left.well and right.well and left.nets["b"] == right.nets["b"]:
                 bridge(drawing, left, right)
+    wells = []
+    for group in groups:
+        members = []
+        for index in group:
+            local = [r for part in lines[index].parts for r in diffusion(part, "p")]
+            members.append((row_well[index][0], min(r.y0 for r in local) - surround, row_well[index][2],
+                            max(r.y1 for r in local) + surround))
+        for strip in strips:
+            if strip["kind"] == "p" and set(strip["rows"]) & set(group):
+                x0, x1 = strip["span"]
+                grow = tap_half + surround
+                members.append((x0 - surround, strip["y"] - grow, x1 + surround, strip["y"] + grow))
+        box = (min(m[0] for m in members), min(m[1] for m in members), max(m[2] for m in members),
+               max(m[3] for m in members))
+        wells.append(drawing.add("nwell", *box))
     ring(drawing, inner, rules, "mvpsubdiff", "mvpsubdiffcont")
     ring(drawing, outer, rules, "mvnsubdiff", "mvnsubdiffcont", well="nwell")
-    for channel in channels:
+    draw_strips(drawing, strips, inner, outer, rules)
+    draw_stubs(drawing, stubs, lines, strips, rules)
+    for channel in every:
         router.draw_channel(drawing, channel, rules)
-    ring_y = {-1: inner_low, -2: outer_low}
-    for column in wanted.values():
-        stops = [channels[i].centre(rules, column.net) for i in sorted(column.channels)]
-        reach = rules["via2"] // 2 + rules["via1_ext"]
-        ends = stops + ([ring_y[column.low]] if column.low < 0 else []) + ([edge] if column.high == top else [])
-        low = min(ends) - reach
-        high = edge if column.high == top else max(ends) + reach
+    ring_y = {pairs: inner_high, pairs + 1: outer_high}
+    level_y = {channel.level: channel for channel in every}
+    reach = rules["via2"] // 2 + rules["via1_ext"]
+    for column in list(wanted.values()) + jogs:
+        stops = [level_y[level].centre(rules, segment) for level in sorted(column.levels)
+                 for segment in level_y[level].segments_of(column.net)]
+        ends = stops + ([ring_y[column.low]] if column.low in ring_y else [])
+        ends += [ring_y[column.high]] if column.high in ring_y else []
+        low = min(ends) - reach if ends else edge - 4 * rules["column"]
+        high = edge if column.high == top_level else max(ends) + reach
         if high - low < 4 * rules["column"]:
-            low = high - 4 * rules["column"]
+            if column.high == top_level:
+                low = high - 4 * rules["column"]
+            else:
+                middle = (low + high) // 2
+                low, high = middle - 2 * rules["column"], middle + 2 * rules["column"]
         router.draw_column(drawing, column, low, high, stops, rules)
-        if column.low < 0:
-            router.draw_stack(drawing, column.x, ring_y[column.low], rules)
+        for level, y_ring in ring_y.items():
+            if column.net in rings and rings[column.net] == level:
+                router.draw_stack(drawing, column.x, y_ring, rules)
     drawing.rects.sort(key=lambda r: LAYER_ORDER.index(r.layer) if r.layer in LAYER_ORDER else len(LAYER_ORDER))
 
     # LABELS
@@ -203,36 +410,154 @@ def compose(circuit, parts, table, hint=None, rows=None, by="nets"):
     for net in circuit.nets():
         if net in circuit.ports:
             continue
-        channel = next((c for c in channels if net in c.tracks), None)
+        channel = next((c for c in every if c.segments_of(net)), None)
         if channel is None:
             continue
-        x0, _ = channel.spans[net]
-        yc = channel.centre(rules, net)
+        segment = channel.segments_of(net)[0]
+        x0, _ = channel.spans[segment]
+        yc = channel.centre(rules, segment)
         rect = Rect("metal2", x0, yc - rules["track"] // 2, x0 + rules["track"], yc + rules["track"] // 2)
         drawing.labels.append(Label(net, rect))
 
-    size = ((outer[2] - outer[0] + 2 * well_half) * table["grid"], (edge - outer_low + well_half) * table["grid"])
-    return Plan(drawing, lines, channels, wanted, inner, outer, size)
+    grid = table["grid"]
+    size = ((outer[2] - outer[0] + 2 * well_half) * grid, (edge - outer_low + well_half) * grid)
+    plan = Plan(drawing, lines + ([top_row] if top_row else []), every, wanted, inner, outer, size, jogs, strips, wells)
+    plan.wiring = wiring(plan, rules, grid)
+    return plan
 
 
-def search(circuit, parts, table, hint=None, rows=None):
-    """The smallest of the plans over both orders and the row counts near the placer's own choice."""
-    if hint:
-        return compose(circuit, parts, table, hint=hint)
+def draw_strips(drawing, strips, inner, outer, rules):
+    """p+ strips run into the p+ ring on both sides; n+ strips reach the n+ ring over metal2 bridges."""
+    x_left, _, x_right, _ = inner
+    metal = rules["ring_metal1"] // 2
+    via, ext = rules["via1"] // 2, rules["via1_ext"]
+    half = rules["strip_metal1"] // 2
+    for strip in strips:
+        y = strip["y"]
+        if strip["kind"] == "n":
+            drawing.rects.extend(strip_rects("n", x_left, x_right, y, rules))
+            continue
+        x0, x1 = strip["span"]
+        drawing.rects.extend(strip_rects("p", x0, x1, y, rules))
+        reach_left = x_left + metal + rules["metal1_space"] + via + ext
+        reach_right = x_right - metal - rules["metal1_space"] - via - ext
+        drawing.add("metal1", reach_left - via - ext, y - half, x0, y + half)
+        drawing.add("metal1", x1, y - half, reach_right + via + ext, y + half)
+        for x, ring_x in ((reach_left, outer[0]), (reach_right, outer[2])):
+            drawing.add("via1", x - via, y - via, x + via, y + via)
+            drawing.add("metal2", min(x, ring_x) - via - ext, y - via, max(x, ring_x) + via + ext, y + via)
+            drawing.add("metal1", ring_x - via - ext, y - via, ring_x + via + ext, y + via)
+            drawing.add("via1", ring_x - via, y - via, ring_x + via, y + via)
+
+
+def draw_stubs(drawing, stubs, lines, strips, rules):
+    """Each source or drain on its row's supply reaches the tap strip on the gate side over a via1, a metal2 stub
+    and a via1."""
+    via, ext = rules["via1"] // 2, rules["via1_ext"]
+    landings = {}
+    for part, pin, index in stubs:
+        kind = lines[index].kind
+        own = [strip["y"] for strip in strips if strip["kind"] == kind and index in strip["rows"]]
+        x = part.x + pin.centre
+        if part.flip:
+            end = part.y - pin.high
+            target = max(y for y in own if y < end)
+            centre = end + via + ext
+        else:
+            end = part.y + pin.high
+            target = min(y for y in own if y > end)
+            centre = end - via - ext
+        drawing.add("metal1", x - via, centre - via - ext, x + via, centre + via + ext)
+        drawing.add("via1", x - via, centre - via, x + via, centre + via)
+        drawing.add("metal2", x - via, min(centre, target) - via - ext, x + via, max(centre, target) + via + ext)
+        landings.setdefault(target, set()).add(x)
+
+    # Stubs from the rows on both sides of a strip can land closer than met2.2, so they share one via1.
+    for y, xs in landings.items():
+        xs = sorted(xs)
+        group = [xs[0]]
+        for x in xs[1:] + [None]:
+            if x is not None and x - group[-1] < max(rules["via1"] + rules["m2space"], rules["via1_pitch"]):
+                group.append(x)
+                continue
+            if len(group) > 1:
+                drawing.add("metal2", group[0] - via, y - via - ext, group[-1] + via, y + via + ext)
+            middle = group[len(group) // 2]
+            drawing.add("via1", middle - via, y - via, middle + via, y + via)
+            group = [x]
+
+
+def wiring(plan, rules, grid):
+    """um of metal per net in tracks, drops, columns and jogs."""
+    total = {}
+    for channel in plan.channels:
+        for segment, (x0, x1) in channel.spans.items():
+            net = channel.owner[segment]
+            total[net] = total.get(net, 0) + (x1 - x0) * grid
+        for drop in channel.drops:
+            total[drop.net] = total.get(drop.net, 0) + abs(channel.centre(rules, drop.segment) - drop.end) * grid
+    return total
+
+
+def default_count(parts):
+    """Rows for a near-square block of the thick parts."""
+    area = sum(placer.width(p) * placer.height(p) for p in parts)
+    widest = max(placer.width(p) for p in parts)
+    side = max(area ** 0.5 * 1.4, widest)
+    return max(2, round(sum(placer.width(p) for p in parts) / side))
+
+
+def search(circuit, parts, table, floorplan=None, rows=None, steps=None, seed=1):
+    """Rows by annealing: a short run for each row count near the rough square and each kind at the bottom, a long
+    run for the two best, and the plan of the better of those by outline area and weighted routed length."""
+    weights = floorplan.weights if floorplan else {}
+    if floorplan and floorplan.rows:
+        return compose(circuit, parts, table, rows=floorplan.rows)
+    thick = [p for p in parts if p.thick]
+    if not thick:
+        return compose(circuit, parts, table)
+    rules = internal(table)
+    spacer = placer.Spacer(spacing.load(table))
+    supplies = {"n": table["ground"], "p": table["thick_supply"]}
+    top_row = core_row([p for p in parts if not p.thick], rules,
+                       (table["ground"], table["thick_supply"], table["core_supply"]))
+    core_pins = [(part.nets[pin.terminal], part.x + pin.centre) for part in (top_row.parts if top_row else [])
+                 for pin in part.cell.pins]
+    model = placer.Model(thick, spacer, rules, weights, circuit.ports, supplies, core_pins)
+    if steps is None:
+        steps = 300 * len(thick)
+    guess = default_count(thick)
+    counts = [rows] if rows else sorted({max(2, guess + d) for d in (-2, -1, 0, 1, 2)})
+    present = {placer.row_kind(p) for p in thick}
+    firsts = ["n", "p"] if present == {"n", "p"} else sorted(present)
+    chain = placer.order(thick, set(supplies.values()))
+    rough = []
+    for count in counts:
+        for first in firsts:
+            kinds = placer.pattern(count, first) if len(present) > 1 else [first] * count
+            if not present <= set(kinds):
+                continue
+            start = placer.deal(chain, kinds)
+            placed = placer.anneal(model, start, kinds, random.Random(seed), steps // 10)
+            rough.append((model.cost(placed, kinds)[0], count, first, kinds, placed))
+    if not rough:
+        raise placer.PlacementError("no row count gives a row of each kind")
+    rough.sort(key=lambda t: t[:3])
     tried = []
-    for by in placer.ORDERS:
-        counts = [rows] if rows else None
-        if counts is None:
-            guess = len(compose(circuit, parts, table, by=by).rows)
-            counts = range(max(1, guess - 2), guess + 3)
-        for count in counts:
-            plan = compose(circuit, parts, table, rows=count, by=by)
-            tried.append((plan.size[0] * plan.size[1], by, count))
-    _, by, count = min(tried)
-    return compose(circuit, parts, table, rows=count, by=by)
+    for _, count, first, kinds, placed in rough[:2]:
+        placed = placer.anneal(model, placed, kinds, random.Random(seed), steps)
+        names = [[p.name for p in r] for r in placed if r]
+        plan = compose(circuit, parts, table, rows=names, spacer=spacer)
+        tried.append((score(plan, weights, model.alpha), count, first, plan))
+    return min(tried, key=lambda t: t[:3])[3]
 
 
-def build(kit, netlist_path, cell, out, hint=None, rows=None, check=False):
+def score(plan, weights, alpha):
+    width, height = plan.size
+    return width * height + alpha * sum(weights.get(net, 1.0) * um for net, um in plan.wiring.items())
+
+
+def build(kit, netlist_path, cell, out, floorplan=None, rows=None, check=False, steps=None, seed=1):
     started = time.time()
     table = kit.table["layout"]
     models = {kit.model(role) for role in devices.ROLES}
@@ -254,14 +579,15 @@ def build(kit, netlist_path, cell, out, hint=None, rows=None, check=False):
         part.cell = shapes[part.key]
     generated = time.time()
 
-    plan = search(circuit, parts, table, hint, rows)
+    plan = search(circuit, parts, table, floorplan, rows, steps, seed)
+    placed = time.time()
     printed = magic.run(kit, magic.draw(out, plan.drawing, drc_style="drc(full)" if check else None), out, "layout")
     result = Result(circuit.name, out / f"{circuit.name}.mag", out / f"{circuit.name}.gds", len(parts), plan,
-                    seconds={"devices": generated - started, "layout": time.time() - generated})
-    supplies = {"thick_pmos": table["thick_supply"], "core_pmos": table["core_supply"]}
+                    seconds={"devices": generated - started, "placement": placed - generated,
+                             "layout": time.time() - placed})
     for part in parts:
-        if part.role in supplies and part.nets["b"] != supplies[part.role]:
-            result.notes.append(f"{part.name}: n-well on {part.nets['b']}, not {supplies[part.role]}")
+        if part.kind == "island":
+            result.notes.append(f"{part.name}: n-well on {part.nets['b']} in its own ring")
     if check:
         found = re.search(r"^TQ_DRC (\d+)", printed, re.M)
         result.drc = int(found[1]) if found else -1
@@ -278,7 +604,3 @@ def bridge(drawing, left, right):
     low, high = max(a[1], b[1]), min(a[3], b[3])
     if a[2] < b[0] and low < high:
         drawing.add("nwell", a[2], low, b[0], high)
-
-
-def _instance(part):
-    return Instance(part.cell.name, part.name, part.x, part.y, part.cell.anchor)

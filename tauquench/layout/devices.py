@@ -35,9 +35,11 @@ class Part:
     source: object  # netlist Device
     role: str
     key: str
+    kind: str = "n"  # n or p for a thick device in a row of its kind, island for a thick PMOS in its own ring, core
     cell: object = None  # CellShape, once Magic has drawn it
-    x: int = 0
+    x: int = 0  # where the cell's origin lands
     y: int = 0
+    flip: bool = False  # mirrored about x, so that its pins face up
 
     @property
     def thick(self):
@@ -51,14 +53,34 @@ class Part:
     def nets(self):
         return {"d": self.source.drain, "g": self.source.gate, "s": self.source.source, "b": self.source.body}
 
+    def to_top(self, rect):
+        """A rectangle of the cell in top cell coordinates."""
+        if self.flip:
+            return Rect(rect.layer, rect.x0 + self.x, self.y - rect.y1, rect.x1 + self.x, self.y - rect.y0)
+        return rect.moved(self.x, self.y)
+
+    def outline(self):
+        x0, y0, x1, y1 = self.cell.box
+        return self.to_top(Rect("box", x0, y0, x1, y1))
+
 
 def body_net(role, rules):
     return {"thick_nmos": rules["ground"], "core_nmos": rules["ground"],
             "thick_pmos": rules["thick_supply"], "core_pmos": rules["core_supply"]}[role]
 
 
+def kind_of(role, body, rules):
+    if not role.startswith("thick"):
+        return "core"
+    if role == "thick_nmos":
+        return "n"
+    return "p" if body == rules["thick_supply"] else "island"
+
+
 def plan(circuit, kit):
-    """Parts to draw, and {key: (generator, parameters)} for the distinct Magic cells."""
+    """Parts to draw, and {key: (generator, parameters)} for the distinct Magic cells.
+    Thick devices in rows go without a guard ring of their own; core devices and thick PMOS on a body net
+    other than the thick supply keep the generator's ring."""
     rules = kit.table["layout"]
     by_model = {kit.model(role): role for role in ROLES}
     parts, specs = [], {}
@@ -76,18 +98,23 @@ def plan(circuit, kit):
         fingers, copies = device.nf, device.m
         if fingers > 1 and device.l < rules["split_fingers_below_l"] - 1e-9:
             fingers, copies = 1, copies * device.nf
+        kind = kind_of(role, device.body, rules)
+        if fingers > 1 and device.drain == device.source and kind in ("n", "p"):
+            # A MOS capacitor's fingers are in parallel however they are drawn, so each is placed on its own.
+            fingers, copies = 1, copies * device.nf
         finger = snap(rules, device.w / device.nf)
         if finger < table["w_min"] - 1e-9:
             raise DeviceError(f"{where}: w/nf = {device.w / device.nf:g} um is below the kit's {table['w_min']:g}")
         if abs(finger * device.nf - device.w) > 0.005 * device.w:
             raise DeviceError(f"{where}: w={device.w:g} does not split into {device.nf} fingers on the grid")
         length = snap(rules, device.l)
-        key = f"{role}_w{finger:g}_l{length:g}_nf{fingers}"
-        specs[key] = (table["magic"], {"w": finger, "l": length, "nf": fingers, "m": 1, "guard": 1,
-                                       "topc": 1, "botc": 0, "viagl": 100})
+        guard = 0 if kind in ("n", "p") else 1
+        key = f"{role}_w{finger:g}_l{length:g}_nf{fingers}_g{guard}"
+        specs[key] = (table["magic"], {"w": finger, "l": length, "nf": fingers, "m": 1, "guard": guard,
+                                       "topc": 1, "botc": 0, "viagl": 100 * guard})
         for copy in range(copies):
             name = device.name if copies == 1 else f"{device.name}_{copy}"
-            parts.append(Part(name, device, role, key))
+            parts.append(Part(name, device, role, key, kind))
     return parts, specs
 
 
@@ -98,7 +125,8 @@ class Pin:
     terminal: str  # d, s, g or b
     x0: int
     x1: int
-    top: int  # a drop from a track reaches up to here
+    top: int  # a drop from a track below reaches up to here
+    high: int = 0  # upper end of a source or drain strip, where a supply goes up to its tap strip
 
     @property
     def centre(self):
@@ -109,21 +137,18 @@ class Pin:
 class CellShape:
     name: str
     rects: list
-    anchor: tuple
     box: tuple  # everything drawn, with the gate strap and its drop
     pins: list = field(default_factory=list)
     wiring: list = field(default_factory=list)  # metal1 in cell coordinates
     well: tuple = None  # the n-well's bounds, for a PMOS
+    keep: list = field(default_factory=list)  # drop and via pad columns, for spacing only
+    ring: bool = False
 
 
 def shape(path, name, rules):
-    """Find the fingers, gate contacts and guard ring of a generated cell, and add the gate strap."""
-    rects, properties = read_mag(path)
+    """Find the fingers, gate contacts and any guard ring of a generated cell, and add the gate strap."""
+    rects, _ = read_mag(path)
     paint = bounds(rects)
-    if "FIXED_BBOX" in properties:
-        anchor = tuple(int(word) for word in properties["FIXED_BBOX"].split()[:2])
-    else:
-        anchor = paint[:2]
 
     def touching(piece, layers):
         return any(piece_rect.touches(other) for piece_rect in piece for other in rects if other.layer in layers)
@@ -137,26 +162,34 @@ def shape(path, name, rules):
             pads.append(outline)
         elif touching(piece, TAP_CONTACTS):
             ring.append(outline)
-    if len(strips) < 2 or not pads or len(ring) != 1:
-        raise DeviceError(f"{name}: expected fingers, gate contacts and one guard ring side on metal1, found "
-                          f"{len(strips)}, {len(pads)} and {len(ring)}")
+    if len(strips) < 2 or not pads or len(ring) > 1:
+        raise DeviceError(f"{name}: expected fingers, gate contacts and at most one guard ring side on metal1, "
+                          f"found {len(strips)}, {len(pads)} and {len(ring)}")
     strips.sort(key=lambda r: r.x0)
     if any(pad.y0 < max(strip.y1 for strip in strips) for pad in pads):
         raise DeviceError(f"{name}: gate contacts below the top of the fingers")
 
     space, stub, bar = (units(rules, rules[key]) for key in ("metal1_space", "metal1_stub", "gate_bar"))
-    taps = bounds(r for r in rects if r.layer in TAPS)
     low = max(min(pad.y0 for pad in pads), max(strip.y1 for strip in strips) + space)
     high = max(max(pad.y1 for pad in pads), low + bar)
-    # The gate drop runs down over the right side of the guard ring, which carries no metal1 of its own.
-    right = max(taps[2] - stub, strips[-1].x1 + space)
+    last = strips[-1]
+    right = max(last.x1, (last.x0 + last.x1) // 2 + units(rules, rules["via1_size"]) // 2) + space
+    if ring:
+        # The gate drop runs down over the right side of the guard ring, which carries no metal1 of its own.
+        taps = bounds(r for r in rects if r.layer in TAPS)
+        right = max(taps[2] - stub, right)
     drop = Rect("metal1", right, low, right + stub, high)
     wiring = [Rect("metal1", pad.x0, pad.y0, pad.x1, high) for pad in pads]
     wiring.append(Rect("metal1", min(pad.x0 for pad in pads), low, drop.x1, high))
 
-    pins = [Pin("ds"[index % 2], strip.x0, strip.x1, strip.y0 + 2) for index, strip in enumerate(strips)]
-    pins.append(Pin("b", ring[0].x0, ring[0].x1, ring[0].y0 + 2))
+    pins = [Pin("ds"[index % 2], strip.x0, strip.x1, strip.y0 + 2, strip.y1) for index, strip in enumerate(strips)]
+    if ring:
+        pins.append(Pin("b", ring[0].x0, ring[0].x1, ring[0].y0 + 2))
     pins.append(Pin("g", drop.x0, drop.x1, high))
     box = (paint[0], paint[1], max(paint[2], drop.x1), max(paint[3], high))
     wells = [r for r in rects if r.layer == "nwell"]
-    return CellShape(name, rects, anchor, box, pins, wiring, bounds(wells) if wells else None)
+
+    half = stub // 2
+    keep = [Rect("metal1", min(pin.x0, pin.centre - half), box[1], max(pin.x1, pin.centre + half), box[3])
+            for pin in pins]
+    return CellShape(name, rects, box, pins, wiring, bounds(wells) if wells else None, keep, bool(ring))

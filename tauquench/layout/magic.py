@@ -50,23 +50,28 @@ def run(kit, script, folder, log_name, timeout=600):
 
 
 def read_mag(path):
-    """Paint rectangles and string properties of one .mag file."""
+    """Paint rectangles and string properties of one .mag file, in internal units (half a lambda). Magic leaves
+    out the magscale line when every coordinate falls on the lambda grid."""
     rects, properties, layer = [], {}, None
     scale = None
-    for line in Path(path).read_text().splitlines():
+    lines = Path(path).read_text().splitlines()
+    for line in lines:
+        words = line.split()
+        if words and words[0] == "magscale":
+            scale = (int(words[1]), int(words[2]))
+    if scale not in (None, (1, 2)):
+        raise MagicError(f"{path}: expected magscale 1 2 or none, found {scale}")
+    factor = 2 if scale is None else 1
+    for line in lines:
         words = line.split()
         if not words:
             continue
-        if words[0] == "magscale":
-            scale = (int(words[1]), int(words[2]))
-        elif words[0] == "<<":
+        if words[0] == "<<":
             layer = words[1]
         elif words[0] == "rect" and layer not in SKIPPED:
-            rects.append(Rect(layer, *map(int, words[1:5])))
+            rects.append(Rect(layer, *(factor * int(word) for word in words[1:5])))
         elif words[0] == "string" and layer == "properties":
             properties[words[1]] = " ".join(words[2:])
-    if scale != (1, 2):
-        raise MagicError(f"{path}: expected magscale 1 2, found {scale}")
     return rects, properties
 
 
@@ -112,8 +117,9 @@ def draw(folder, drawing, gds=True, drc_style=None):
     lines = [header(folder), f"load {name} -force", "select top cell", "tech unlock *", ""]
     lines.append("# INSTANCES")
     for instance in drawing.instances:
-        x, y = instance.x + instance.anchor[0], instance.y + instance.anchor[1]
-        lines += [f"box values {x} {y} {x} {y}", f"getcell {instance.cell}", f"identify {instance.name}"]
+        orientation = " v" if instance.flip else ""
+        lines += [f"getcell {instance.cell} child 0 0 parent {instance.x} {instance.y}{orientation}",
+                  f"identify {instance.name}"]
     lines.append("")
     lines.append("# PAINT")
     for layer in dict.fromkeys(rect.layer for rect in drawing.rects):

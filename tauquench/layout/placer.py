@@ -1,8 +1,12 @@
-"""Rows of devices: an ordering by shared nets, cut into rows of about equal width."""
+"""Rows of devices: NMOS rows and PMOS rows in pairs that face one channel, ordered to shorten the weighted wire
+length of the nets that set the cell's speed."""
 
+import math
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from . import spacing
 
 
 class PlacementError(Exception):
@@ -12,9 +16,17 @@ class PlacementError(Exception):
 @dataclass
 class Row:
     parts: list = field(default_factory=list)
+    kind: str = "n"  # n: NMOS and islands over a p+ strip, p: PMOS in the n-well over an n+ strip
+    flip: bool = False  # pins face up into the channel above
     height: int = 0
     width: int = 0
-    base: int = 0  # lowest edge of every device outline in the row
+    base: int = 0  # y of the edge that faces the channel
+
+
+@dataclass
+class Floorplan:
+    rows: list = None  # [[device names], ...], bottom row first
+    weights: dict = field(default_factory=dict)  # net: weight of its wire length
 
 
 def width(part):
@@ -24,6 +36,91 @@ def width(part):
 def height(part):
     return part.cell.box[3] - part.cell.box[1]
 
+
+def row_kind(part):
+    return "p" if part.kind == "p" else "n"
+
+
+def pattern(count, first):
+    """Row kinds bottom first: the rows of a pair face one channel, and rows on either side of a tap strip share
+    its kind, so the kinds run first, other, other, first, first, ..."""
+    other = "p" if first == "n" else "n"
+    return [first if (index + 1) % 4 < 2 else other for index in range(count)]
+
+
+# SPACING BETWEEN NEIGHBOURS
+
+class Spacer:
+    """Least distance between the origins of two neighbours in a row, by the kit's spacing rules; cached by cell."""
+
+    def __init__(self, rules):
+        self.rules = rules
+        self.cache = {}
+        self.shapes = {}
+
+    def _shapes(self, part, side):
+        island = part.kind not in ("n", "p")
+        key = (part.key, island, side)
+        if key not in self.shapes:
+            cell = part.cell
+            rects = list(cell.rects) + list(cell.wiring) + list(cell.keep)
+            well = ("island", side) if island else part.kind
+            nets = [well if r.layer == "nwell" else None for r in rects]
+            self.shapes[key] = spacing.Shapes(self.rules, rects, nets)
+        return self.shapes[key]
+
+    def gap(self, left, right):
+        """Origin of right less origin of left, with both cells aligned on their lower outline edge."""
+        key = (left.key, left.kind, right.key, right.kind)
+        if key not in self.cache:
+            dy = left.cell.box[1] - right.cell.box[1]
+            floor = left.cell.box[2] - right.cell.box[0]
+            self.cache[key] = spacing.offset(self._shapes(left, 0), self._shapes(right, 1).moved(0, dy), 0, floor)
+        return self.cache[key]
+
+
+def line(parts, spacer, x=0):
+    """Place parts left to right from x; returns the row."""
+    row = Row(list(parts))
+    previous = None
+    for part in row.parts:
+        if previous is None:
+            part.x = x - part.cell.box[0]
+        else:
+            part.x = previous.x + spacer.gap(previous, part)
+        previous = part
+    row.width = (previous.x + previous.cell.box[2] - x) if previous else 0
+    row.height = max((height(p) for p in row.parts), default=0)
+    return row
+
+
+def core_line(parts, gaps, x=0):
+    """The core row by outline spacing: plain, mixed (one n-well), shared (one net, bridged) or apart."""
+    row = Row(list(parts), kind="core")
+    previous = None
+    for part in row.parts:
+        if previous is not None:
+            if previous.well and part.well:
+                x += gaps["shared"] if previous.nets["b"] == part.nets["b"] else gaps["apart"]
+            else:
+                x += gaps["mixed"] if previous.well or part.well else gaps["plain"]
+        part.x = x - part.cell.box[0]
+        x += width(part)
+        previous = part
+    row.width = x
+    row.height = max((height(p) for p in row.parts), default=0)
+    return row
+
+
+def set_base(row, base):
+    """Put the row's channel edge at base: the lower edge of a row that faces down, the upper of one that faces up."""
+    row.base = base
+    for part in row.parts:
+        part.flip = row.flip
+        part.y = base + part.cell.box[1] if row.flip else base - part.cell.box[1]
+
+
+# ORDER
 
 def order(parts, supplies):
     """Greedy chain: each next part shares the most signal nets with those already placed."""
@@ -43,8 +140,203 @@ def order(parts, supplies):
     return chain
 
 
+def deal(chain, kinds):
+    """Cut the chain of each kind into that kind's rows, in order, with about equal widths."""
+    rows = [[] for _ in kinds]
+    for kind in ("n", "p"):
+        members = [part for part in chain if row_kind(part) == kind]
+        slots = [index for index, k in enumerate(kinds) if k == kind]
+        if not members:
+            continue
+        if not slots:
+            raise PlacementError(f"no row of kind {kind} for {members[0].name}")
+        total = sum(width(p) for p in members)
+        share, filled, slot = total / len(slots), 0, 0
+        for part in members:
+            if filled >= share * (slot + 1) - width(part) / 2 and slot < len(slots) - 1:
+                slot += 1
+            rows[slots[slot]].append(part)
+            filled += width(part)
+    return rows
+
+
+# COST
+
+class Model:
+    """Weighted half-perimeter wire length plus outline area, in um and um2, for rows of parts.
+    Row layouts and channel densities are memoised, so that a move costs only the rows it touches."""
+
+    def __init__(self, parts, spacer, rules, weights, ports, supplies, core=(), alpha=2.0):
+        self.parts = list(parts)
+        self.spacer = spacer
+        self.rules = rules
+        self.supplies = supplies  # {row kind: the net its tap strip carries}
+        self.alpha = alpha
+        self.grid = rules["grid"]
+        self.nets = {}
+        self.pins = []
+        for part in self.parts:
+            strap = supplies.get(row_kind(part)) if part.kind in ("n", "p") else None
+            pins = []
+            for pin in part.cell.pins:
+                net = part.nets[pin.terminal]
+                if pin.terminal in "ds" and net == strap:
+                    continue
+                if net in supplies.values() and net not in ports:
+                    continue
+                pins.append((self.nets.setdefault(net, len(self.nets)), pin.centre))
+            self.pins.append(pins)
+        names = {index: net for net, index in self.nets.items()}
+        self.weights = [weights.get(names[i], 1.0) for i in range(len(self.nets))]
+        self.ports = [names[i] in ports for i in range(len(self.nets))]
+        self.core = {}
+        for net, x in core:
+            if net in self.nets:
+                old = self.core.get(self.nets[net], (x, x))
+                self.core[self.nets[net]] = (min(old[0], x), max(old[1], x))
+        self.index = {id(part): number for number, part in enumerate(self.parts)}
+        self.pitch = rules["track"] + rules["m2space"] + rules["via1_ext"] * 2
+        self.strip = {True: 3 * rules["tap_width"], False: rules["well_gap"]}
+        self.clear = 2 * rules["channel_clearance"]
+        self.rows_seen = {}
+        self.pairs_seen = {}
+
+    def row(self, members):
+        """(width, height, {net: (low x, high x)}) of a row of part indices."""
+        found = self.rows_seen.get(members)
+        if found is not None:
+            return found
+        spans, x, previous = {}, 0, None
+        for number in members:
+            part = self.parts[number]
+            x = -part.cell.box[0] if previous is None else x + self.spacer.gap(previous, part)
+            for net, offset in self.pins[number]:
+                at = x + offset
+                old = spans.get(net)
+                spans[net] = (at, at) if old is None else (min(old[0], at), max(old[1], at))
+            previous = part
+        width_ = (x + previous.cell.box[2]) if previous else 0
+        tall = max((height(self.parts[n]) for n in members), default=0)
+        found = (width_, tall, spans)
+        if len(self.rows_seen) > 200000:
+            self.rows_seen.clear()
+        self.rows_seen[members] = found
+        return found
+
+    def tracks(self, lower, upper):
+        key = (lower, upper)
+        found = self.pairs_seen.get(key)
+        if found is not None:
+            return found
+        spans = dict(self.row(lower)[2])
+        if upper is not None:
+            for net, (x0, x1) in self.row(upper)[2].items():
+                old = spans.get(net)
+                spans[net] = (x0, x1) if old is None else (min(old[0], x0), max(old[1], x1))
+        events = []
+        for x0, x1 in spans.values():
+            events.append((x0, 1))
+            events.append((x1 + self.pitch, -1))
+        events.sort()
+        best = count = 0
+        for _, step in events:
+            count += step
+            best = max(best, count)
+        if len(self.pairs_seen) > 200000:
+            self.pairs_seen.clear()
+        self.pairs_seen[key] = best
+        return best
+
+    def cost(self, rows, kinds):
+        """(cost, area in um2, weighted length in um) of rows given as lists of parts or of part indices."""
+        keys = [tuple(self.index[id(p)] if not isinstance(p, int) else p for p in r) for r in rows]
+        layouts = [self.row(k) for k in keys]
+        y, levels = 0, []
+        for index, (width_, tall, _) in enumerate(layouts):
+            if index % 2 == 0:
+                if index:
+                    y += self.strip[kinds[index] == kinds[index - 1]]
+                y += tall
+                upper = keys[index + 1] if index + 1 < len(keys) else None
+                levels.append(y + self.clear // 2 + self.tracks(keys[index], upper) * self.pitch // 2)
+                y += self.tracks(keys[index], upper) * self.pitch + self.clear
+            else:
+                y += tall
+        y += self.strip[True]
+        top = y + self.rules["top_estimate"]
+        low_x, high_x, low_y, high_y = {}, {}, {}, {}
+        for index, (_, _, spans) in enumerate(layouts):
+            cy = levels[index // 2]
+            for net, (x0, x1) in spans.items():
+                if net in low_x:
+                    low_x[net] = min(low_x[net], x0)
+                    high_x[net] = max(high_x[net], x1)
+                    low_y[net] = min(low_y[net], cy)
+                    high_y[net] = max(high_y[net], cy)
+                else:
+                    low_x[net], high_x[net], low_y[net], high_y[net] = x0, x1, cy, cy
+        for net, (x0, x1) in self.core.items():
+            if net in low_x:
+                low_x[net] = min(low_x[net], x0)
+                high_x[net] = max(high_x[net], x1)
+                high_y[net] = top
+        length = 0.0
+        for net in low_x:
+            up = top if self.ports[net] else high_y[net]
+            length += self.weights[net] * ((high_x[net] - low_x[net]) + (up - low_y[net]))
+        widest = max(layout[0] for layout in layouts)
+        area = widest * top * self.grid * self.grid
+        length *= self.grid
+        return area + self.alpha * length, area, length
+
+
+def anneal(model, rows, kinds, rng, steps):
+    """Swaps and moves between rows of one kind, and reversals inside a row, under a cooling schedule."""
+    rows = [[model.index[id(p)] for p in r] for r in rows]
+    current = model.cost(rows, kinds)[0]
+    best_rows, best = [list(r) for r in rows], current
+    if sum(len(r) for r in rows) < 2:
+        return [[model.parts[n] for n in r] for r in best_rows]
+    temperature = current * 0.01
+    cooling = (1e-4) ** (1 / max(1, steps))
+    for _ in range(steps):
+        a = rng.randrange(len(rows))
+        if not rows[a]:
+            continue
+        same = [index for index, kind in enumerate(kinds) if kind == kinds[a]]
+        b = rng.choice(same)
+        trial = list(rows)
+        trial[a] = list(rows[a])
+        trial[b] = list(rows[b]) if b != a else trial[a]
+        i = rng.randrange(len(trial[a]))
+        move = rng.random()
+        if move < 0.4:
+            if not trial[b]:
+                continue
+            j = rng.randrange(len(trial[b]))
+            trial[a][i], trial[b][j] = trial[b][j], trial[a][i]
+        elif move < 0.75:
+            part = trial[a].pop(i)
+            trial[b].insert(rng.randrange(len(trial[b]) + 1), part)
+        elif move < 0.95:
+            j = rng.randrange(len(trial[a]))
+            i, j = min(i, j), max(i, j)
+            trial[a][i:j + 1] = trial[a][i:j + 1][::-1]
+        else:
+            trial[a], trial[b] = trial[b], trial[a]
+        value = model.cost(trial, kinds)[0]
+        if value < current or rng.random() < math.exp((current - value) / max(temperature, 1e-9)):
+            rows, current = trial, value
+            if value < best:
+                best_rows, best = [list(r) for r in trial], value
+        temperature *= cooling
+    return [[model.parts[n] for n in r] for r in best_rows]
+
+
+# ARRANGEMENT
+
 def hinted(parts, hint):
-    """Rows given by name in the hint, with parts the hint leaves out appended to the last row."""
+    """Rows given by name, bottom first; parts the names leave out join the last row of their kind."""
     by_name = {part.name: part for part in parts}
     rows, used = [], set()
     for names in hint:
@@ -58,110 +350,23 @@ def hinted(parts, hint):
                     raise PlacementError(f"floorplan places {match} twice")
                 used.add(match)
                 row.append(by_name[match])
+        if len({row_kind(p) for p in row}) > 1:
+            raise PlacementError(f"floorplan row {names} mixes NMOS and PMOS")
         rows.append(row)
-    rest = [part for part in parts if part.name not in used]
-    if rest:
-        if not rows:
-            rows.append([])
-        rows[-1].extend(rest)
-    return [row for row in rows if row]
-
-
-@dataclass
-class Spacing:
-    """Gaps between neighbouring outlines, in internal units."""
-
-    plain: int  # neither has an n-well
-    mixed: int  # one n-well
-    shared: int  # two n-wells on the same net, bridged into one
-    apart: int  # two n-wells on different nets
-
-    def between(self, left, right):
-        if left.well and right.well:
-            return self.shared if left.nets["b"] == right.nets["b"] else self.apart
-        return self.mixed if left.well or right.well else self.plain
-
-
-def span(parts, spacing):
-    return sum(width(p) for p in parts) + sum(spacing.between(a, b) for a, b in zip(parts, parts[1:]))
-
-
-def cut(chain, count, spacing):
-    """Split the chain into count rows, keeping its order, so that the widest row is as narrow as it can be."""
-    size = len(chain)
-    widths, gaps = [0], [0]
-    for index, part in enumerate(chain):
-        widths.append(widths[-1] + width(part))
-        gaps.append(gaps[-1] + (spacing.between(chain[index - 1], part) if index else 0))
-
-    def run(start, end):
-        return widths[end] - widths[start] + gaps[end] - gaps[start + 1]
-
-    best = {(0, 0): (0, None)}
-    for rows in range(1, count + 1):
-        for end in range(rows, size + 1):
-            choices = []
-            for start in range(rows - 1, end):
-                if (start, rows - 1) in best:
-                    choices.append((max(best[(start, rows - 1)][0], run(start, end)), start))
-            if choices:
-                best[(end, rows)] = min(choices)
-    groups, end = [], size
-    for rows in range(count, 0, -1):
-        start = best[(end, rows)][1]
-        groups.append(chain[start:end])
-        end = start
-    return groups[::-1]
-
-
-ORDERS = ("nets", "height")
-
-
-def arrange(parts, spacing, channel, rows=None, hint=None, supplies=(), by="nets"):
-    """Rows of the thick parts, in an order by shared nets, or by height with shared nets breaking ties.
-    rows: how many (default: the count that gives the smallest near-square outline)."""
-    chain = order(parts, set(supplies))
-    if by == "height":
-        chain.sort(key=lambda part: -height(part))
-    if hint:
-        groups = hinted(chain, hint)
-    elif rows is not None:
-        groups = cut(chain, min(rows, len(chain)), spacing)
-    else:
-        options = []
-        for count in range(1, len(chain) + 1):
-            groups = cut(chain, count, spacing)
-            wide = max(span(group, spacing) for group in groups)
-            high = sum(max(height(p) for p in group) + channel for group in groups)
-            options.append((wide * high * max(1.0, wide / high, high / wide) ** 0.5, count, groups))
-            if high > 3 * wide:
-                break
-        groups = min(options, key=lambda option: option[:2])[2]
-    return [line(group, spacing) for group in groups]
-
-
-def line(parts, spacing, x=0):
-    row = Row(list(parts))
-    previous = None
-    for part in row.parts:
-        if previous is not None:
-            x += spacing.between(previous, part)
-        part.x = x - part.cell.box[0]
-        x += width(part)
-        previous = part
-    row.width = x
-    row.height = max(height(p) for p in row.parts)
-    return row
-
-
-def set_base(row, base):
-    row.base = base
-    for part in row.parts:
-        part.y = base - part.cell.box[1]
+    rows = [row for row in rows if row]
+    for part in parts:
+        if part.name in used:
+            continue
+        home = [row for row in rows if row_kind(row[0]) == row_kind(part)]
+        if home:
+            home[-1].append(part)
+        else:
+            rows.append([part])
+    return rows
 
 
 def read_hint(path):
-    """A floorplan file: rows = [["Mdet", "Mkeep"], ["Mq1", ...]] in TOML, top row last."""
+    """A floorplan file: rows = [["Mdet", "Mkeep"], ...] bottom row first, and a [weights] table of nets."""
     path = Path(path)
     if not path.is_file():
         raise PlacementError(f"floorplan {path} does not exist")
@@ -170,6 +375,14 @@ def read_hint(path):
     except tomllib.TOMLDecodeError as error:
         raise PlacementError(f"floorplan {path} does not parse: {error}") from None
     rows = table.get("rows")
-    if not isinstance(rows, list) or not all(isinstance(r, list) and all(isinstance(n, str) for n in r) for r in rows):
+    if rows is not None and (not isinstance(rows, list)
+                             or not all(isinstance(r, list) and all(isinstance(n, str) for n in r) for r in rows)):
         raise PlacementError(f"floorplan {path}: rows must be a list of lists of device names")
-    return rows
+    weights = table.get("weights", {})
+    if not isinstance(weights, dict) or not all(isinstance(v, (int, float)) and not isinstance(v, bool) and v > 0
+                                                for v in weights.values()):
+        raise PlacementError(f"floorplan {path}: weights must be a table of nets with positive numbers")
+    unknown = set(table) - {"rows", "weights"}
+    if unknown:
+        raise PlacementError(f"floorplan {path}: unknown key {', '.join(sorted(unknown))}")
+    return Floorplan(rows, {net: float(v) for net, v in weights.items()})

@@ -1,7 +1,13 @@
-"""Channel routing: a metal2 track per net in the channel under each row, metal1 drops from the devices,
+"""Channel routing: metal2 tracks in the channel between two rows, metal1 drops from the devices on both sides,
 and metal3 columns between channels."""
 
 from dataclasses import dataclass, field
+
+UPPER, LOWER = "upper", "lower"
+
+
+class RoutingError(Exception):
+    pass
 
 
 @dataclass
@@ -9,7 +15,9 @@ class Drop:
     net: str
     x0: int
     x1: int
-    top: int  # absolute y that the drop reaches up to
+    end: int = 0  # absolute y of the pin end: the drop runs from its track to here
+    side: str = UPPER  # the row the pin sits in, above or below the channel
+    segment: str = ""  # the track it lands on, once the channel is routed
 
     @property
     def centre(self):
@@ -19,113 +27,279 @@ class Drop:
 @dataclass
 class Column:
     net: str
-    low: int  # channel indices it joins; below 0 are ring sides, above the last channel the top edge
+    low: int  # levels it joins: channels, ring sides, the top edge
     high: int
-    channels: set
+    levels: set
     x: int = 0
+    aim: int = 0
+    jog: bool = False  # joins the two tracks of a split net inside one channel
 
 
 @dataclass
 class Channel:
     index: int
+    level: int = 0
     drops: list = field(default_factory=list)
-    tracks: dict = field(default_factory=dict)  # net: track number, 0 nearest the row above
-    spans: dict = field(default_factory=dict)  # net: (x0, x1) of its metal2
+    tracks: dict = field(default_factory=dict)  # segment: track number, 0 nearest the row above
+    spans: dict = field(default_factory=dict)  # segment: (x0, x1) of its metal2
+    owner: dict = field(default_factory=dict)  # segment: net
     count: int = 0
+    pitch: int = 0
     top: int = 0  # y of the upper edge of track 0
 
-    def centre(self, rules, net):
-        return self.top - rules["track"] // 2 - self.tracks[net] * (rules["track"] + rules["m2space"])
+    def centre(self, rules, segment):
+        return self.top - rules["track"] // 2 - self.tracks[segment] * self.pitch
+
+    def segments_of(self, net):
+        return [segment for segment, owner in self.owner.items() if owner == net]
 
     @property
     def nets(self):
         return list(dict.fromkeys(drop.net for drop in self.drops))
 
+    @property
+    def two_sided(self):
+        return len({drop.side for drop in self.drops}) > 1
+
     def height(self, rules):
-        return self.count * (rules["track"] + rules["m2space"]) - rules["m2space"] if self.count else 0
+        return self.count * self.pitch - (self.pitch - rules["track"]) if self.count else 0
 
 
-def columns(channels, rings, ports, top, span, rules):
-    """A column for each net in more than one channel, on a ring, or a port; placed on a pitch near its drops."""
+def pad_extent(drop, rules):
+    half = rules["via1"] // 2
+    return min(drop.x0, drop.centre - half), max(drop.x1, drop.centre + half)
+
+
+# SPLITTING
+
+def constraints(channel, rules, names):
+    """Edges (above, below) between track names: an upper pin over a lower pin of another net, closer than metal1
+    spacing, needs its track higher."""
+    space = rules["metal1_space"]
+    upper = [(names[id(d)], *pad_extent(d, rules)) for d in channel.drops if d.side == UPPER]
+    lower = [(names[id(d)], *pad_extent(d, rules)) for d in channel.drops if d.side == LOWER]
+    edges = set()
+    for above, a0, a1 in upper:
+        for below, b0, b1 in lower:
+            if above != below and b0 < a1 + space and a0 < b1 + space:
+                edges.add((above, below))
+    return edges
+
+
+def cycle_members(nodes, edges):
+    """Nodes on a cycle, by Tarjan's strongly connected components."""
+    after = {node: [] for node in nodes}
+    for a, b in edges:
+        after[a].append(b)
+    index, low, stack, on, found, counter = {}, {}, [], set(), set(), [0]
+
+    def visit(start):
+        work = [(start, iter(after[start]))]
+        index[start] = low[start] = counter[0]
+        counter[0] += 1
+        stack.append(start)
+        on.add(start)
+        while work:
+            node, children = work[-1]
+            for child in children:
+                if child not in index:
+                    index[child] = low[child] = counter[0]
+                    counter[0] += 1
+                    stack.append(child)
+                    on.add(child)
+                    work.append((child, iter(after[child])))
+                    break
+                if child in on:
+                    low[node] = min(low[node], index[child])
+            else:
+                work.pop()
+                if work:
+                    low[work[-1][0]] = min(low[work[-1][0]], low[node])
+                if low[node] == index[node]:
+                    group = []
+                    while True:
+                        member = stack.pop()
+                        on.discard(member)
+                        group.append(member)
+                        if member == node:
+                            break
+                    if len(group) > 1:
+                        found.update(group)
+
+    for node in sorted(nodes):
+        if node not in index:
+            visit(node)
+    return found
+
+
+def split(channel, rules):
+    """Give every drop its track name; a net on a cycle of constraints gets one track per side. Returns the nets
+    that were split."""
+    names = {id(drop): drop.net for drop in channel.drops}
+    parted = set()
+    while True:
+        edges = constraints(channel, rules, names)
+        looped = cycle_members(set(names.values()), edges)
+        if not looped:
+            break
+        degree = {}
+        for a, b in edges:
+            if a in looped and b in looped:
+                degree[a] = degree.get(a, 0) + 1
+                degree[b] = degree.get(b, 0) + 1
+        worst = max(sorted(looped), key=lambda name: degree.get(name, 0))
+        net = next(d.net for d in channel.drops if names[id(d)] == worst)
+        if net in parted:
+            raise RoutingError(f"channel {channel.index}: cannot order the tracks of {net}")
+        parted.add(net)
+        for drop in channel.drops:
+            if drop.net == net:
+                names[id(drop)] = f"{net}/{drop.side}"
+    for drop in channel.drops:
+        drop.segment = names[id(drop)]
+        channel.owner[drop.segment] = drop.net
+    channel.edges = constraints(channel, rules, names)
+    return parted
+
+
+# COLUMNS
+
+def columns(channels, rings, ports, top, span, rules, levels_of=None):
+    """A column for each net in more than one channel, on a ring, or a port, and a jog for each split net that no
+    column passes; each is put on a pitch as near to its drops as it can go.
+    rings: {net: level of the ring side it lands on}; top: level of the top edge."""
     found = {}
     for channel in channels:
         for net in channel.nets:
-            found.setdefault(net, set()).add(channel.index)
+            found.setdefault(net, set()).add(channel.level)
     wanted = {}
     for net, where in found.items():
         ends = set(where) | ({rings[net]} if net in rings else set()) | ({top} if net in ports else set())
         if len(ends) > 1:
             wanted[net] = Column(net, min(ends), max(ends), set(where))
     for net in [*ports, *rings]:
-        if net not in wanted and (net not in found or net in rings):
-            ends = ({rings[net]} if net in rings else set()) | ({top} if net in ports else set())
+        if net not in wanted:
+            ends = ({rings[net]} if net in rings else set()) | ({top} if net in ports else set()) | found.get(net, set())
             wanted[net] = Column(net, min(ends), max(ends), found.get(net, set()))
+    jogs = []
+    for channel in channels:
+        for net in channel.parted:
+            column = wanted.get(net)
+            if column is None or not column.low <= channel.level <= column.high:
+                jogs.append(Column(net, channel.level, channel.level, {channel.level}, jog=True))
 
     pitch = rules["column"] + rules["m3space"]
     low, high = span
-    slots = list(range(low, high + 1, pitch))
-    if not slots:
-        slots = [low]
-    placed = []
 
     def preferred(column):
-        xs = sorted(drop.centre for channel in channels for drop in channel.drops if drop.net == column.net)
+        xs = sorted(drop.centre for channel in channels for drop in channel.drops
+                    if drop.net == column.net and channel.level in column.levels)
+        if column.jog:
+            channel = next(c for c in channels if c.level == column.low)
+            sides = [[d.centre for d in channel.drops if d.net == column.net and d.side == side]
+                     for side in (UPPER, LOWER)]
+            ends = [min(sides[0]), max(sides[0]), min(sides[1]), max(sides[1])]
+            ends.sort()
+            return (ends[1] + ends[2]) // 2
         return xs[len(xs) // 2] if xs else (low + high) // 2
 
-    for column in sorted(wanted.values(), key=lambda c: (-(c.high - c.low), c.net)):
-        aim = preferred(column)
+    placed = []
+    ordered = sorted(wanted.values(), key=lambda c: (-(c.high - c.low), c.net)) + sorted(jogs, key=lambda c: c.net)
+    for column in ordered:
+        column.aim = preferred(column)
         clashes = [other.x for other in placed if other.low <= column.high and column.low <= other.high]
-        free = [x for x in slots if all(abs(x - other) >= pitch for other in clashes)]
-        while not free:
-            slots.append(slots[-1] + pitch)
-            free = [x for x in slots if all(abs(x - other) >= pitch for other in clashes)]
-        column.x = min(free, key=lambda x: (abs(x - aim), x))
+        column.x = free_slot(column.aim, clashes, pitch, low, high)
         placed.append(column)
-    return wanted
+    return wanted, jogs
 
 
-def pack(channel, wanted, rules):
-    """Left-edge packing of the channel's nets onto tracks."""
+def free_slot(aim, taken, pitch, low, high):
+    """The x nearest aim, on the pitch from low, at least a pitch from every x taken; past high only if it must."""
+    start = low + round((min(max(aim, low), high) - low) / pitch) * pitch
+    for step in range(0, 4 * (high - low) // pitch + 400):
+        for x in ((start + step * pitch, start - step * pitch) if step else (start,)):
+            if all(abs(x - other) >= pitch for other in taken):
+                return x
+    raise RoutingError("no room for a metal3 column")
+
+
+# TRACKS
+
+def pack(channel, columns_here, rules):
+    """Constrained left-edge packing: each track name on the highest track its constraints allow."""
     reach = {}
     for drop in channel.drops:
         x0, x1 = drop.centre - rules["via1_pad"], drop.centre + rules["via1_pad"]
-        old = reach.get(drop.net, (x0, x1))
-        reach[drop.net] = (min(old[0], x0), max(old[1], x1))
-    for net, column in wanted.items():
-        if channel.index in column.channels:
+        old = reach.get(drop.segment, (x0, x1))
+        reach[drop.segment] = (min(old[0], x0), max(old[1], x1))
+    for column in columns_here:
+        for segment in channel.segments_of(column.net):
             x0, x1 = column.x - rules["via2_pad"], column.x + rules["via2_pad"]
-            old = reach.get(net, (x0, x1))
-            reach[net] = (min(old[0], x0), max(old[1], x1))
-    for net, (x0, x1) in reach.items():
+            old = reach.get(segment, (x0, x1))
+            reach[segment] = (min(old[0], x0), max(old[1], x1))
+    for segment, (x0, x1) in reach.items():
         if x1 - x0 < rules["track_min"]:
             middle = (x0 + x1) // 2
-            reach[net] = (middle - rules["track_min"] // 2, middle + rules["track_min"] // 2)
-    ends = []
-    for net in sorted(reach, key=lambda n: (reach[n][0], n)):
-        x0, x1 = reach[net]
-        for number, end in enumerate(ends):
-            if end + rules["m2space"] <= x0:
-                ends[number] = x1
-                channel.tracks[net] = number
-                break
-        else:
-            channel.tracks[net] = len(ends)
-            ends.append(x1)
+            reach[segment] = (middle - rules["track_min"] // 2, middle + rules["track_min"] // 2)
+    before = {segment: set() for segment in reach}
+    for above, below in channel.edges:
+        before[below].add(above)
+    placed, ends, track = {}, [], 0
+    waiting = sorted(reach, key=lambda s: (reach[s][0], s))
+    while waiting:
+        end = None
+        for segment in list(waiting):
+            if not all(placed.get(other, track) < track for other in before[segment]):
+                continue
+            x0, x1 = reach[segment]
+            if end is None or end + rules["m2space"] <= x0:
+                placed[segment] = track
+                waiting.remove(segment)
+                end = x1
+        track += 1
+    channel.tracks = placed
     channel.spans = reach
-    channel.count = len(ends)
+    channel.count = track
+    pad = rules["via1"] + 2 * rules["via1_ext"]
+    channel.pitch = max(rules["track"], pad if channel.two_sided else 0) + rules["m2space"]
 
+
+# DRAWING
 
 def draw_channel(drawing, channel, rules):
     half = rules["track"] // 2
-    for net, (x0, x1) in channel.spans.items():
-        y = channel.centre(rules, net)
+    for segment, (x0, x1) in channel.spans.items():
+        y = channel.centre(rules, segment)
         drawing.add("metal2", x0, y - half, x1, y + half)
+    via, ext = rules["via1"] // 2, rules["via1_ext"]
+    landings, cuts = {}, {}
     for drop in channel.drops:
-        y = channel.centre(rules, drop.net)
-        via = rules["via1"] // 2
-        drawing.add("metal1", drop.x0, y - via - rules["via1_ext"], drop.x1, drop.top)
-        drawing.add("metal1", drop.centre - via, y - via - rules["via1_ext"], drop.centre + via, y + via + rules["via1_ext"])
-        drawing.add("via1", drop.centre - via, y - via, drop.centre + via, y + via)
+        y = channel.centre(rules, drop.segment)
+        if drop.side == UPPER:
+            drawing.add("metal1", drop.x0, y - via - ext, drop.x1, drop.end)
+        else:
+            drawing.add("metal1", drop.x0, drop.end, drop.x1, y + via + ext)
+        drawing.add("metal1", drop.centre - via, y - via - ext, drop.centre + via, y + via + ext)
+        landings.setdefault(drop.segment, []).append(pad_extent(drop, rules))
+        near = cuts.setdefault(drop.segment, [])
+        if all(abs(drop.centre - other) >= rules["via1_pitch"] for other in near):
+            drawing.add("via1", drop.centre - via, y - via, drop.centre + via, y + via)
+            near.append(drop.centre)
+
+    # Drops of one net from both rows can land closer than met1.2 on one track, so join them on metal1; a drop
+    # closer than the via1 pitch to another uses that one's via.
+    for segment, spans in landings.items():
+        y = channel.centre(rules, segment)
+        spans.sort()
+        start, end = spans[0]
+        for x0, x1 in spans[1:] + [(None, None)]:
+            if x0 is not None and x0 < end + rules["metal1_space"]:
+                end = max(end, x1)
+                continue
+            if (start, end) not in spans:
+                drawing.add("metal1", start, y - via - ext, end, y + via + ext)
+            if x0 is not None:
+                start, end = x0, x1
 
 
 def draw_column(drawing, column, low, high, stops, rules):

@@ -43,7 +43,7 @@ class Instance:
     name: str
     x: int  # where the cell's origin lands
     y: int
-    anchor: tuple  # the cell's FIXED_BBOX (or bounding box) lower-left, which Magic's getcell puts on the box
+    flip: bool = False  # mirrored about the x axis
 
 
 @dataclass

@@ -1,0 +1,84 @@
+import pytest
+
+from tauquench import kits
+from tauquench.layout import build, router
+from tauquench.layout.router import LOWER, UPPER, Column, Drop
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return build.internal(kits.load("sky130", pdk_root="unused", check_paths=False).table["layout"])
+
+
+def channel_of(*drops, level=0):
+    channel = router.Channel(level, level=level)
+    channel.drops = [Drop(net, x, x + 46, side=side) for net, x, side in drops]
+    return channel
+
+
+def test_crossing_nets_split_one_of_them(rules):
+    channel = channel_of(("a", 0, UPPER), ("b", 0, LOWER), ("b", 400, UPPER), ("a", 400, LOWER))
+    parted = router.split(channel, rules)
+    assert len(parted) == 1
+    net = parted.pop()
+    assert set(channel.segments_of(net)) == {f"{net}/upper", f"{net}/lower"}
+    assert not router.cycle_members(set(channel.owner), channel.edges)
+
+
+def test_pins_apart_by_the_metal1_space_are_no_constraint(rules):
+    space = rules["metal1_space"]
+    half = rules["via1"] // 2
+    edge = 2 * half + space  # via pads wider than the 46-unit strips
+    touching = channel_of(("a", 0, UPPER), ("b", edge - 1, LOWER))
+    router.split(touching, rules)
+    assert touching.edges == {("a", "b")}
+    apart = channel_of(("a", 0, UPPER), ("b", edge, LOWER))
+    router.split(apart, rules)
+    assert apart.edges == set()
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_tracks_follow_the_constraints_in_either_order(rules, order):
+    drops = [("a", 0, UPPER), ("b", 0, LOWER), ("c", 600, UPPER), ("a", 600, LOWER)]
+    channel = channel_of(*(drops if order == 0 else drops[::-1]))
+    assert not router.split(channel, rules)
+    router.pack(channel, [], rules)
+    assert channel.tracks["c"] < channel.tracks["a"] < channel.tracks["b"]
+    assert channel.count == 3 and channel.pitch == rules["via1"] + 2 * rules["via1_ext"] + rules["m2space"]
+
+
+def test_one_sided_channel_packs_nets_that_do_not_overlap_on_one_track(rules):
+    channel = channel_of(("a", 0, UPPER), ("a", 300, UPPER), ("b", 800, UPPER))
+    router.split(channel, rules)
+    router.pack(channel, [], rules)
+    assert channel.count == 1 and channel.pitch == rules["track"] + rules["m2space"]
+
+
+def test_a_split_net_without_a_column_gets_a_jog(rules):
+    channel = channel_of(("a", 0, UPPER), ("b", 0, LOWER), ("b", 400, UPPER), ("a", 400, LOWER))
+    channel.parted = router.split(channel, rules)
+    net = next(iter(channel.parted))
+    wanted, jogs = router.columns([channel], {}, [], 5, (0, 1000), rules)
+    assert [(j.net, j.low, j.high, j.jog) for j in jogs] == [(net, 0, 0, True)]
+    other = channel_of(("a", 0, UPPER), level=1)
+    other.parted = set()
+    channel.parted = {"a"}
+    wanted, jogs = router.columns([channel, other], {}, [], 5, (0, 1000), rules)
+    assert "a" in wanted and not [j for j in jogs if j.net == "a"]
+
+
+def test_free_slot_takes_the_nearest_pitch_and_goes_past_the_end_if_it_must():
+    assert router.free_slot(130, [], 64, 0, 640) == 128
+    assert router.free_slot(130, [128], 64, 0, 640) in (64, 192)
+    taken = list(range(0, 641, 64))
+    assert router.free_slot(600, taken, 64, 0, 640) == 704
+
+
+def test_columns_that_share_levels_keep_the_pitch(rules):
+    one = channel_of(("a", 100, UPPER), ("b", 110, UPPER), level=0)
+    two = channel_of(("a", 100, UPPER), ("b", 110, UPPER), level=1)
+    for channel in (one, two):
+        channel.parted = router.split(channel, rules)
+    wanted, _ = router.columns([one, two], {}, [], 5, (0, 2000), rules)
+    assert abs(wanted["a"].x - wanted["b"].x) >= rules["column"] + rules["m3space"]
+    assert isinstance(wanted["a"], Column)
