@@ -175,8 +175,9 @@ def test_capacitor_fingers_are_placed_apart_except_in_a_ring(kit):
             "XMn VSS A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=2\n"
             "XMi B A B B sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=2\n.ends\n")
     parts, specs = devices.plan(netlist.parse(text), kit)
-    assert [p.name for p in parts] == ["XMc_0", "XMc_1", "XMc_2", "XMn_0", "XMn_1", "XMi"]
-    assert specs[parts[0].key][1]["nf"] == 1 and specs[parts[-1].key][1]["nf"] == 2
+    assert [p.name for p in parts] == ["XMc_0", "XMc_1", "XMn", "XMi"]
+    assert [specs[p.key][1]["nf"] for p in parts] == [2, 1, 2, 2]
+    assert specs[parts[0].key][1]["w"] == specs[parts[1].key][1]["w"] == pytest.approx(2)
 
 
 def test_only_core_devices_and_thick_pmos_off_the_supply_keep_a_ring(kit):
@@ -212,6 +213,18 @@ def test_cell_shape_finds_fingers_gate_and_ring(tmp_path, table, rules, guard):
     assert all(pin.high > pin.top for pin in cell.pins[:3])
 
 
+@pytest.mark.parametrize("surround, pieces", [(36, 2), (37, 0)])
+def test_hvi_is_widened_past_a_pmos_well_closer_than_it_grows(tmp_path, table, surround, pieces):
+    text = fake_mag("thick_pmos", 0.42, 0.5, 1, 0).replace("rect -144 -78 144 78",
+                                                           f"rect {-108 - surround} -78 {108 + surround} 78")
+    path = tmp_path / "cell.mag"
+    path.write_text(text)
+    cell = devices.shape(path, "cell", table)
+    assert len(cell.hvi) == pieces
+    for piece in cell.hvi:
+        assert piece.x1 - piece.x0 == 168 and piece.y1 - piece.y0 >= 168
+
+
 def test_cell_shape_refuses_a_cell_without_gate_contacts(tmp_path, table):
     text = fake_mag("thick_nmos", 2, 0.5, 1, 0).replace("<< polycont >>", "<< poly >>")
     path = tmp_path / "cell.mag"
@@ -232,15 +245,18 @@ def test_mag_without_magscale_is_in_lambda(tmp_path):
 
 # PLACEMENT
 
-def test_row_kinds_pair_around_each_strip():
-    assert placer.pattern(6, "n") == ["n", "p", "p", "n", "n", "p"]
-    assert placer.pattern(3, "p") == ["p", "n", "n"]
+def test_rows_on_either_side_of_a_strip_share_its_kind():
+    found = placer.sequences(5)
+    assert len(found) == 2 ** 3 and ["n", "p", "p", "n", "n"] in found
+    for kinds in found:
+        assert kinds[1] == kinds[2] and kinds[3] == kinds[4]
+    assert placer.sequences(3, ("p",)) == [["p", "p", "p"]]
 
 
 def test_rows_are_dealt_by_kind_in_chain_order(kit, tmp_path):
     parts = fake_parts(kit, tmp_path, netlist.read(CASES / "large.spice"))
     thick = [p for p in parts if p.thick]
-    kinds = placer.pattern(4, "n")
+    kinds = ["n", "p", "p", "n"]
     rows = placer.deal(thick, kinds)
     assert sorted(p.name for r in rows for p in r) == sorted(p.name for p in thick)
     for kind, row in zip(kinds, rows):
@@ -287,7 +303,7 @@ def test_weights_steer_the_cost_and_annealing_never_worsens_it(kit, table, tmp_p
     rules = build.internal(table)
     spacer = placer.Spacer(spacing.load(table))
     supplies = {"n": "VSS", "p": "VDDH"}
-    kinds = placer.pattern(4, "n")
+    kinds = ["n", "p", "p", "n"]
     rows = placer.deal(placer.order(thick, set(supplies.values())), kinds)
     plain = placer.Model(thick, spacer, rules, {}, circuit.ports, supplies)
     heavy = placer.Model(thick, spacer, rules, {"det": 10.0}, circuit.ports, supplies)

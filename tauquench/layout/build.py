@@ -162,9 +162,9 @@ def compose(circuit, parts, table, rows=None, spacer=None):
     top_row = core_row(core, rules, (ground, thick_supply, core_supply))
     if thick:
         if rows is None:
-            kinds = placer.pattern(default_count(thick), "n" if any(p.kind != "p" for p in thick) else "p")
-            if not any(p.kind == "p" for p in thick):
-                kinds = ["n"] * len(kinds)
+            present = sorted({placer.row_kind(p) for p in thick})
+            kinds = next(k for k in placer.sequences(max(default_count(thick), len(present)), present)
+                         if set(k) == set(present))
             chain = placer.order(thick, set(supplies.values()))
             rows = [[p.name for p in r] for r in placer.deal(chain, kinds) if r]
         lines = [placer.line(r, spacer) for r in placer.hinted(thick, rows)]
@@ -232,9 +232,10 @@ def compose(circuit, parts, table, rows=None, spacer=None):
 
     def row_shapes(index):
         line = lines[index]
-        rects = [part.to_top(r) for part in line.parts for r in list(part.cell.rects) + list(part.cell.wiring)]
+        drawn = [(part, r) for part in line.parts for r in part.cell.rects + part.cell.wiring + part.cell.hvi]
+        rects = [part.to_top(r) for part, r in drawn]
         nets = [(("island", part.name) if part.kind == "island" else thick_supply) if r.layer == "nwell" else None
-                for part in line.parts for r in list(part.cell.rects) + list(part.cell.wiring)]
+                for part, r in drawn]
         if index in row_well:
             rects.append(Rect("nwell", *row_well[index]))
             nets.append(thick_supply)
@@ -508,8 +509,9 @@ def default_count(parts):
 
 
 def search(circuit, parts, table, floorplan=None, rows=None, steps=None, seed=1):
-    """Rows by annealing: a short run for each row count near the rough square and each kind at the bottom, a long
-    run for the two best, and the plan of the better of those by outline area and weighted routed length."""
+    """Rows by annealing: every kind sequence of row counts near the rough square, the most even of them by width
+    each with a short run, the two best of those with a long run, and the better plan of the two by outline area
+    and weighted routed length."""
     weights = floorplan.weights if floorplan else {}
     if floorplan and floorplan.rows:
         return compose(circuit, parts, table, rows=floorplan.rows)
@@ -525,31 +527,34 @@ def search(circuit, parts, table, floorplan=None, rows=None, steps=None, seed=1)
                  for pin in part.cell.pins]
     model = placer.Model(thick, spacer, rules, weights, circuit.ports, supplies, core_pins)
     if steps is None:
-        steps = 300 * len(thick)
+        steps = 250 * len(thick)
     guess = default_count(thick)
     counts = [rows] if rows else sorted({max(2, guess + d) for d in (-2, -1, 0, 1, 2)})
-    present = {placer.row_kind(p) for p in thick}
-    firsts = ["n", "p"] if present == {"n", "p"} else sorted(present)
+    totals = {kind: sum(placer.width(p) for p in thick if placer.row_kind(p) == kind) for kind in ("n", "p")}
+    widest = max(placer.width(p) for p in thick)
+    even = []
+    for count in counts:
+        for kinds in placer.sequences(count):
+            if any(totals[kind] and kind not in kinds for kind in totals):
+                continue
+            width = max([widest] + [totals[kind] / kinds.count(kind) for kind in totals if totals[kind]])
+            even.append((width * count, kinds))
+    if not even:
+        raise placer.PlacementError("no row count gives a row of each kind")
+    even.sort(key=lambda t: (t[0], t[1]))
     chain = placer.order(thick, set(supplies.values()))
     rough = []
-    for count in counts:
-        for first in firsts:
-            kinds = placer.pattern(count, first) if len(present) > 1 else [first] * count
-            if not present <= set(kinds):
-                continue
-            start = placer.deal(chain, kinds)
-            placed = placer.anneal(model, start, kinds, random.Random(seed), steps // 10)
-            rough.append((model.cost(placed, kinds)[0], count, first, kinds, placed))
-    if not rough:
-        raise placer.PlacementError("no row count gives a row of each kind")
-    rough.sort(key=lambda t: t[:3])
+    for _, kinds in even[:6]:
+        placed = placer.anneal(model, placer.deal(chain, kinds), kinds, random.Random(seed), steps // 10)
+        rough.append((model.cost(placed, kinds)[0], kinds, placed))
+    rough.sort(key=lambda t: (t[0], t[1]))
     tried = []
-    for _, count, first, kinds, placed in rough[:2]:
+    for _, kinds, placed in rough[:2]:
         placed = placer.anneal(model, placed, kinds, random.Random(seed), steps)
         names = [[p.name for p in r] for r in placed if r]
         plan = compose(circuit, parts, table, rows=names, spacer=spacer)
-        tried.append((score(plan, weights, model.alpha), count, first, plan))
-    return min(tried, key=lambda t: t[:3])[3]
+        tried.append((score(plan, weights, model.alpha), kinds, plan))
+    return min(tried, key=lambda t: (t[0], t[1]))[2]
 
 
 def score(plan, weights, alpha):

@@ -98,22 +98,24 @@ def plan(circuit, kit):
         fingers, copies = device.nf, device.m
         if fingers > 1 and device.l < rules["split_fingers_below_l"] - 1e-9:
             fingers, copies = 1, copies * device.nf
-        kind = kind_of(role, device.body, rules)
-        if fingers > 1 and device.drain == device.source and kind in ("n", "p"):
-            # A MOS capacitor's fingers are in parallel however they are drawn, so each is placed on its own.
-            fingers, copies = 1, copies * device.nf
         finger = snap(rules, device.w / device.nf)
         if finger < table["w_min"] - 1e-9:
             raise DeviceError(f"{where}: w/nf = {device.w / device.nf:g} um is below the kit's {table['w_min']:g}")
         if abs(finger * device.nf - device.w) > 0.005 * device.w:
             raise DeviceError(f"{where}: w={device.w:g} does not split into {device.nf} fingers on the grid")
         length = snap(rules, device.l)
+        kind = kind_of(role, device.body, rules)
         guard = 0 if kind in ("n", "p") else 1
-        key = f"{role}_w{finger:g}_l{length:g}_nf{fingers}_g{guard}"
-        specs[key] = (table["magic"], {"w": finger, "l": length, "nf": fingers, "m": 1, "guard": guard,
-                                       "topc": 1, "botc": 0, "viagl": 100 * guard})
-        for copy in range(copies):
-            name = device.name if copies == 1 else f"{device.name}_{copy}"
+        pieces = [fingers] * copies
+        if device.drain == device.source and kind in ("n", "p"):
+            # A MOS capacitor's fingers are in parallel however they are drawn, so it is placed in short pieces.
+            most = rules["capacitor_fingers"]
+            pieces = [size for _ in range(copies) for size in [most] * (fingers // most) + [fingers % most] if size]
+        for number, size in enumerate(pieces):
+            key = f"{role}_w{finger:g}_l{length:g}_nf{size}_g{guard}"
+            specs[key] = (table["magic"], {"w": finger, "l": length, "nf": size, "m": 1, "guard": guard,
+                                           "topc": 1, "botc": 0, "viagl": 100 * guard})
+            name = device.name if len(pieces) == 1 else f"{device.name}_{number}"
             parts.append(Part(name, device, role, key, kind))
     return parts, specs
 
@@ -143,6 +145,7 @@ class CellShape:
     well: tuple = None  # the n-well's bounds, for a PMOS
     keep: list = field(default_factory=list)  # drop and via pad columns, for spacing only
     ring: bool = False
+    hvi: list = field(default_factory=list)  # pseudo-layer pieces where Magic widens HVI past the cell's ends
 
 
 def shape(path, name, rules):
@@ -192,4 +195,28 @@ def shape(path, name, rules):
     half = stub // 2
     keep = [Rect("metal1", min(pin.x0, pin.centre - half), box[1], max(pin.x1, pin.centre + half), box[3])
             for pin in pins]
-    return CellShape(name, rects, box, pins, wiring, bounds(wells) if wells else None, keep, bool(ring))
+    return CellShape(name, rects, box, pins, wiring, bounds(wells) if wells else None, keep, bool(ring),
+                     widened(rects, rules))
+
+
+def widened(rects, rules):
+    """Where the cell's n-well ends closer to its p+ diffusion than HVI grows, Magic widens the sliver of HVI
+    beyond the well to the minimum width; those pieces, on the pseudo layer hvi."""
+    wells = [r for r in rects if r.layer == "nwell"]
+    diffusion = [r for r in rects if r.layer in ("mvpdiff", "mvpdiffc", "mvpmos")]
+    if not wells or not diffusion:
+        return []
+    grow, width = units(rules, rules["hvi_grow"]), units(rules, rules["hvi_width"])
+    well, diff = bounds(wells), bounds(diffusion)
+    low, high = diff[1] - grow, diff[3] + grow
+    if high - low < width:
+        middle = (low + high) // 2
+        low, high = middle - width // 2, middle + width // 2
+    pieces = []
+    if well[0] > diff[0] - grow:
+        sliver = (diff[0] - grow + well[0]) // 2
+        pieces.append(Rect("hvi", sliver - width // 2, low, sliver + width // 2, high))
+    if well[2] < diff[2] + grow:
+        sliver = (diff[2] + grow + well[2]) // 2
+        pieces.append(Rect("hvi", sliver - width // 2, low, sliver + width // 2, high))
+    return pieces

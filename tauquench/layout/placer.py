@@ -41,11 +41,22 @@ def row_kind(part):
     return "p" if part.kind == "p" else "n"
 
 
-def pattern(count, first):
-    """Row kinds bottom first: the rows of a pair face one channel, and rows on either side of a tap strip share
-    its kind, so the kinds run first, other, other, first, first, ..."""
-    other = "p" if first == "n" else "n"
-    return [first if (index + 1) % 4 < 2 else other for index in range(count)]
+def sequences(count, kinds=("n", "p")):
+    """Every kind sequence of count rows, bottom first, in which the rows on either side of a tap strip (the upper
+    row of one pair and the lower row of the next) share its kind; the rows of a pair face one channel and may
+    differ."""
+    found = []
+    for code in range(len(kinds) ** (1 + count // 2)):
+        picks = []
+        for _ in range(1 + count // 2):
+            picks.append(kinds[code % len(kinds)])
+            code //= len(kinds)
+        sequence = [picks[0]]
+        for index in range(1, count):
+            sequence.append(picks[(index + 1) // 2] if index % 2 else sequence[-1])
+        if sequence not in found:
+            found.append(sequence)
+    return found
 
 
 # SPACING BETWEEN NEIGHBOURS
@@ -284,52 +295,96 @@ class Model:
         for net in low_x:
             up = top if self.ports[net] else high_y[net]
             length += self.weights[net] * ((high_x[net] - low_x[net]) + (up - low_y[net]))
-        widest = max(layout[0] for layout in layouts)
+        widths = [layout[0] for layout in layouts]
+        # A soft maximum of the row widths, so that a move that narrows any wide row counts.
+        widest = (sum(w ** 8 for w in widths) / len(widths)) ** (1 / 8)
         area = widest * top * self.grid * self.grid
         length *= self.grid
         return area + self.alpha * length, area, length
 
 
+def neighbours(model):
+    """For each part index, the parts of its own row kind that share a signal net with it."""
+    members = {}
+    for number, pins in enumerate(model.pins):
+        for net, _ in pins:
+            members.setdefault(net, set()).add(number)
+    found = []
+    for number, pins in enumerate(model.pins):
+        kind = row_kind(model.parts[number])
+        near = set()
+        for net, _ in pins:
+            near |= {other for other in members[net] if row_kind(model.parts[other]) == kind}
+        near.discard(number)
+        found.append(sorted(near))
+    return found
+
+
 def anneal(model, rows, kinds, rng, steps):
-    """Swaps and moves between rows of one kind, and reversals inside a row, under a cooling schedule."""
+    """Moves next to a connected part, swaps and moves between rows of one kind, reversals inside a row and
+    swaps of whole rows, under a geometric cooling schedule that starts where most uphill moves pass."""
     rows = [[model.index[id(p)] for p in r] for r in rows]
-    current = model.cost(rows, kinds)[0]
-    best_rows, best = [list(r) for r in rows], current
     if sum(len(r) for r in rows) < 2:
-        return [[model.parts[n] for n in r] for r in best_rows]
-    temperature = current * 0.01
-    cooling = (1e-4) ** (1 / max(1, steps))
-    for _ in range(steps):
+        return [[model.parts[n] for n in r] for r in rows]
+    near = neighbours(model)
+
+    def propose(rows):
+        trial = list(rows)
+        move = rng.random()
         a = rng.randrange(len(rows))
         if not rows[a]:
-            continue
+            return None
+        i = rng.randrange(len(rows[a]))
+        number = rows[a][i]
+        if move < 0.4 and near[number]:
+            other = rng.choice(near[number])
+            b = next(index for index, r in enumerate(rows) if other in r)
+            trial[a] = list(rows[a])
+            trial[a].remove(number)
+            trial[b] = list(rows[b]) if b != a else trial[a]
+            trial[b].insert(trial[b].index(other) + rng.randrange(2), number)
+            return trial
         same = [index for index, kind in enumerate(kinds) if kind == kinds[a]]
         b = rng.choice(same)
-        trial = list(rows)
         trial[a] = list(rows[a])
         trial[b] = list(rows[b]) if b != a else trial[a]
-        i = rng.randrange(len(trial[a]))
-        move = rng.random()
-        if move < 0.4:
+        if move < 0.6:
             if not trial[b]:
-                continue
+                return None
             j = rng.randrange(len(trial[b]))
             trial[a][i], trial[b][j] = trial[b][j], trial[a][i]
-        elif move < 0.75:
-            part = trial[a].pop(i)
-            trial[b].insert(rng.randrange(len(trial[b]) + 1), part)
-        elif move < 0.95:
+        elif move < 0.8:
+            trial[a].pop(i)
+            trial[b].insert(rng.randrange(len(trial[b]) + 1), number)
+        elif move < 0.97:
             j = rng.randrange(len(trial[a]))
             i, j = min(i, j), max(i, j)
             trial[a][i:j + 1] = trial[a][i:j + 1][::-1]
         else:
             trial[a], trial[b] = trial[b], trial[a]
+        return trial
+
+    current = model.cost(rows, kinds)[0]
+    rises = []
+    for _ in range(100):
+        trial = propose(rows)
+        if trial is not None:
+            rise = model.cost(trial, kinds)[0] - current
+            if rise > 0:
+                rises.append(rise)
+    temperature = 0.2 * sum(rises) / len(rises) if rises else 1.0
+    cooling = (1e-3) ** (1 / max(1, steps))
+    best_rows, best = rows, current
+    for _ in range(steps):
+        trial = propose(rows)
+        temperature *= cooling
+        if trial is None:
+            continue
         value = model.cost(trial, kinds)[0]
-        if value < current or rng.random() < math.exp((current - value) / max(temperature, 1e-9)):
+        if value < current or rng.random() < math.exp((current - value) / temperature):
             rows, current = trial, value
             if value < best:
-                best_rows, best = [list(r) for r in trial], value
-        temperature *= cooling
+                best_rows, best = rows, value
     return [[model.parts[n] for n in r] for r in best_rows]
 
 
