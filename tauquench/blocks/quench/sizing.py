@@ -16,6 +16,11 @@ THETA = {"nmos": 0.1, "pmos": 0.5}  # 1/V, mobility degradation about the overdr
 OVERDRIVE_READ = {"thick": 1.0, "core": 0.5}  # V, as in tauquench.kits.figures
 OVERLAP_FRACTION = 0.25  # gate-drain and gate-source overlap, as a share of W*L*Cox at L = 0.5 um
 
+SUBTHRESHOLD_N = 1.4  # slope factor of the thick NMOS
+VTH_CURRENT = 100e-9  # A per square, as in tauquench.kits.figures
+DETECTOR_WIRING = 25e-15  # F on the detector gate, from the first extracted layout
+ZERO_DECAY = 1.0e-9  # s of the zeroing window left to the weak source
+
 # SPECIFICATION TARGETS USED BY THE SIZING
 DELAY_NS = 1.5
 RECHARGE_NS = 5.0
@@ -23,32 +28,37 @@ HOLD_SHORTEST_NS = 5.0
 OUT_LOAD_F = 50e-15  # maximum load on OUT, stated in the port table
 HOLD_UNITS = (1, 2, 4, 8)
 VEX_POINTS = (1.0, 2.0, 3.3)
-SHIFTER_RATIO = 3.0  # pull-down current over the core PMOS it overpowers, worst corner
+SHIFTER_RATIO = 5.0  # pull-down current over the core PMOS it overpowers, worst corner
 RECHARGE_MARGIN = 2.0
 
 # FIXED SIZES
 # Devices whose size follows from the calculation are set in size(); the rest are logic
 # and switches at near-minimum size, listed here as (w, l) in um; no length means the rated minimum.
 LOGIC = {
-    "Mpass": (4, None), "Mground": (1, None), "Mzero": (0.42, None), "Mzerosrc": (0.42, 1),
-    "Mkick": (2, 2), "Mcasc": (4, None),
-    "Mdetkeep": (0.42, 8), "Mdetpre": (2, None), "Mdetlatch": (0.42, 1),
-    "Mhitp": (4, None), "Mhitn": (0.42, 1),
-    "Menp1": (2, None), "Menp2": (2, None), "Menn1": (1, None), "Menn2": (1, None),
+    "Mpass": (4, None), "Mpassp": (1, None), "Mpassn": (1, None), "Mground": (1, None), "Mzero": (0.42, None), "Mzerosrc": (1, None), "Mzerogate": (1, None), "Mzeroweak": (0.42, 8), "Mzerotrip": (4, None), "Mzerotripn": (0.42, 4),
+    "Mzonp1": (2, None), "Mzonp2": (2, None), "Mzonn1": (1, None), "Mzonn2": (1, None),
+    "Mkick": (3, 1), "Mcasc": (8, None), "Mlevel": (10, None),
+    "Mdetkeep": (0.42, 3), "Mdetpre": (2, None), "Mdetlatch": (0.42, 1),
+    "Mhitp": (8, None), "Mhitn": (1, None),
+    "Menp1": (4, None), "Menp2": (4, None), "Menn1": (1, None), "Menn2": (1, None),
     "Mqp": (10, None), "Mqn": (10, None),
     "Mtrst1": (1, None), "Mtrst2": (2, None),
     "Msw1a": (2, None), "Msw1b": (2, None), "Msw2": (2, None), "Msw4a": (4, None), "Msw4b": (4, None),
     "Mtip": (1, None), "Mtin": (1, None), "Mhep": (1, None), "Mhen": (0.5, None),
-    "Mqbp1": (1, None), "Mqbp2": (1, None), "Mqbp3": (1, None),
+    "Mqbp1": (2, None), "Mqbp2": (2, None), "Mqbp3": (2, None),
     "Mqbn1": (3, None), "Mqbn2": (3, None), "Mqbn3": (3, None),
     "Msetp1": (1, None), "Msetp2": (1, None), "Msetn1": (1, None), "Msetn2": (1, None),
-    "Mrlp1": (2, None), "Mrlp2": (2, None), "Mrln1": (2, None), "Mrln2": (2, None),
-    "Mrbp1": (1, None), "Mrbp2": (1, None), "Mrbn1": (1, None), "Mrbn2": (1, None),
+    "Mrlp1": (4, None), "Mrlp2": (4, None), "Mrln1": (4, None), "Mrln2": (4, None),
+    "Mrbp1": (2, None), "Mrbp2": (2, None), "Mrbn1": (2, None), "Mrbn2": (2, None),
     "Mpwp": (1, None), "Mpwn": (0.42, 2), "Mpwcap": (2, 4),
     "Mpw2p": (1, None), "Mpw2n": (0.5, None), "Mpw3p": (1, None), "Mpw3n": (0.5, None),
     "Mlspa": (0.42, None), "Mlspb": (0.42, None), "Moutn": (1, None),
 }
 MAX_FINGER_WIDTH = 5.0  # um; wider devices are split into fingers for the layout
+
+
+def thermal_voltage(celsius: float) -> float:
+    return 8.617e-5 * (celsius + 273.15)
 
 
 class SizingError(Exception):
@@ -158,23 +168,32 @@ def size(kit_name: str, root: Path | None = None) -> Design:
     w_kick, l_kick = design.devices["Mkick"]["w"], design.devices["Mkick"]["l"]
     c_gate = dev.gate_cap("thick", w_det, l_det) * (1 + 2 * OVERLAP_FRACTION)
     c_kick = dev.gate_cap("thick", w_kick, l_kick)
-    c_g = c_couple + c_gate + 0.3 * c_kick
+    c_g = c_couple + c_gate + 0.3 * c_kick + DETECTOR_WIRING
     ratio = c_couple / c_g
     say(f"  coupling {w_cc:g}/{l_cc:g} PMOS cap = {c_couple * 1e15:.0f} fF, detector gate {c_gate * 1e15:.0f} fF,"
-        f" kick cap off {0.3 * c_kick * 1e15:.0f} fF: ratio {ratio:.2f}")
-    corner = "ss_cold"
-    w_zs, l_zs = design.devices["Mzerosrc"]["w"], design.devices["Mzerosrc"]["l"]
-    i_zero = dev.saturation("thick_pmos", corner, w_zs, l_zs, vddh[corner])
-    v_zero = dev.vth("thick_nmos", corner) + math.sqrt(2 * i_zero / (dev.beta("thick_nmos", corner) * w_det / l_det))
-    kick = c_kick * (vddh[corner] - v_zero - dev.vth("thick_nmos", corner)) / (c_g + c_kick)
+        f" kick cap off {0.3 * c_kick * 1e15:.0f} fF, wiring {DETECTOR_WIRING * 1e15:.0f} fF: ratio {ratio:.2f}")
+    say(f"  zeroing: the detector is diode-connected, driven hard, then left for {ZERO_DECAY * 1e9:g} ns on the weak"
+        f" source, so it ends near C*n*Ut/t; the kick cap then lowers the gate")
     plateau = 1.0 - rs * i_release
     step = ratio * plateau
-    overdrive = v_zero - kick + step - dev.vth("thick_nmos", corner)
-    i_det = dev.saturation("thick_nmos", corner, w_det, l_det, dev.vth("thick_nmos", corner) + overdrive)
-    say(f"  {corner}: zeroing current {i_zero * 1e6:.0f} uA sets the gate at {v_zero:.2f} V, kick {kick * 1e3:.0f} mV")
-    say(f"  {corner}, VEX = 1.0 V: anode plateau {plateau:.2f} V lifts the gate {step:.2f} V,"
-        f" overdrive {overdrive:.2f} V, detector current {i_det * 1e6:.0f} uA")
-    design.figures["detector_overdrive_v"] = round(overdrive, 3)
+    for corner in ("ss_cold", "tt", "ss_hot", "ff_hot"):
+        vth = dev.vth("thick_nmos", corner)
+        slope = SUBTHRESHOLD_N * thermal_voltage(corners[corner]["temp"])
+        w_weak, l_weak = design.devices["Mzeroweak"]["w"], design.devices["Mzeroweak"]["l"]
+        i_weak = dev.saturation("thick_pmos", corner, w_weak, l_weak, vddh[corner])
+        i_end = max(c_g * slope / ZERO_DECAY, i_weak)
+        i_vth = VTH_CURRENT * w_det / l_det
+        v_zero = vth + slope * math.log(i_end / i_vth)
+        kick = c_kick * max(vddh[corner] - v_zero - vth, 0.0) / (c_g + c_kick)
+        rest = v_zero - kick
+        armed = i_vth * math.exp((rest - vth) / slope)
+        overdrive = rest + step - vth
+        say(f"  {corner}: zero at {i_end * 1e6:.1f} uA, gate {v_zero:.2f} V, kick {kick * 1e3:.0f} mV, rest"
+            f" {rest - vth:+.2f} V from Vth, armed detector current {armed * 1e9:.0f} nA,"
+            f" overdrive after the plateau step {overdrive:.2f} V")
+        design.figures[f"detector_overdrive_v_{corner}"] = round(overdrive, 3)
+        design.figures[f"detector_armed_na_{corner}"] = round(armed * 1e9, 2)
+    say(f"  VEX = 1.0 V: the anode plateau {plateau:.2f} V lifts the gate by {step:.2f} V")
 
     # ANODE NODE
     c_anode = cj + c_couple * (c_gate / (c_couple + c_gate)) + 15e-15
@@ -189,7 +208,7 @@ def size(kit_name: str, root: Path | None = None) -> Design:
         say(f"  {corner}: stack pulls ANODE to about VDDH - 1.2 Vtn = {top:.2f} V, above VEX = 1.0 V by {top - 1.0:.2f} V")
     w_keep = kit.device("thick_nmos")["w_min"]
     corner = "ss_cold"
-    l_keep = 20.0
+    l_keep = 4.0
     i_keep = dev.saturation("thick_nmos", corner, w_keep, l_keep, vddl[corner])
     design.put("Mkeep", w_keep, l_keep)
     say(f"  keeper {w_keep:g}/{l_keep:g}, gate on VDDL, saturated: {i_keep * 1e9:.0f} nA at {corner},"
@@ -220,10 +239,10 @@ def size(kit_name: str, root: Path | None = None) -> Design:
     # HOLD TIMER
     say("HOLD TIMER")
     corner = "tt"
-    w_src, l_src = 0.42, 2.0
+    w_src, l_src = 0.42, 1.0
     i_src = dev.saturation("thick_pmos", corner, w_src, l_src, vddh[corner])
     v_trip = 0.45 * vddh[corner]
-    c_parasitic = 20e-15
+    c_parasitic = 50e-15
     c_unit = i_src * HOLD_SHORTEST_NS * 1e-9 / v_trip
     if c_unit < 2 * c_parasitic:
         raise SizingError(f"timer unit {c_unit * 1e15:.0f} fF is too close to the node's parasitics")
@@ -305,6 +324,7 @@ def check_ratio(hand: float, simulated: float, low: float = 0.67, high: float = 
 PMOS_NAMES = {
     "Mzerosrc", "Mdetkeep", "Mdetpre", "Mhitp", "Menp1", "Menp2", "Mqp", "Mtip", "Mhep", "Mqbp1", "Mqbp2", "Mqbp3", "Msetp1", "Msetp2",
     "Mrlp1", "Mrlp2", "Mrbp1", "Mrbp2", "Mpwp", "Mpw2p", "Mpw3p", "Mcouple", "Mtsrc", "Mcap0",
+    "Mzerogate", "Mzerotrip", "Mzeroweak", "Mzonp1", "Mzonp2", "Mpassp",
     "Mcap1", "Mcap2", "Mcap4",
 }
 CORE_NAMES = {"Mlspa", "Mlspb", "Moutn", "Moutp"}
