@@ -213,18 +213,6 @@ def test_cell_shape_finds_fingers_gate_and_ring(tmp_path, table, rules, guard):
     assert all(pin.high > pin.top for pin in cell.pins[:3])
 
 
-@pytest.mark.parametrize("surround, pieces", [(36, 2), (37, 0)])
-def test_hvi_is_widened_past_a_pmos_well_closer_than_it_grows(tmp_path, table, surround, pieces):
-    text = fake_mag("thick_pmos", 0.42, 0.5, 1, 0).replace("rect -144 -78 144 78",
-                                                           f"rect {-108 - surround} -78 {108 + surround} 78")
-    path = tmp_path / "cell.mag"
-    path.write_text(text)
-    cell = devices.shape(path, "cell", table)
-    assert len(cell.hvi) == pieces
-    for piece in cell.hvi:
-        assert piece.x1 - piece.x0 == 168 and piece.y1 - piece.y0 >= 168
-
-
 def test_cell_shape_refuses_a_cell_without_gate_contacts(tmp_path, table):
     text = fake_mag("thick_nmos", 2, 0.5, 1, 0).replace("<< polycont >>", "<< poly >>")
     path = tmp_path / "cell.mag"
@@ -281,7 +269,9 @@ def test_floorplan_file_is_read_or_refused(tmp_path):
     plan = placer.read_hint(good)
     assert plan.rows == [["XMn1", "XMp1"], ["XMcap"]] and plan.weights == {"det_g": 10.0, "hit": 2.5}
     assert placer.read_hint(_write(tmp_path, "weights.toml", "[weights]\ndet = 1\n")).rows is None
+    assert placer.read_hint(_write(tmp_path, "bottom.toml", 'bottom = ["ANODE"]\n')).bottom == ["ANODE"]
     for text, says in (("rows = [[XMn1]]\n", "does not parse"), ('rows = "XMn1"\n', "list of lists"),
+                       ('bottom = "ANODE"\n', "list of port names"),
                        ("[weights]\ndet = -1\n", "positive"), ('[weights]\ndet = "x"\n', "positive"),
                        ("[weights]\ndet = true\n", "positive"), ("order = 1\n", "unknown key")):
         with pytest.raises(placer.PlacementError, match=says):
@@ -446,3 +436,22 @@ def test_tracks_never_overlap_and_upper_pins_land_higher(composed, rules):
 def test_short_rows_take_given_names(composed):
     _, _, plan = composed("small", rows=(("XMn1", "XMn2"), ("XMp1", "XMp2"), ("XMcap",)))
     assert [[p.name for p in row.parts] for row in plan.rows[:3]] == [["XMn1", "XMn2"], ["XMp1", "XMp2"], ["XMcap"]]
+
+
+def test_a_port_on_the_lower_edge_is_labelled_there(composed):
+    circuit, _, plan = composed("small", bottom=("IN",))
+    label = next(label for label in plan.drawing.labels if label.text == "IN")
+    others = [label for label in plan.drawing.labels if label.port and label.text != "IN"]
+    assert label.rect.y0 < plan.outer[1] < plan.inner[1] < min(other.rect.y0 for other in others)
+    with pytest.raises(build.LayoutError, match="not ports"):
+        composed("small", bottom=("nowhere",))
+
+
+def test_search_gives_the_same_rows_in_one_process_or_two(kit, table, tmp_path):
+    circuit = netlist.read(CASES / "small.spice")
+    parts = fake_parts(kit, tmp_path, circuit)
+    floorplan = placer.Floorplan(weights={"mid": 3.0}, bottom=["IN"])
+    one = build.search(circuit, parts, table, floorplan, steps=300, jobs=1)
+    rows = [[p.name for p in row.parts] for row in one.rows]
+    two = build.search(circuit, parts, table, floorplan, steps=300, jobs=2)
+    assert [[p.name for p in row.parts] for row in two.rows] == rows

@@ -58,12 +58,12 @@ def test_a_split_net_without_a_column_gets_a_jog(rules):
     channel = channel_of(("a", 0, UPPER), ("b", 0, LOWER), ("b", 400, UPPER), ("a", 400, LOWER))
     channel.parted = router.split(channel, rules)
     net = next(iter(channel.parted))
-    wanted, jogs = router.columns([channel], {}, [], 5, (0, 1000), rules)
+    wanted, jogs = router.columns([channel], {}, {}, (0, 1000), rules)
     assert [(j.net, j.low, j.high, j.jog) for j in jogs] == [(net, 0, 0, True)]
     other = channel_of(("a", 0, UPPER), level=1)
     other.parted = set()
     channel.parted = {"a"}
-    wanted, jogs = router.columns([channel, other], {}, [], 5, (0, 1000), rules)
+    wanted, jogs = router.columns([channel, other], {}, {}, (0, 1000), rules)
     assert "a" in wanted and not [j for j in jogs if j.net == "a"]
 
 
@@ -79,6 +79,14 @@ def test_columns_that_share_levels_keep_the_pitch(rules):
     two = channel_of(("a", 100, UPPER), ("b", 110, UPPER), level=1)
     for channel in (one, two):
         channel.parted = router.split(channel, rules)
-    wanted, _ = router.columns([one, two], {}, [], 5, (0, 2000), rules)
+    wanted, _ = router.columns([one, two], {}, {}, (0, 2000), rules)
     assert abs(wanted["a"].x - wanted["b"].x) >= rules["column"] + rules["m3space"]
     assert isinstance(wanted["a"], Column)
+
+
+def test_a_port_column_runs_to_its_own_edge(rules):
+    channel = channel_of(("a", 100, UPPER), level=2)
+    channel.parted = set()
+    wanted, _ = router.columns([channel], {"VSS": 3}, {"a": 0, "VSS": 6}, (0, 2000), rules)
+    assert (wanted["a"].low, wanted["a"].high) == (0, 2)
+    assert (wanted["VSS"].low, wanted["VSS"].high) == (3, 6)

@@ -20,6 +20,7 @@ def main(argv=None):
     parser.add_argument("--rows", type=int, help="number of rows of thick devices (default: the best of several)")
     parser.add_argument("--steps", type=int, help="annealing steps per plan (default: 60 per thick device)")
     parser.add_argument("--seed", type=int, default=1, help="annealing seed")
+    parser.add_argument("--jobs", type=int, default=2, help="processes for the annealing runs")
     parser.add_argument("--drc", action="store_true", help="also count Magic's full DRC errors")
     args = parser.parse_args(argv)
 
@@ -30,7 +31,7 @@ def main(argv=None):
             raise build.LayoutError(f"kit {args.kit} has no [layout] table")
         floorplan = placer.read_hint(args.floorplan) if args.floorplan else None
         result = build.build(kit, args.netlist, args.cell, args.out, floorplan=floorplan, rows=args.rows,
-                             check=args.drc, steps=args.steps, seed=args.seed)
+                             check=args.drc, steps=args.steps, seed=args.seed, jobs=args.jobs)
     except (kits.KitError, netlist.NetlistError, devices.DeviceError, placer.PlacementError, magic.MagicError,
             router.RoutingError, spacing.RuleError, build.LayoutError) as error:
         print(f"layout: {error}", file=sys.stderr)

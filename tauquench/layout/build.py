@@ -1,6 +1,8 @@
 """Netlist to Magic layout: devices from the kit generators in rows over tap strips, channels between the rows of
 each pair, and the double guard ring."""
 
+import concurrent.futures
+import multiprocessing
 import random
 import re
 import time
@@ -143,9 +145,10 @@ def core_row(core, rules, supplies):
     return placer.core_line(placer.order(core, set(supplies)), gaps) if core else None
 
 
-def compose(circuit, parts, table, rows=None, spacer=None):
+def compose(circuit, parts, table, rows=None, spacer=None, bottom=()):
     """Place, route and ring parts whose cells are known; returns the plan with the top cell's drawing.
-    rows: thick device names bottom row first (default: the placer's first guess)."""
+    rows: thick device names bottom row first (default: the placer's first guess); bottom: ports whose pins go on
+    the lower edge of the cell rather than the upper."""
     rules = internal(table)
     kit_rules = spacing.load(table)
     ground, thick_supply, core_supply = table["ground"], table["thick_supply"], table["core_supply"]
@@ -177,9 +180,11 @@ def compose(circuit, parts, table, rows=None, spacer=None):
         placer.set_base(top_row, 0)
 
     # CHANNELS
+    # LEVELS: the lower edge, the thick channels, the upper sides of the p+ and n+ rings, the core channel and the
+    # upper edge, bottom up; columns that share a level keep the metal3 pitch.
     pairs = (len(lines) + 1) // 2
-    top_level = pairs + 3
-    channels = [router.Channel(k, level=k) for k in range(pairs)]
+    top_level = pairs + 4
+    channels = [router.Channel(k, level=k + 1) for k in range(pairs)]
     hooks, stubs = [], []
     for index, line in enumerate(lines):
         channel = channels[index // 2]
@@ -195,7 +200,7 @@ def compose(circuit, parts, table, rows=None, spacer=None):
                 hooks.append((drop, part, pin))
     core_channel = None
     if top_row:
-        core_channel = router.Channel(pairs, level=pairs + 2)
+        core_channel = router.Channel(pairs, level=pairs + 3)
         for part in top_row.parts:
             for pin in part.cell.pins:
                 drop = router.Drop(part.nets[pin.terminal], part.x + pin.x0, part.x + pin.x1, side=router.UPPER)
@@ -204,9 +209,13 @@ def compose(circuit, parts, table, rows=None, spacer=None):
     every = channels + ([core_channel] if core_channel else [])
     for channel in every:
         channel.parted = router.split(channel, rules)
-    rings = {ground: pairs, thick_supply: pairs + 1}
+    unknown = set(bottom) - set(circuit.ports)
+    if unknown:
+        raise LayoutError(f"pins on the lower edge name {', '.join(sorted(unknown))}, which are not ports")
+    rings = {ground: pairs + 1, thick_supply: pairs + 2}
+    edges = {port: 0 if port in bottom else top_level for port in circuit.ports}
     width = max([line.width for line in lines] + ([top_row.width] if top_row else []) + [rules["column"]])
-    wanted, jogs = router.columns(every, rings, circuit.ports, top_level, (0, width), rules)
+    wanted, jogs = router.columns(every, rings, edges, (0, width), rules)
     for channel in every:
         here = [c for c in wanted.values() if channel.level in c.levels] + [j for j in jogs if j.low == channel.level]
         router.pack(channel, here, rules)
@@ -232,7 +241,7 @@ def compose(circuit, parts, table, rows=None, spacer=None):
 
     def row_shapes(index):
         line = lines[index]
-        drawn = [(part, r) for part in line.parts for r in part.cell.rects + part.cell.wiring + part.cell.hvi]
+        drawn = [(part, r) for part in line.parts for r in part.cell.rects + part.cell.wiring]
         rects = [part.to_top(r) for part, r in drawn]
         nets = [(("island", part.name) if part.kind == "island" else thick_supply) if r.layer == "nwell" else None
                 for part, r in drawn]
@@ -380,7 +389,8 @@ def compose(circuit, parts, table, rows=None, spacer=None):
     draw_stubs(drawing, stubs, lines, strips, rules)
     for channel in every:
         router.draw_channel(drawing, channel, rules)
-    ring_y = {pairs: inner_high, pairs + 1: outer_high}
+    ring_y = {pairs + 1: inner_high, pairs + 2: outer_high}
+    lower_edge = outer_low - well_half
     level_y = {channel.level: channel for channel in every}
     reach = rules["via2"] // 2 + rules["via1_ext"]
     for column in list(wanted.values()) + jogs:
@@ -388,11 +398,13 @@ def compose(circuit, parts, table, rows=None, spacer=None):
                  for segment in level_y[level].segments_of(column.net)]
         ends = stops + ([ring_y[column.low]] if column.low in ring_y else [])
         ends += [ring_y[column.high]] if column.high in ring_y else []
-        low = min(ends) - reach if ends else edge - 4 * rules["column"]
-        high = edge if column.high == top_level else max(ends) + reach
+        low = lower_edge if column.low == 0 else min(ends) - reach if ends else edge - 4 * rules["column"]
+        high = edge if column.high == top_level else max(ends) + reach if ends else lower_edge + 4 * rules["column"]
         if high - low < 4 * rules["column"]:
             if column.high == top_level:
                 low = high - 4 * rules["column"]
+            elif column.low == 0:
+                high = low + 4 * rules["column"]
             else:
                 middle = (low + high) // 2
                 low, high = middle - 2 * rules["column"], middle + 2 * rules["column"]
@@ -406,7 +418,8 @@ def compose(circuit, parts, table, rows=None, spacer=None):
     half = rules["column"] // 2
     for number, port in enumerate(circuit.ports, 1):
         x = wanted[port].x
-        rect = Rect("metal3", x - half, edge - rules["column"], x + half, edge)
+        y = lower_edge + rules["column"] if port in bottom else edge
+        rect = Rect("metal3", x - half, y - rules["column"], x + half, y)
         drawing.labels.append(Label(port, rect, number))
     for net in circuit.nets():
         if net in circuit.ports:
@@ -504,20 +517,21 @@ def default_count(parts):
     """Rows for a near-square block of the thick parts."""
     area = sum(placer.width(p) * placer.height(p) for p in parts)
     widest = max(placer.width(p) for p in parts)
-    side = max(area ** 0.5 * 1.4, widest)
+    side = max(area ** 0.5, widest)
     return max(2, round(sum(placer.width(p) for p in parts) / side))
 
 
-def search(circuit, parts, table, floorplan=None, rows=None, steps=None, seed=1):
-    """Rows by annealing: every kind sequence of row counts near the rough square, the most even of them by width
-    each with a short run, the two best of those with a long run, and the better plan of the two by outline area
-    and weighted routed length."""
+def search(circuit, parts, table, floorplan=None, rows=None, steps=None, seed=1, jobs=2):
+    """Rows by annealing: a short run from the kind sequence with the most even widths for each row count near
+    the rough square, long runs with two seeds on from the two best, and of those the plan with the least
+    outline area and weighted routed length. The runs share jobs processes."""
     weights = floorplan.weights if floorplan else {}
+    bottom = floorplan.bottom if floorplan else ()
     if floorplan and floorplan.rows:
-        return compose(circuit, parts, table, rows=floorplan.rows)
+        return compose(circuit, parts, table, rows=floorplan.rows, bottom=bottom)
     thick = [p for p in parts if p.thick]
     if not thick:
-        return compose(circuit, parts, table)
+        return compose(circuit, parts, table, bottom=bottom)
     rules = internal(table)
     spacer = placer.Spacer(spacing.load(table))
     supplies = {"n": table["ground"], "p": table["thick_supply"]}
@@ -525,36 +539,64 @@ def search(circuit, parts, table, floorplan=None, rows=None, steps=None, seed=1)
                        (table["ground"], table["thick_supply"], table["core_supply"]))
     core_pins = [(part.nets[pin.terminal], part.x + pin.centre) for part in (top_row.parts if top_row else [])
                  for pin in part.cell.pins]
-    model = placer.Model(thick, spacer, rules, weights, circuit.ports, supplies, core_pins)
+    model = placer.Model(thick, spacer, rules, weights, circuit.ports, supplies, core_pins, bottom)
     if steps is None:
-        steps = 250 * len(thick)
+        steps = 400 * len(thick)
     guess = default_count(thick)
-    counts = [rows] if rows else sorted({max(2, guess + d) for d in (-2, -1, 0, 1, 2)})
+    counts = [rows] if rows else sorted({max(2, guess + d) for d in (-1, 0, 1, 2)})
     totals = {kind: sum(placer.width(p) for p in thick if placer.row_kind(p) == kind) for kind in ("n", "p")}
     widest = max(placer.width(p) for p in thick)
-    even = []
+    chain = placer.order(thick, set(supplies.values()))
+    starts = []
     for count in counts:
+        even = []
         for kinds in placer.sequences(count):
             if any(totals[kind] and kind not in kinds for kind in totals):
                 continue
             width = max([widest] + [totals[kind] / kinds.count(kind) for kind in totals if totals[kind]])
-            even.append((width * count, kinds))
-    if not even:
+            even.append((width, kinds))
+        if even:
+            kinds = min(even, key=lambda t: (t[0], t[1]))[1]
+            starts.append((count, kinds, names_of(placer.deal(chain, kinds)), seed, steps // 4))
+    if not starts:
         raise placer.PlacementError("no row count gives a row of each kind")
-    even.sort(key=lambda t: (t[0], t[1]))
-    chain = placer.order(thick, set(supplies.values()))
-    rough = []
-    for _, kinds in even[:6]:
-        placed = placer.anneal(model, placer.deal(chain, kinds), kinds, random.Random(seed), steps // 10)
-        rough.append((model.cost(placed, kinds)[0], kinds, placed))
-    rough.sort(key=lambda t: (t[0], t[1]))
+    if jobs > 1:
+        spacer.fill(thick)
+    _shared["model"] = model
+    rough = sorted(_run(starts, jobs), key=lambda t: t[:2])
+    long = [(count, kinds, names, seed + 1 + extra, steps) for _, count, kinds, names in rough[:2]
+            for extra in range(2)]
     tried = []
-    for _, kinds, placed in rough[:2]:
-        placed = placer.anneal(model, placed, kinds, random.Random(seed), steps)
-        names = [[p.name for p in r] for r in placed if r]
-        plan = compose(circuit, parts, table, rows=names, spacer=spacer)
-        tried.append((score(plan, weights, model.alpha), kinds, plan))
-    return min(tried, key=lambda t: (t[0], t[1]))[2]
+    for _, count, kinds, names in _run(long, jobs):
+        plan = compose(circuit, parts, table, rows=names, spacer=spacer, bottom=bottom)
+        tried.append((score(plan, weights, model.alpha), count, names))
+    _shared.clear()
+    # The parts carry the positions of the last plan composed, so the best is composed again.
+    best = min(tried, key=lambda t: t[:2])[2]
+    return compose(circuit, parts, table, rows=best, spacer=spacer, bottom=bottom)
+
+
+_shared = {}  # the model, handed to forked workers
+
+
+def names_of(rows):
+    return [[part.name for part in row] for row in rows]
+
+
+def _anneal(task):
+    count, kinds, names, seed, steps = task
+    model = _shared["model"]
+    by_name = {part.name: part for part in model.parts}
+    rows = [[by_name[name] for name in row] for row in names]
+    placed = placer.anneal(model, rows, kinds, random.Random(seed), steps)
+    return model.cost(placed, kinds)[0], count, kinds, names_of(placed)
+
+
+def _run(tasks, jobs):
+    if jobs < 2 or len(tasks) < 2:
+        return [_anneal(task) for task in tasks]
+    with concurrent.futures.ProcessPoolExecutor(jobs, mp_context=multiprocessing.get_context("fork")) as pool:
+        return list(pool.map(_anneal, tasks))
 
 
 def score(plan, weights, alpha):
@@ -562,7 +604,7 @@ def score(plan, weights, alpha):
     return width * height + alpha * sum(weights.get(net, 1.0) * um for net, um in plan.wiring.items())
 
 
-def build(kit, netlist_path, cell, out, floorplan=None, rows=None, check=False, steps=None, seed=1):
+def build(kit, netlist_path, cell, out, floorplan=None, rows=None, check=False, steps=None, seed=1, jobs=2):
     started = time.time()
     table = kit.table["layout"]
     models = {kit.model(role) for role in devices.ROLES}
@@ -584,7 +626,7 @@ def build(kit, netlist_path, cell, out, floorplan=None, rows=None, check=False, 
         part.cell = shapes[part.key]
     generated = time.time()
 
-    plan = search(circuit, parts, table, floorplan, rows, steps, seed)
+    plan = search(circuit, parts, table, floorplan, rows, steps, seed, jobs)
     placed = time.time()
     printed = magic.run(kit, magic.draw(out, plan.drawing, drc_style="drc(full)" if check else None), out, "layout")
     result = Result(circuit.name, out / f"{circuit.name}.mag", out / f"{circuit.name}.gds", len(parts), plan,

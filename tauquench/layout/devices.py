@@ -145,7 +145,6 @@ class CellShape:
     well: tuple = None  # the n-well's bounds, for a PMOS
     keep: list = field(default_factory=list)  # drop and via pad columns, for spacing only
     ring: bool = False
-    hvi: list = field(default_factory=list)  # pseudo-layer pieces where Magic widens HVI past the cell's ends
 
 
 def shape(path, name, rules):
@@ -195,28 +194,5 @@ def shape(path, name, rules):
     half = stub // 2
     keep = [Rect("metal1", min(pin.x0, pin.centre - half), box[1], max(pin.x1, pin.centre + half), box[3])
             for pin in pins]
-    return CellShape(name, rects, box, pins, wiring, bounds(wells) if wells else None, keep, bool(ring),
-                     widened(rects, rules))
+    return CellShape(name, rects, box, pins, wiring, bounds(wells) if wells else None, keep, bool(ring))
 
-
-def widened(rects, rules):
-    """Where the cell's n-well ends closer to its p+ diffusion than HVI grows, Magic widens the sliver of HVI
-    beyond the well to the minimum width; those pieces, on the pseudo layer hvi."""
-    wells = [r for r in rects if r.layer == "nwell"]
-    diffusion = [r for r in rects if r.layer in ("mvpdiff", "mvpdiffc", "mvpmos")]
-    if not wells or not diffusion:
-        return []
-    grow, width = units(rules, rules["hvi_grow"]), units(rules, rules["hvi_width"])
-    well, diff = bounds(wells), bounds(diffusion)
-    low, high = diff[1] - grow, diff[3] + grow
-    if high - low < width:
-        middle = (low + high) // 2
-        low, high = middle - width // 2, middle + width // 2
-    pieces = []
-    if well[0] > diff[0] - grow:
-        sliver = (diff[0] - grow + well[0]) // 2
-        pieces.append(Rect("hvi", sliver - width // 2, low, sliver + width // 2, high))
-    if well[2] < diff[2] + grow:
-        sliver = (diff[2] + grow + well[2]) // 2
-        pieces.append(Rect("hvi", sliver - width // 2, low, sliver + width // 2, high))
-    return pieces

@@ -133,12 +133,15 @@ def draw(folder, drawing, gds=True, drc_style=None):
         if label.port:
             lines += [f"port make {label.port}", "port use signal", "port class inout"]
     lines += ["", "select top cell", f"save {name}"]
-    if gds:
-        lines += ["gds compress 0", f"gds write {name}.gds"]
     if drc_style:
         lines += [f"drc style {drc_style}", "drc on", "select top cell", "drc check", "drc catchup",
                   "set count [drc list count total]", "puts \"TQ_DRC $count\"",
                   "set why [drc listall why]",
                   "foreach {text boxes} $why { puts \"TQ_WHY [llength $boxes] $text\" }"]
+    if gds:
+        # Magic derives HVI and the implants cell by cell, and the pieces it widens in a ringless device leave
+        # notches between neighbours; GDS from a flattened copy gets them from the merged shapes instead.
+        lines += ["", f"flatten {name}_flat", f"load {name}_flat", f"cellname delete {name}",
+                  f"cellname rename {name}_flat {name}", "select top cell", "gds compress 0", f"gds write {name}.gds"]
     lines += ["puts TQ_DONE", "quit -noprompt", ""]
     return "\n".join(lines)

@@ -6,6 +6,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from . import spacing
 
 
@@ -27,6 +29,7 @@ class Row:
 class Floorplan:
     rows: list = None  # [[device names], ...], bottom row first
     weights: dict = field(default_factory=dict)  # net: weight of its wire length
+    bottom: list = field(default_factory=list)  # ports with their pin on the lower edge
 
 
 def width(part):
@@ -79,6 +82,12 @@ class Spacer:
             nets = [well if r.layer == "nwell" else None for r in rects]
             self.shapes[key] = spacing.Shapes(self.rules, rects, nets)
         return self.shapes[key]
+
+    def fill(self, parts):
+        """Work out the gaps between every pair of cells the parts use, so that forked workers inherit them."""
+        for left in parts:
+            for right in parts:
+                self.gap(left, right)
 
     def gap(self, left, right):
         """Origin of right less origin of left, with both cells aligned on their lower outline edge."""
@@ -177,7 +186,7 @@ class Model:
     """Weighted half-perimeter wire length plus outline area, in um and um2, for rows of parts.
     Row layouts and channel densities are memoised, so that a move costs only the rows it touches."""
 
-    def __init__(self, parts, spacer, rules, weights, ports, supplies, core=(), alpha=2.0):
+    def __init__(self, parts, spacer, rules, weights, ports, supplies, core=(), bottom=(), alpha=2.0):
         self.parts = list(parts)
         self.spacer = spacer
         self.rules = rules
@@ -198,14 +207,19 @@ class Model:
                 pins.append((self.nets.setdefault(net, len(self.nets)), pin.centre))
             self.pins.append(pins)
         names = {index: net for net, index in self.nets.items()}
-        self.weights = [weights.get(names[i], 1.0) for i in range(len(self.nets))]
-        self.ports = [names[i] in ports for i in range(len(self.nets))]
-        self.core = {}
+        self.weights = np.array([weights.get(names[i], 1.0) for i in range(len(self.nets))])
+        self.ports = np.array([names[i] in ports and names[i] not in bottom for i in range(len(self.nets))],
+                              dtype=bool)
+        self.bottom = np.array([names[i] in bottom for i in range(len(self.nets))], dtype=bool)
+        self.core_low, self.core_high = np.full(len(self.nets), np.inf), np.full(len(self.nets), -np.inf)
         for net, x in core:
             if net in self.nets:
-                old = self.core.get(self.nets[net], (x, x))
-                self.core[self.nets[net]] = (min(old[0], x), max(old[1], x))
+                number = self.nets[net]
+                self.core_low[number] = min(self.core_low[number], x)
+                self.core_high[number] = max(self.core_high[number], x)
+        self.in_core = np.isfinite(self.core_low)
         self.index = {id(part): number for number, part in enumerate(self.parts)}
+        self.heights = [height(part) for part in self.parts]
         self.pitch = rules["track"] + rules["m2space"] + rules["via1_ext"] * 2
         self.strip = {True: 3 * rules["tap_width"], False: rules["well_gap"]}
         self.clear = 2 * rules["channel_clearance"]
@@ -213,7 +227,7 @@ class Model:
         self.pairs_seen = {}
 
     def row(self, members):
-        """(width, height, {net: (low x, high x)}) of a row of part indices."""
+        """(width, height, {net: (low x, high x)}, low x and high x by net number) of a row of part indices."""
         found = self.rows_seen.get(members)
         if found is not None:
             return found
@@ -227,8 +241,11 @@ class Model:
                 spans[net] = (at, at) if old is None else (min(old[0], at), max(old[1], at))
             previous = part
         width_ = (x + previous.cell.box[2]) if previous else 0
-        tall = max((height(self.parts[n]) for n in members), default=0)
-        found = (width_, tall, spans)
+        tall = max((self.heights[n] for n in members), default=0)
+        low, high = np.full(len(self.nets), np.inf), np.full(len(self.nets), -np.inf)
+        for net, (x0, x1) in spans.items():
+            low[net], high[net] = x0, x1
+        found = (width_, tall, spans, low, high)
         if len(self.rows_seen) > 200000:
             self.rows_seen.clear()
         self.rows_seen[members] = found
@@ -259,42 +276,42 @@ class Model:
         return best
 
     def cost(self, rows, kinds):
-        """(cost, area in um2, weighted length in um) of rows given as lists of parts or of part indices."""
-        keys = [tuple(self.index[id(p)] if not isinstance(p, int) else p for p in r) for r in rows]
+        """(cost, area in um2, weighted length in um) of rows given as lists of parts."""
+        return self.cost_of([tuple(self.index[id(p)] for p in r) for r in rows], kinds)
+
+    def cost_of(self, keys, kinds):
+        """The same for rows given as tuples of part indices."""
         layouts = [self.row(k) for k in keys]
-        y, levels = 0, []
-        for index, (width_, tall, _) in enumerate(layouts):
+        # A PMOS row next to the ring keeps its well the HV well spacing from the n+ ring's well.
+        edges = [kinds[0], kinds[-1] if len(kinds) % 2 == 0 else "n"]
+        y, levels = sum(self.strip[False] for kind in edges if kind == "p"), []
+        for index, (width_, tall, *_) in enumerate(layouts):
             if index % 2 == 0:
                 if index:
                     y += self.strip[kinds[index] == kinds[index - 1]]
                 y += tall
                 upper = keys[index + 1] if index + 1 < len(keys) else None
-                levels.append(y + self.clear // 2 + self.tracks(keys[index], upper) * self.pitch // 2)
-                y += self.tracks(keys[index], upper) * self.pitch + self.clear
+                tracks = self.tracks(keys[index], upper)
+                levels.append(y + self.clear // 2 + tracks * self.pitch // 2)
+                y += tracks * self.pitch + self.clear
             else:
                 y += tall
         y += self.strip[True]
         top = y + self.rules["top_estimate"]
-        low_x, high_x, low_y, high_y = {}, {}, {}, {}
-        for index, (_, _, spans) in enumerate(layouts):
-            cy = levels[index // 2]
-            for net, (x0, x1) in spans.items():
-                if net in low_x:
-                    low_x[net] = min(low_x[net], x0)
-                    high_x[net] = max(high_x[net], x1)
-                    low_y[net] = min(low_y[net], cy)
-                    high_y[net] = max(high_y[net], cy)
-                else:
-                    low_x[net], high_x[net], low_y[net], high_y[net] = x0, x1, cy, cy
-        for net, (x0, x1) in self.core.items():
-            if net in low_x:
-                low_x[net] = min(low_x[net], x0)
-                high_x[net] = max(high_x[net], x1)
-                high_y[net] = top
-        length = 0.0
-        for net in low_x:
-            up = top if self.ports[net] else high_y[net]
-            length += self.weights[net] * ((high_x[net] - low_x[net]) + (up - low_y[net]))
+        lows = np.array([layout[3] for layout in layouts])
+        highs = np.array([layout[4] for layout in layouts])
+        present = np.isfinite(lows)
+        ys = np.array([levels[index // 2] for index in range(len(layouts))], dtype=float)[:, None]
+        low_x, high_x = lows.min(axis=0), highs.max(axis=0)
+        low_y = np.where(present, ys, np.inf).min(axis=0)
+        high_y = np.where(present, ys, -np.inf).max(axis=0)
+        low_x = np.minimum(low_x, self.core_low)
+        high_x = np.maximum(high_x, self.core_high)
+        high_y = np.where(self.ports | self.in_core, top, high_y)
+        low_y = np.where(self.bottom, 0, low_y)
+        placed = np.isfinite(low_y)
+        spread = (high_x - low_x) + (high_y - low_y)
+        length = float(np.dot(self.weights[placed], spread[placed]))
         widths = [layout[0] for layout in layouts]
         # A soft maximum of the row widths, so that a move that narrows any wide row counts.
         widest = (sum(w ** 8 for w in widths) / len(widths)) ** (1 / 8)
@@ -322,8 +339,9 @@ def neighbours(model):
 
 def anneal(model, rows, kinds, rng, steps):
     """Moves next to a connected part, swaps and moves between rows of one kind, reversals inside a row and
-    swaps of whole rows, under a geometric cooling schedule that starts where most uphill moves pass."""
-    rows = [[model.index[id(p)] for p in r] for r in rows]
+    swaps of whole rows, under a geometric cooling schedule that starts where most uphill moves pass. No row is
+    left empty, so that the pairs stay as the kinds were given."""
+    rows = [tuple(model.index[id(p)] for p in r) for r in rows]
     if sum(len(r) for r in rows) < 2:
         return [[model.parts[n] for n in r] for r in rows]
     near = neighbours(model)
@@ -332,44 +350,45 @@ def anneal(model, rows, kinds, rng, steps):
         trial = list(rows)
         move = rng.random()
         a = rng.randrange(len(rows))
-        if not rows[a]:
+        if len(rows[a]) < 2:
             return None
         i = rng.randrange(len(rows[a]))
         number = rows[a][i]
         if move < 0.4 and near[number]:
             other = rng.choice(near[number])
             b = next(index for index, r in enumerate(rows) if other in r)
-            trial[a] = list(rows[a])
-            trial[a].remove(number)
-            trial[b] = list(rows[b]) if b != a else trial[a]
-            trial[b].insert(trial[b].index(other) + rng.randrange(2), number)
+            first = [n for n in rows[a] if n != number]
+            second = list(rows[b]) if b != a else first
+            second.insert(second.index(other) + rng.randrange(2), number)
+            trial[a], trial[b] = tuple(first) if b != a else tuple(second), tuple(second)
             return trial
         same = [index for index, kind in enumerate(kinds) if kind == kinds[a]]
         b = rng.choice(same)
-        trial[a] = list(rows[a])
-        trial[b] = list(rows[b]) if b != a else trial[a]
+        first = list(rows[a])
+        second = list(rows[b]) if b != a else first
         if move < 0.6:
-            if not trial[b]:
+            if not second:
                 return None
-            j = rng.randrange(len(trial[b]))
-            trial[a][i], trial[b][j] = trial[b][j], trial[a][i]
+            j = rng.randrange(len(second))
+            first[i], second[j] = second[j], first[i]
         elif move < 0.8:
-            trial[a].pop(i)
-            trial[b].insert(rng.randrange(len(trial[b]) + 1), number)
+            first.pop(i)
+            second.insert(rng.randrange(len(second) + 1), number)
         elif move < 0.97:
-            j = rng.randrange(len(trial[a]))
+            j = rng.randrange(len(first))
             i, j = min(i, j), max(i, j)
-            trial[a][i:j + 1] = trial[a][i:j + 1][::-1]
+            first[i:j + 1] = first[i:j + 1][::-1]
         else:
-            trial[a], trial[b] = trial[b], trial[a]
-        return trial
+            first, second = second, first
+        trial[a], trial[b] = tuple(first), tuple(second)
+        return None if any(rows[k] and not trial[k] for k in (a, b)) else trial
 
-    current = model.cost(rows, kinds)[0]
+    current = model.cost_of(rows, kinds)[0]
     rises = []
     for _ in range(100):
         trial = propose(rows)
         if trial is not None:
-            rise = model.cost(trial, kinds)[0] - current
+            rise = model.cost_of(trial, kinds)[0] - current
             if rise > 0:
                 rises.append(rise)
     temperature = 0.2 * sum(rises) / len(rises) if rises else 1.0
@@ -380,12 +399,48 @@ def anneal(model, rows, kinds, rng, steps):
         temperature *= cooling
         if trial is None:
             continue
-        value = model.cost(trial, kinds)[0]
+        value = model.cost_of(trial, kinds)[0]
         if value < current or rng.random() < math.exp((current - value) / temperature):
             rows, current = trial, value
             if value < best:
                 best_rows, best = rows, value
-    return [[model.parts[n] for n in r] for r in best_rows]
+    return [[model.parts[n] for n in r] for r in polish(model, best_rows, kinds, near)]
+
+
+def polish(model, rows, kinds, near, passes=3):
+    """Descent to the nearest local minimum: each part tried beside each connected part of its kind, and each
+    pair of neighbours in a row swapped, while anything improves."""
+    current = model.cost_of(rows, kinds)[0]
+    for _ in range(passes):
+        improved = False
+        for number in range(len(model.parts)):
+            a = next(index for index, r in enumerate(rows) if number in r)
+            if len(rows[a]) < 2:
+                continue
+            for other in near[number]:
+                b = next(index for index, r in enumerate(rows) if other in r)
+                for side in (0, 1):
+                    first = [n for n in rows[a] if n != number]
+                    second = list(rows[b]) if b != a else first
+                    second.insert(second.index(other) + side, number)
+                    trial = list(rows)
+                    trial[a], trial[b] = tuple(first) if b != a else tuple(second), tuple(second)
+                    value = model.cost_of(trial, kinds)[0]
+                    if value < current - 1e-9:
+                        rows, current, improved = trial, value, True
+                        a = b
+        for a, row in enumerate(rows):
+            for i in range(len(row) - 1):
+                trial = list(rows)
+                swapped = list(rows[a])
+                swapped[i], swapped[i + 1] = swapped[i + 1], swapped[i]
+                trial[a] = tuple(swapped)
+                value = model.cost_of(trial, kinds)[0]
+                if value < current - 1e-9:
+                    rows, current, improved = trial, value, True
+        if not improved:
+            break
+    return rows
 
 
 # ARRANGEMENT
@@ -421,7 +476,8 @@ def hinted(parts, hint):
 
 
 def read_hint(path):
-    """A floorplan file: rows = [["Mdet", "Mkeep"], ...] bottom row first, and a [weights] table of nets."""
+    """A floorplan file: rows = [["Mdet", "Mkeep"], ...] bottom row first, bottom = [ports with their pin on the
+    lower edge], and a [weights] table of nets."""
     path = Path(path)
     if not path.is_file():
         raise PlacementError(f"floorplan {path} does not exist")
@@ -437,7 +493,10 @@ def read_hint(path):
     if not isinstance(weights, dict) or not all(isinstance(v, (int, float)) and not isinstance(v, bool) and v > 0
                                                 for v in weights.values()):
         raise PlacementError(f"floorplan {path}: weights must be a table of nets with positive numbers")
-    unknown = set(table) - {"rows", "weights"}
+    bottom = table.get("bottom", [])
+    if not isinstance(bottom, list) or not all(isinstance(n, str) for n in bottom):
+        raise PlacementError(f"floorplan {path}: bottom must be a list of port names")
+    unknown = set(table) - {"rows", "weights", "bottom"}
     if unknown:
         raise PlacementError(f"floorplan {path}: unknown key {', '.join(sorted(unknown))}")
-    return Floorplan(rows, {net: float(v) for net, v in weights.items()})
+    return Floorplan(rows, {net: float(v) for net, v in weights.items()}, bottom)

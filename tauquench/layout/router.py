@@ -164,23 +164,20 @@ def split(channel, rules):
 
 # COLUMNS
 
-def columns(channels, rings, ports, top, span, rules, levels_of=None):
+def columns(channels, rings, ports, span, rules):
     """A column for each net in more than one channel, on a ring, or a port, and a jog for each split net that no
     column passes; each is put on a pitch as near to its drops as it can go.
-    rings: {net: level of the ring side it lands on}; top: level of the top edge."""
+    rings: {net: level of the ring side it lands on}; ports: {net: level of the cell edge its pin is on}."""
     found = {}
     for channel in channels:
         for net in channel.nets:
             found.setdefault(net, set()).add(channel.level)
     wanted = {}
-    for net, where in found.items():
-        ends = set(where) | ({rings[net]} if net in rings else set()) | ({top} if net in ports else set())
-        if len(ends) > 1:
+    for net in dict.fromkeys([*found, *ports, *rings]):
+        where = found.get(net, set())
+        ends = where | ({rings[net]} if net in rings else set()) | ({ports[net]} if net in ports else set())
+        if len(ends) > 1 or net in ports or net in rings:
             wanted[net] = Column(net, min(ends), max(ends), set(where))
-    for net in [*ports, *rings]:
-        if net not in wanted:
-            ends = ({rings[net]} if net in rings else set()) | ({top} if net in ports else set()) | found.get(net, set())
-            wanted[net] = Column(net, min(ends), max(ends), found.get(net, set()))
     jogs = []
     for channel in channels:
         for net in channel.parted:
