@@ -119,7 +119,7 @@ class Plan:
     jogs: list = field(default_factory=list)
     strips: list = field(default_factory=list)  # kind of the rows served, y, span and those rows' indices
     wells: list = field(default_factory=list)  # n-well rectangles of the PMOS rows
-    wiring: dict = field(default_factory=dict)  # net: um of routed metal
+    wiring: dict = field(default_factory=dict)  # net: um of tracks, drops, columns and jogs
 
 
 @dataclass
@@ -180,8 +180,8 @@ def compose(circuit, parts, table, rows=None, spacer=None, bottom=()):
         placer.set_base(top_row, 0)
 
     # CHANNELS
-    # LEVELS: the lower edge, the thick channels, the upper sides of the p+ and n+ rings, the core channel and the
-    # upper edge, bottom up; columns that share a level keep the metal3 pitch.
+    # Columns take levels, bottom up: the lower edge, the thick channels, the upper sides of the p+ and n+ rings,
+    # the core channel and the upper edge. Columns that share a level keep the metal3 pitch.
     pairs = (len(lines) + 1) // 2
     top_level = pairs + 4
     channels = [router.Channel(k, level=k + 1) for k in range(pairs)]
@@ -393,6 +393,7 @@ def compose(circuit, parts, table, rows=None, spacer=None, bottom=()):
     lower_edge = outer_low - well_half
     level_y = {channel.level: channel for channel in every}
     reach = rules["via2"] // 2 + rules["via1_ext"]
+    metal3 = {}
     for column in list(wanted.values()) + jogs:
         stops = [level_y[level].centre(rules, segment) for level in sorted(column.levels)
                  for segment in level_y[level].segments_of(column.net)]
@@ -409,9 +410,9 @@ def compose(circuit, parts, table, rows=None, spacer=None, bottom=()):
                 middle = (low + high) // 2
                 low, high = middle - 2 * rules["column"], middle + 2 * rules["column"]
         router.draw_column(drawing, column, low, high, stops, rules)
-        for level, y_ring in ring_y.items():
-            if column.net in rings and rings[column.net] == level:
-                router.draw_stack(drawing, column.x, y_ring, rules)
+        metal3[column.net] = metal3.get(column.net, 0) + high - low
+        if column.net in rings:
+            router.draw_stack(drawing, column.x, ring_y[rings[column.net]], rules)
     drawing.rects.sort(key=lambda r: LAYER_ORDER.index(r.layer) if r.layer in LAYER_ORDER else len(LAYER_ORDER))
 
     # LABELS
@@ -437,6 +438,8 @@ def compose(circuit, parts, table, rows=None, spacer=None, bottom=()):
     size = ((outer[2] - outer[0] + 2 * well_half) * grid, (edge - outer_low + well_half) * grid)
     plan = Plan(drawing, lines + ([top_row] if top_row else []), every, wanted, inner, outer, size, jogs, strips, wells)
     plan.wiring = wiring(plan, rules, grid)
+    for net, length in metal3.items():
+        plan.wiring[net] = plan.wiring.get(net, 0) + length * grid
     return plan
 
 
@@ -502,7 +505,7 @@ def draw_stubs(drawing, stubs, lines, strips, rules):
 
 
 def wiring(plan, rules, grid):
-    """um of metal per net in tracks, drops, columns and jogs."""
+    """um of metal per net in tracks and drops."""
     total = {}
     for channel in plan.channels:
         for segment, (x0, x1) in channel.spans.items():
