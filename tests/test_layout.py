@@ -269,9 +269,10 @@ def test_floorplan_file_is_read_or_refused(tmp_path):
     plan = placer.read_hint(good)
     assert plan.rows == [["XMn1", "XMp1"], ["XMcap"]] and plan.weights == {"det_g": 10.0, "hit": 2.5}
     assert placer.read_hint(_write(tmp_path, "weights.toml", "[weights]\ndet = 1\n")).rows is None
-    assert placer.read_hint(_write(tmp_path, "bottom.toml", 'bottom = ["ANODE"]\n')).bottom == ["ANODE"]
+    lower = placer.read_hint(_write(tmp_path, "bottom.toml", 'bottom = ["ANODE"]\ncore = "bottom"\n'))
+    assert lower.bottom == ["ANODE"] and lower.core == "bottom"
     for text, says in (("rows = [[XMn1]]\n", "does not parse"), ('rows = "XMn1"\n', "list of lists"),
-                       ('bottom = "ANODE"\n', "list of port names"),
+                       ('bottom = "ANODE"\n', "list of port names"), ('core = "left"\n', "top or bottom"),
                        ("[weights]\ndet = -1\n", "positive"), ('[weights]\ndet = "x"\n', "positive"),
                        ("[weights]\ndet = true\n", "positive"), ("order = 1\n", "unknown key")):
         with pytest.raises(placer.PlacementError, match=says):
@@ -455,3 +456,26 @@ def test_search_gives_the_same_rows_in_one_process_or_two(kit, table, tmp_path):
     rows = [[p.name for p in row.parts] for row in one.rows]
     two = build.search(circuit, parts, table, floorplan, steps=300, jobs=2)
     assert [[p.name for p in row.parts] for row in two.rows] == rows
+
+
+def test_the_core_row_can_sit_under_the_rings(composed, table):
+    _, parts, plan = composed("small", bottom=("OUT", "VDDL"), core_below=True)
+    gap = devices.units(table, table["core_gap"])
+    for part in parts:
+        box = part.outline()
+        if not part.thick:
+            assert part.flip and box.y1 < plan.outer[1] - gap, part.name
+    labels = {label.text: label.rect for label in plan.drawing.labels if label.port}
+    assert labels["OUT"].y0 < min(p.outline().y0 for p in parts) < plan.outer[3] < labels["IN"].y0
+
+
+def test_an_empty_row_drops_out_of_the_cost(kit, table, tmp_path):
+    circuit = netlist.read(CASES / "small.spice")
+    parts = fake_parts(kit, tmp_path, circuit)
+    thick = [p for p in parts if p.thick]
+    model = placer.Model(thick, placer.Spacer(spacing.load(table)), build.internal(table), {}, circuit.ports,
+                         {"n": "VSS", "p": "VDDH"})
+    rows = placer.deal(thick, ["n", "p", "p", "n"])
+    full = [r for r in rows if r]
+    kinds = [k for r, k in zip(rows, ["n", "p", "p", "n"]) if r]
+    assert model.cost(rows + [[]], ["n", "p", "p", "n", "n"]) == model.cost(full, kinds)

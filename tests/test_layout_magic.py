@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from tauquench import kits
-from tauquench.layout import build
+from tauquench.layout import build, placer
 
 CASES = Path(__file__).parent / "cases" / "layout"
 
@@ -35,4 +35,13 @@ def test_small_case_builds_clean_in_magic(tmp_path):
 def test_widest_longest_and_ringed_devices_build_clean_in_magic(tmp_path):
     kit = kits.load("sky130")
     result = build.build(kit, CASES / "extremes.spice", "extremes", tmp_path, check=True, steps=200)
+    assert result.drc == 0, result.drc_why
+
+
+def test_core_row_under_the_rings_builds_clean_in_magic(tmp_path):
+    kit = kits.load("sky130")
+    plan = tmp_path / "floorplan.toml"
+    plan.write_text('bottom = ["OUT", "VDDL", "IN"]\ncore = "bottom"\n[weights]\nmid = 4\n')
+    result = build.build(kit, CASES / "small.spice", "small", tmp_path, floorplan=placer.read_hint(plan), check=True,
+                         steps=300)
     assert result.drc == 0, result.drc_why

@@ -145,10 +145,10 @@ def core_row(core, rules, supplies):
     return placer.core_line(placer.order(core, set(supplies)), gaps) if core else None
 
 
-def compose(circuit, parts, table, rows=None, spacer=None, bottom=()):
+def compose(circuit, parts, table, rows=None, spacer=None, bottom=(), core_below=False):
     """Place, route and ring parts whose cells are known; returns the plan with the top cell's drawing.
     rows: thick device names bottom row first (default: the placer's first guess); bottom: ports whose pins go on
-    the lower edge of the cell rather than the upper."""
+    the lower edge of the cell rather than the upper; core_below: the core row under the rings, not over them."""
     rules = internal(table)
     kit_rules = spacing.load(table)
     ground, thick_supply, core_supply = table["ground"], table["thick_supply"], table["core_supply"]
@@ -177,14 +177,17 @@ def compose(circuit, parts, table, rows=None, spacer=None, bottom=()):
         line.kind, line.flip = placer.row_kind(line.parts[0]), index % 2 == 0
         placer.set_base(line, 0)
     if top_row:
+        top_row.flip = core_below
         placer.set_base(top_row, 0)
 
     # CHANNELS
-    # Columns take levels, bottom up: the lower edge, the thick channels, the upper sides of the p+ and n+ rings,
-    # the core channel and the upper edge. Columns that share a level keep the metal3 pitch.
+    # Columns take levels, bottom up: the lower edge, the core channel when it is below, the lower sides of the
+    # n+ and p+ rings, the thick channels, the upper sides of the p+ and n+ rings, the core channel when it is
+    # above, and the upper edge. Columns that share a level keep the metal3 pitch.
     pairs = (len(lines) + 1) // 2
-    top_level = pairs + 4
-    channels = [router.Channel(k, level=k + 1) for k in range(pairs)]
+    top_level = pairs + 7
+    sides = {"outer_low": 2, "inner_low": 3, "inner_high": pairs + 4, "outer_high": pairs + 5}
+    channels = [router.Channel(k, level=k + 4) for k in range(pairs)]
     hooks, stubs = [], []
     for index, line in enumerate(lines):
         channel = channels[index // 2]
@@ -200,10 +203,11 @@ def compose(circuit, parts, table, rows=None, spacer=None, bottom=()):
                 hooks.append((drop, part, pin))
     core_channel = None
     if top_row:
-        core_channel = router.Channel(pairs, level=pairs + 3)
+        core_channel = router.Channel(pairs, level=1 if core_below else pairs + 6)
+        side = router.LOWER if core_below else router.UPPER
         for part in top_row.parts:
             for pin in part.cell.pins:
-                drop = router.Drop(part.nets[pin.terminal], part.x + pin.x0, part.x + pin.x1, side=router.UPPER)
+                drop = router.Drop(part.nets[pin.terminal], part.x + pin.x0, part.x + pin.x1, side=side)
                 core_channel.drops.append(drop)
                 hooks.append((drop, part, pin))
     every = channels + ([core_channel] if core_channel else [])
@@ -212,7 +216,9 @@ def compose(circuit, parts, table, rows=None, spacer=None, bottom=()):
     unknown = set(bottom) - set(circuit.ports)
     if unknown:
         raise LayoutError(f"pins on the lower edge name {', '.join(sorted(unknown))}, which are not ports")
-    rings = {ground: pairs + 1, thick_supply: pairs + 2}
+    low_side = {ground: ground in bottom, thick_supply: thick_supply in bottom}
+    rings = {ground: sides["inner_low" if low_side[ground] else "inner_high"],
+             thick_supply: sides["outer_low" if low_side[thick_supply] else "outer_high"]}
     edges = {port: 0 if port in bottom else top_level for port in circuit.ports}
     width = max([line.width for line in lines] + ([top_row.width] if top_row else []) + [rules["column"]])
     wanted, jogs = router.columns(every, rings, edges, (0, width), rules)
@@ -327,7 +333,14 @@ def compose(circuit, parts, table, rows=None, spacer=None, bottom=()):
     inner_low = 0
     outer_low, outer_high = inner_low - rules["ring_pitch"], inner_high + rules["ring_pitch"]
     edge = outer_high + well_half + clear
-    if top_row:
+    lower_edge = outer_low - well_half
+    if top_row and core_below:
+        base = min(outer_low - well_half - rules["core_gap"],
+                   outer_low - rules["ring_metal1"] - clear - core_channel.height(rules) - clear)
+        core_channel.top = base + clear + core_channel.height(rules)
+        placer.set_base(top_row, base)
+        lower_edge = base - top_row.height - clear
+    elif top_row:
         base = max(outer_high + well_half + rules["core_gap"],
                    outer_high + rules["ring_metal1"] + clear + core_channel.height(rules) + clear)
         core_channel.top = base - clear
@@ -389,8 +402,8 @@ def compose(circuit, parts, table, rows=None, spacer=None, bottom=()):
     draw_stubs(drawing, stubs, lines, strips, rules)
     for channel in every:
         router.draw_channel(drawing, channel, rules)
-    ring_y = {pairs + 1: inner_high, pairs + 2: outer_high}
-    lower_edge = outer_low - well_half
+    ring_y = {sides["outer_low"]: outer_low, sides["inner_low"]: inner_low, sides["inner_high"]: inner_high,
+              sides["outer_high"]: outer_high}
     level_y = {channel.level: channel for channel in every}
     reach = rules["via2"] // 2 + rules["via1_ext"]
     metal3 = {}
@@ -435,7 +448,7 @@ def compose(circuit, parts, table, rows=None, spacer=None, bottom=()):
         drawing.labels.append(Label(net, rect))
 
     grid = table["grid"]
-    size = ((outer[2] - outer[0] + 2 * well_half) * grid, (edge - outer_low + well_half) * grid)
+    size = ((outer[2] - outer[0] + 2 * well_half) * grid, (edge - lower_edge) * grid)
     plan = Plan(drawing, lines + ([top_row] if top_row else []), every, wanted, inner, outer, size, jogs, strips, wells)
     plan.wiring = wiring(plan, rules, grid)
     for net, length in metal3.items():
@@ -525,16 +538,17 @@ def default_count(parts):
 
 
 def search(circuit, parts, table, floorplan=None, rows=None, steps=None, seed=1, jobs=2):
-    """Rows by annealing: a short run from the kind sequence with the most even widths for each row count near
-    the rough square, long runs with two seeds on from the two best, and of those the plan with the least
+    """Rows by annealing: a short run from each of the kind sequences with the most even widths for each row count
+    near the rough square, long runs with two seeds on from the two best, and of those the plan with the least
     outline area and weighted routed length. The runs share jobs processes."""
     weights = floorplan.weights if floorplan else {}
     bottom = floorplan.bottom if floorplan else ()
+    below = bool(floorplan and floorplan.core == "bottom")
     if floorplan and floorplan.rows:
-        return compose(circuit, parts, table, rows=floorplan.rows, bottom=bottom)
+        return compose(circuit, parts, table, rows=floorplan.rows, bottom=bottom, core_below=below)
     thick = [p for p in parts if p.thick]
     if not thick:
-        return compose(circuit, parts, table, bottom=bottom)
+        return compose(circuit, parts, table, bottom=bottom, core_below=below)
     rules = internal(table)
     spacer = placer.Spacer(spacing.load(table))
     supplies = {"n": table["ground"], "p": table["thick_supply"]}
@@ -542,7 +556,7 @@ def search(circuit, parts, table, floorplan=None, rows=None, steps=None, seed=1,
                        (table["ground"], table["thick_supply"], table["core_supply"]))
     core_pins = [(part.nets[pin.terminal], part.x + pin.centre) for part in (top_row.parts if top_row else [])
                  for pin in part.cell.pins]
-    model = placer.Model(thick, spacer, rules, weights, circuit.ports, supplies, core_pins, bottom)
+    model = placer.Model(thick, spacer, rules, weights, circuit.ports, supplies, core_pins, bottom, below)
     if steps is None:
         steps = 400 * len(thick)
     guess = default_count(thick)
@@ -558,9 +572,10 @@ def search(circuit, parts, table, floorplan=None, rows=None, steps=None, seed=1,
                 continue
             width = max([widest] + [totals[kind] / kinds.count(kind) for kind in totals if totals[kind]])
             even.append((width, kinds))
-        if even:
-            kinds = min(even, key=lambda t: (t[0], t[1]))[1]
-            starts.append((count, kinds, names_of(placer.deal(chain, kinds)), seed, steps // 4))
+        even.sort(key=lambda t: (t[0], t[1]))
+        for width, kinds in even[:4]:
+            if width <= 1.05 * even[0][0]:
+                starts.append((count, kinds, names_of(placer.deal(chain, kinds)), seed, steps // 8))
     if not starts:
         raise placer.PlacementError("no row count gives a row of each kind")
     if jobs > 1:
@@ -571,12 +586,12 @@ def search(circuit, parts, table, floorplan=None, rows=None, steps=None, seed=1,
             for extra in range(2)]
     tried = []
     for _, count, kinds, names in _run(long, jobs):
-        plan = compose(circuit, parts, table, rows=names, spacer=spacer, bottom=bottom)
+        plan = compose(circuit, parts, table, rows=names, spacer=spacer, bottom=bottom, core_below=below)
         tried.append((score(plan, weights, model.alpha), count, names))
     _shared.clear()
     # The parts carry the positions of the last plan composed, so the best is composed again.
     best = min(tried, key=lambda t: t[:2])[2]
-    return compose(circuit, parts, table, rows=best, spacer=spacer, bottom=bottom)
+    return compose(circuit, parts, table, rows=best, spacer=spacer, bottom=bottom, core_below=below)
 
 
 _shared = {}  # the model, handed to forked workers
@@ -649,8 +664,8 @@ def build(kit, netlist_path, cell, out, floorplan=None, rows=None, check=False, 
 
 def bridge(drawing, left, right):
     """One n-well under two neighbours on the same net, so that their wells need no spacing."""
-    a = [v + d for v, d in zip(left.cell.well, (left.x, left.y) * 2)]
-    b = [v + d for v, d in zip(right.cell.well, (right.x, right.y) * 2)]
-    low, high = max(a[1], b[1]), min(a[3], b[3])
-    if a[2] < b[0] and low < high:
-        drawing.add("nwell", a[2], low, b[0], high)
+    a = left.to_top(Rect("nwell", *left.cell.well))
+    b = right.to_top(Rect("nwell", *right.cell.well))
+    low, high = max(a.y0, b.y0), min(a.y1, b.y1)
+    if a.x1 < b.x0 and low < high:
+        drawing.add("nwell", a.x1, low, b.x0, high)

@@ -30,6 +30,7 @@ class Floorplan:
     rows: list = None  # [[device names], ...], bottom row first
     weights: dict = field(default_factory=dict)  # net: weight of its wire length
     bottom: list = field(default_factory=list)  # ports with their pin on the lower edge
+    core: str = "top"  # the edge the core row sits on
 
 
 def width(part):
@@ -186,7 +187,8 @@ class Model:
     """Weighted half-perimeter wire length plus outline area, in um and um2, for rows of parts.
     Row layouts and channel densities are memoised, so that a move costs only the rows it touches."""
 
-    def __init__(self, parts, spacer, rules, weights, ports, supplies, core=(), bottom=(), alpha=2.0):
+    def __init__(self, parts, spacer, rules, weights, ports, supplies, core=(), bottom=(), core_below=False,
+                 alpha=2.0):
         self.parts = list(parts)
         self.spacer = spacer
         self.rules = rules
@@ -218,6 +220,7 @@ class Model:
                 self.core_low[number] = min(self.core_low[number], x)
                 self.core_high[number] = max(self.core_high[number], x)
         self.in_core = np.isfinite(self.core_low)
+        self.core_below = core_below
         self.index = {id(part): number for number, part in enumerate(self.parts)}
         self.heights = [height(part) for part in self.parts]
         self.pitch = rules["track"] + rules["m2space"] + rules["via1_ext"] * 2
@@ -280,7 +283,9 @@ class Model:
         return self.cost_of([tuple(self.index[id(p)] for p in r) for r in rows], kinds)
 
     def cost_of(self, keys, kinds):
-        """The same for rows given as tuples of part indices."""
+        """The same for rows given as tuples of part indices. Empty rows drop out, as they do when composed."""
+        kept = [(key, kind) for key, kind in zip(keys, kinds) if key]
+        keys, kinds = [key for key, _ in kept], [kind for _, kind in kept]
         layouts = [self.row(k) for k in keys]
         # A PMOS row next to the ring keeps its well the HV well spacing from the n+ ring's well.
         edges = [kinds[0], kinds[-1] if len(kinds) % 2 == 0 else "n"]
@@ -307,8 +312,9 @@ class Model:
         high_y = np.where(present, ys, -np.inf).max(axis=0)
         low_x = np.minimum(low_x, self.core_low)
         high_x = np.maximum(high_x, self.core_high)
-        high_y = np.where(self.ports | self.in_core, top, high_y)
-        low_y = np.where(self.bottom, 0, low_y)
+        below = self.in_core if self.core_below else np.zeros_like(self.in_core)
+        high_y = np.where(self.ports | (self.in_core & ~below), top, high_y)
+        low_y = np.where(self.bottom | below, 0, low_y)
         placed = np.isfinite(low_y)
         spread = (high_x - low_x) + (high_y - low_y)
         length = float(np.dot(self.weights[placed], spread[placed]))
@@ -339,8 +345,8 @@ def neighbours(model):
 
 def anneal(model, rows, kinds, rng, steps):
     """Moves next to a connected part, swaps and moves between rows of one kind, reversals inside a row and
-    swaps of whole rows, under a geometric cooling schedule that starts where most uphill moves pass. No row is
-    left empty, so that the pairs stay as the kinds were given."""
+    swaps of whole rows, under a geometric cooling schedule that starts where most uphill moves pass. A row may
+    empty, which leaves one row fewer."""
     rows = [tuple(model.index[id(p)] for p in r) for r in rows]
     if sum(len(r) for r in rows) < 2:
         return [[model.parts[n] for n in r] for r in rows]
@@ -350,7 +356,7 @@ def anneal(model, rows, kinds, rng, steps):
         trial = list(rows)
         move = rng.random()
         a = rng.randrange(len(rows))
-        if len(rows[a]) < 2:
+        if not rows[a]:
             return None
         i = rng.randrange(len(rows[a]))
         number = rows[a][i]
@@ -381,7 +387,7 @@ def anneal(model, rows, kinds, rng, steps):
         else:
             first, second = second, first
         trial[a], trial[b] = tuple(first), tuple(second)
-        return None if any(rows[k] and not trial[k] for k in (a, b)) else trial
+        return trial
 
     current = model.cost_of(rows, kinds)[0]
     rises = []
@@ -477,7 +483,7 @@ def hinted(parts, hint):
 
 def read_hint(path):
     """A floorplan file: rows = [["Mdet", "Mkeep"], ...] bottom row first, bottom = [ports with their pin on the
-    lower edge], and a [weights] table of nets."""
+    lower edge], core = "top" or "bottom" for the core row, and a [weights] table of nets."""
     path = Path(path)
     if not path.is_file():
         raise PlacementError(f"floorplan {path} does not exist")
@@ -496,7 +502,10 @@ def read_hint(path):
     bottom = table.get("bottom", [])
     if not isinstance(bottom, list) or not all(isinstance(n, str) for n in bottom):
         raise PlacementError(f"floorplan {path}: bottom must be a list of port names")
-    unknown = set(table) - {"rows", "weights", "bottom"}
+    core = table.get("core", "top")
+    if core not in ("top", "bottom"):
+        raise PlacementError(f"floorplan {path}: core must be top or bottom, not {core}")
+    unknown = set(table) - {"rows", "weights", "bottom", "core"}
     if unknown:
         raise PlacementError(f"floorplan {path}: unknown key {', '.join(sorted(unknown))}")
-    return Floorplan(rows, {net: float(v) for net, v in weights.items()}, bottom)
+    return Floorplan(rows, {net: float(v) for net, v in weights.items()}, bottom, core)
