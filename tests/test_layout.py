@@ -318,7 +318,7 @@ def test_every_device_is_placed_once_and_neighbours_keep_the_rules(composed, tab
     for row in plan.rows:
         if row.kind == "core":
             continue
-        for left, right in zip(row.parts, row.parts[1:]):
+        for left, right in combinations(row.parts, 2):
             shapes = []
             for part in (left, right):
                 rects = [part.to_top(r) for r in part.cell.rects + part.cell.wiring]
@@ -479,3 +479,13 @@ def test_an_empty_row_drops_out_of_the_cost(kit, table, tmp_path):
     full = [r for r in rows if r]
     kinds = [k for r, k in zip(rows, ["n", "p", "p", "n"]) if r]
     assert model.cost(rows + [[]], ["n", "p", "p", "n", "n"]) == model.cost(full, kinds)
+
+
+def test_wells_keep_their_spacing_over_a_small_neighbour(kit, table, tmp_path):
+    text = (".subckt c A B VDDH VDDL VSS\nXMi1 A B A VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5\n"
+            "XMn A B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5\n"
+            "XMi2 A B A VDDL sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5\n.ends\n")
+    parts = fake_parts(kit, tmp_path, netlist.parse(text))
+    row = placer.line(parts, placer.Spacer(spacing.load(table)))
+    wells = [part.to_top(Rect("nwell", *part.cell.well)) for part in (row.parts[0], row.parts[2])]
+    assert wells[1].x0 - wells[0].x1 >= devices.units(table, 2.0)

@@ -100,17 +100,31 @@ class Spacer:
         return self.cache[key]
 
 
-def line(parts, spacer, x=0):
-    """Place parts left to right from x; returns the row."""
+def origins(parts, spacer):
+    """Cell origins left to right from 0. A part keeps its rules with every earlier part in reach, not only its
+    neighbour, because a small device leaves room for no n-well spacing."""
+    xs, reach = [], spacer.rules.reach
+    for index, part in enumerate(parts):
+        if not index:
+            xs.append(-part.cell.box[0])
+            continue
+        x = xs[-1] + spacer.gap(parts[index - 1], part)
+        for back in range(index - 2, -1, -1):
+            earlier = parts[back]
+            if xs[back] + earlier.cell.box[2] + reach <= x + part.cell.box[0]:
+                break
+            x = max(x, xs[back] + spacer.gap(earlier, part))
+        xs.append(x)
+    return xs
+
+
+def line(parts, spacer):
+    """Place parts left to right from 0; returns the row."""
     row = Row(list(parts))
-    previous = None
-    for part in row.parts:
-        if previous is None:
-            part.x = x - part.cell.box[0]
-        else:
-            part.x = previous.x + spacer.gap(previous, part)
-        previous = part
-    row.width = (previous.x + previous.cell.box[2] - x) if previous else 0
+    for part, x in zip(row.parts, origins(row.parts, spacer)):
+        part.x = x
+    last = row.parts[-1] if row.parts else None
+    row.width = (last.x + last.cell.box[2]) if last else 0
     row.height = max((height(p) for p in row.parts), default=0)
     return row
 
@@ -234,16 +248,15 @@ class Model:
         found = self.rows_seen.get(members)
         if found is not None:
             return found
-        spans, x, previous = {}, 0, None
-        for number in members:
-            part = self.parts[number]
-            x = -part.cell.box[0] if previous is None else x + self.spacer.gap(previous, part)
+        spans = {}
+        row_parts = [self.parts[number] for number in members]
+        xs = origins(row_parts, self.spacer)
+        for number, x in zip(members, xs):
             for net, offset in self.pins[number]:
                 at = x + offset
                 old = spans.get(net)
                 spans[net] = (at, at) if old is None else (min(old[0], at), max(old[1], at))
-            previous = part
-        width_ = (x + previous.cell.box[2]) if previous else 0
+        width_ = (xs[-1] + row_parts[-1].cell.box[2]) if members else 0
         tall = max((self.heights[n] for n in members), default=0)
         low, high = np.full(len(self.nets), np.inf), np.full(len(self.nets), -np.inf)
         for net, (x0, x1) in spans.items():
