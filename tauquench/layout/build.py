@@ -539,8 +539,8 @@ def default_count(parts):
 
 def search(circuit, parts, table, floorplan=None, rows=None, steps=None, seed=1, jobs=2):
     """Rows by annealing: a short run from each of the kind sequences with the most even widths for each row count
-    near the rough square, long runs with two seeds on from the two best, and of those the plan with the least
-    outline area and weighted routed length. The runs share jobs processes."""
+    near the rough square, a long run on from the two best, and of those the plan with the least outline area
+    and weighted routed length. The runs share jobs processes."""
     weights = floorplan.weights if floorplan else {}
     bottom = floorplan.bottom if floorplan else ()
     below = bool(floorplan and floorplan.core == "bottom")
@@ -558,7 +558,7 @@ def search(circuit, parts, table, floorplan=None, rows=None, steps=None, seed=1,
                  for pin in part.cell.pins]
     model = placer.Model(thick, spacer, rules, weights, circuit.ports, supplies, core_pins, bottom, below)
     if steps is None:
-        steps = 400 * len(thick)
+        steps = 300 * len(thick)
     guess = default_count(thick)
     counts = [rows] if rows else sorted({max(2, guess + d) for d in (-1, 0, 1, 2)})
     totals = {kind: sum(placer.width(p) for p in thick if placer.row_kind(p) == kind) for kind in ("n", "p")}
@@ -573,17 +573,16 @@ def search(circuit, parts, table, floorplan=None, rows=None, steps=None, seed=1,
             width = max([widest] + [totals[kind] / kinds.count(kind) for kind in totals if totals[kind]])
             even.append((width, kinds))
         even.sort(key=lambda t: (t[0], t[1]))
-        for width, kinds in even[:4]:
+        for width, kinds in even[:3]:
             if width <= 1.05 * even[0][0]:
-                starts.append((count, kinds, names_of(placer.deal(chain, kinds)), seed, steps // 8))
+                starts.append((count, kinds, names_of(placer.deal(chain, kinds)), seed, steps // 10))
     if not starts:
         raise placer.PlacementError("no row count gives a row of each kind")
     if jobs > 1:
         spacer.fill(thick)
     _shared["model"] = model
     rough = sorted(_run(starts, jobs), key=lambda t: t[:2])
-    long = [(count, kinds, names, seed + 1 + extra, steps) for _, count, kinds, names in rough[:2]
-            for extra in range(2)]
+    long = [(count, kinds, names, seed + 1, steps) for _, count, kinds, names in rough[:2]]
     tried = []
     for _, count, kinds, names in _run(long, jobs):
         plan = compose(circuit, parts, table, rows=names, spacer=spacer, bottom=bottom, core_below=below)

@@ -256,18 +256,19 @@ class Model:
                 at = x + offset
                 old = spans.get(net)
                 spans[net] = (at, at) if old is None else (min(old[0], at), max(old[1], at))
-        width_ = (xs[-1] + row_parts[-1].cell.box[2]) if members else 0
+        extent = (xs[-1] + row_parts[-1].cell.box[2]) if members else 0
         tall = max((self.heights[n] for n in members), default=0)
         low, high = np.full(len(self.nets), np.inf), np.full(len(self.nets), -np.inf)
         for net, (x0, x1) in spans.items():
             low[net], high[net] = x0, x1
-        found = (width_, tall, spans, low, high)
+        found = (extent, tall, spans, low, high)
         if len(self.rows_seen) > 200000:
             self.rows_seen.clear()
         self.rows_seen[members] = found
         return found
 
     def tracks(self, lower, upper):
+        """Greatest number of nets over one point of the channel between two rows."""
         key = (lower, upper)
         found = self.pairs_seen.get(key)
         if found is not None:
@@ -303,7 +304,7 @@ class Model:
         # A PMOS row next to the ring keeps its well the HV well spacing from the n+ ring's well.
         edges = [kinds[0], kinds[-1] if len(kinds) % 2 == 0 else "n"]
         y, levels = sum(self.strip[False] for kind in edges if kind == "p"), []
-        for index, (width_, tall, *_) in enumerate(layouts):
+        for index, (_, tall, *_) in enumerate(layouts):
             if index % 2 == 0:
                 if index:
                     y += self.strip[kinds[index] == kinds[index - 1]]
