@@ -35,10 +35,11 @@ RECHARGE_MARGIN = 2.0
 # Devices whose size follows from the calculation are set in size(); the rest are logic
 # and switches at near-minimum size, listed here as (w, l) in um; no length means the rated minimum.
 LOGIC = {
-    "Mpass": (4, None), "Mpassp": (1, None), "Mpassn": (1, None), "Mground": (1, None), "Mzero": (0.42, None), "Mzerosrc": (1, None), "Mzerogate": (1, None), "Mzeroweak": (0.42, 8), "Mzerotrip": (4, None), "Mzerotripn": (0.42, 4),
+    "Mpass": (4, None), "Mpassp": (1, None), "Mpassn": (1, None), "Mground": (1, None), "Mzero": (2, None), "Mzerosrc": (1, None), "Mzerogate": (1, None), "Mzeroweak": (0.42, 8), "Mzerotrip": (4, None), "Mzerotripn": (0.42, 4),
     "Mzonp1": (2, None), "Mzonp2": (2, None), "Mzonn1": (1, None), "Mzonn2": (1, None),
-    "Mkick": (3, 1), "Mcasc": (8, None), "Mlevel": (10, None),
-    "Mdetkeep": (0.42, 3), "Mdetpre": (2, None), "Mdetlatch": (0.42, 1),
+    "Mzobp": (2, None), "Mzobn": (1, None),
+    "Mkick": (3, 1), "Mcasc": (12, None), "Mlevel": (10, None),
+    "Mdetkeep": (0.42, 3), "Mdetcap": (3, 3), "Mdetpre": (2, None), "Mdetlatch": (0.42, 1),
     "Mhitp": (8, None), "Mhitn": (1, None),
     "Menp1": (4, None), "Menp2": (4, None), "Menn1": (1, None), "Menn2": (1, None),
     "Mqp": (10, None), "Mqn": (10, None),
@@ -54,7 +55,7 @@ LOGIC = {
     "Mpw2p": (1, None), "Mpw2n": (0.5, None), "Mpw3p": (1, None), "Mpw3n": (0.5, None),
     "Mlspa": (0.42, None), "Mlspb": (0.42, None), "Moutn": (1, None),
 }
-MAX_FINGER_WIDTH = 5.0  # um; wider devices are split into fingers for the layout
+MAX_FINGER_WIDTH = 8.0  # um; narrower fingers at L = 0.5 um hit a bin of the thick NMOS model that ngspice rejects (Pclm < 0) for 16 to 20 um in 3 or more fingers
 
 
 def thermal_voltage(celsius: float) -> float:
@@ -160,8 +161,8 @@ def size(kit_name: str, root: Path | None = None) -> Design:
 
     # DETECTOR COUPLING
     say("DETECTOR (AC coupled, zeroed during recharge)")
-    w_det, l_det = 8.0, l_n
-    w_cc, l_cc = 8.0, 4.0
+    w_det, l_det = 16.0, l_n
+    w_cc, l_cc = 12.0, 4.0
     design.put("Mdet", w_det, l_det)
     design.put("Mcouple", w_cc, l_cc)
     c_couple = dev.gate_cap("thick", w_cc, l_cc)
@@ -324,7 +325,7 @@ def check_ratio(hand: float, simulated: float, low: float = 0.67, high: float = 
 PMOS_NAMES = {
     "Mzerosrc", "Mdetkeep", "Mdetpre", "Mhitp", "Menp1", "Menp2", "Mqp", "Mtip", "Mhep", "Mqbp1", "Mqbp2", "Mqbp3", "Msetp1", "Msetp2",
     "Mrlp1", "Mrlp2", "Mrbp1", "Mrbp2", "Mpwp", "Mpw2p", "Mpw3p", "Mcouple", "Mtsrc", "Mcap0",
-    "Mzerogate", "Mzerotrip", "Mzeroweak", "Mzonp1", "Mzonp2", "Mpassp",
+    "Mzerogate", "Mzerotrip", "Mzeroweak", "Mzonp1", "Mzonp2", "Mpassp", "Mzobp",
     "Mcap1", "Mcap2", "Mcap4",
 }
 CORE_NAMES = {"Mlspa", "Mlspb", "Moutn", "Moutp"}
