@@ -146,9 +146,9 @@ def core_row(core, rules, supplies):
 
 
 def compose(circuit, parts, table, rows=None, spacer=None, bottom=(), core_below=False):
-    """Place, route and ring parts whose cells are known; returns the plan with the top cell's drawing.
-    rows: thick device names bottom row first (default: the placer's first guess); bottom: ports whose pins go on
-    the lower edge of the cell rather than the upper; core_below: the core row under the rings, not over them."""
+    """Place, route and ring parts whose cells are known, and return the plan with the top cell's drawing.
+    The rows are given as thick device names, bottom row first (by default the placer's first guess). Ports named
+    in bottom get their pins on the lower edge, and core_below puts the core row under the rings."""
     rules = internal(table)
     kit_rules = spacing.load(table)
     ground, thick_supply, core_supply = table["ground"], table["thick_supply"], table["core_supply"]
@@ -457,7 +457,7 @@ def compose(circuit, parts, table, rows=None, spacer=None, bottom=(), core_below
 
 
 def draw_strips(drawing, strips, inner, outer, rules):
-    """p+ strips run into the p+ ring on both sides; n+ strips reach the n+ ring over metal2 bridges."""
+    """p+ strips run into the p+ ring on both sides, and n+ strips reach the n+ ring over metal2 bridges."""
     x_left, _, x_right, _ = inner
     metal = rules["ring_metal1"] // 2
     via, ext = rules["via1"] // 2, rules["via1_ext"]

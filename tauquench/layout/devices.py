@@ -79,7 +79,7 @@ def kind_of(role, body, rules):
 
 def plan(circuit, kit):
     """Parts to draw, and {key: (generator, parameters)} for the distinct Magic cells.
-    Thick devices in rows go without a guard ring of their own; core devices and thick PMOS on a body net
+    Thick devices in rows go without a guard ring of their own. Core devices and thick PMOS on a body net
     other than the thick supply keep the generator's ring."""
     rules = kit.table["layout"]
     by_model = {kit.model(role): role for role in ROLES}

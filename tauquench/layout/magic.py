@@ -139,8 +139,8 @@ def draw(folder, drawing, gds=True, drc_style=None):
                   "set why [drc listall why]",
                   "foreach {text boxes} $why { puts \"TQ_WHY [llength $boxes] $text\" }"]
     if gds:
-        # Magic derives HVI and the implants cell by cell, and the pieces it widens in a ringless device leave
-        # notches between neighbours; GDS from a flattened copy gets them from the merged shapes instead.
+        # GDS is written from a flattened copy, because Magic derives HVI and the implants cell by cell and the
+        # pieces it widens in a ringless device leave notches between neighbours.
         lines += ["", f"flatten {name}_flat", f"load {name}_flat", f"cellname delete {name}",
                   f"cellname rename {name}_flat {name}", "select top cell", "gds compress 0", f"gds write {name}.gds"]
     lines += ["puts TQ_DONE", "quit -noprompt", ""]

@@ -47,7 +47,7 @@ def row_kind(part):
 
 def sequences(count, kinds=("n", "p")):
     """Every kind sequence of count rows, bottom first, in which the rows on either side of a tap strip (the upper
-    row of one pair and the lower row of the next) share its kind; the rows of a pair face one channel and may
+    row of one pair and the lower row of the next) share its kind. The rows of a pair face one channel and may
     differ."""
     found = []
     for code in range(len(kinds) ** (1 + count // 2)):
@@ -66,7 +66,7 @@ def sequences(count, kinds=("n", "p")):
 # SPACING BETWEEN NEIGHBOURS
 
 class Spacer:
-    """Least distance between the origins of two neighbours in a row, by the kit's spacing rules; cached by cell."""
+    """Least distance between the origins of two neighbours in a row by the kit's spacing rules, cached by cell."""
 
     def __init__(self, rules):
         self.rules = rules
@@ -119,7 +119,7 @@ def origins(parts, spacer):
 
 
 def line(parts, spacer):
-    """Place parts left to right from 0; returns the row."""
+    """The row of parts placed left to right from 0."""
     row = Row(list(parts))
     for part, x in zip(row.parts, origins(row.parts, spacer)):
         part.x = x
@@ -466,7 +466,7 @@ def polish(model, rows, kinds, near, passes=3):
 # ARRANGEMENT
 
 def hinted(parts, hint):
-    """Rows given by name, bottom first; parts the names leave out join the last row of their kind."""
+    """Rows given by name, bottom first. Parts the names leave out join the last row of their kind."""
     by_name = {part.name: part for part in parts}
     rows, used = [], set()
     for names in hint:

@@ -133,8 +133,8 @@ def cycle_members(nodes, edges):
 
 
 def split(channel, rules):
-    """Give every drop its track name; a net on a cycle of constraints gets one track per side. Returns the nets
-    that were split."""
+    """Give every drop its track name, and return the nets that were split. A net on a cycle of constraints gets
+    one track for each side."""
     names = {id(drop): drop.net for drop in channel.drops}
     parted = set()
     while True:
@@ -166,8 +166,8 @@ def split(channel, rules):
 
 def columns(channels, rings, ports, span, rules):
     """A column for each net in more than one channel, on a ring, or a port, and a jog for each split net that no
-    column passes; each is put on a pitch as near to its drops as it can go.
-    rings: {net: level of the ring side it lands on}; ports: {net: level of the cell edge its pin is on}."""
+    column passes, each on a pitch as near to its drops as it can go. rings maps a net to the level of the ring
+    side it lands on, and ports maps a port to the level of the cell edge its pin is on."""
     found = {}
     for channel in channels:
         for net in channel.nets:
@@ -211,7 +211,7 @@ def columns(channels, rings, ports, span, rules):
 
 
 def free_slot(aim, taken, pitch, low, high):
-    """The x nearest aim, on the pitch from low, at least a pitch from every x taken; past high only if it must."""
+    """The x nearest aim, on the pitch from low and at least a pitch from every x taken, past high only if it must."""
     start = low + round((min(max(aim, low), high) - low) / pitch) * pitch
     for step in range(0, 4 * (high - low) // pitch + 400):
         for x in ((start + step * pitch, start - step * pitch) if step else (start,)):
@@ -283,8 +283,8 @@ def draw_channel(drawing, channel, rules):
             drawing.add("via1", drop.centre - via, y - via, drop.centre + via, y + via)
             near.append(drop.centre)
 
-    # Drops of one net from both rows can land closer than met1.2 on one track, so join them on metal1; a drop
-    # closer than the via1 pitch to another uses that one's via.
+    # Drops of one net from both rows can land closer than met1.2 on one track, so they are joined on metal1. A
+    # drop closer than the via1 pitch to another uses that one's via.
     for segment, spans in landings.items():
         y = channel.centre(rules, segment)
         spans.sort()

@@ -102,8 +102,8 @@ def _across(boxes_a, boxes_b, side_low, side_high, distance):
 
 def offset(first, second, axis=0, at_least=None):
     """Least shift of second along +x (axis 0) or +y (axis 1), from where it stands and not below at_least, that
-    keeps it clear of first. Negative when second may move back; None when nothing joins them and at_least is
-    None."""
+    keeps it clear of first. It is negative when second may move back, and None when nothing joins them and
+    at_least is None."""
     rules = first.rules
     a_first, a_second = first.arrays(), second.arrays()
     low, high = (0, 2) if axis == 0 else (1, 3)
