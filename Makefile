@@ -30,8 +30,8 @@ build/%/benches/photon.sp: build/%/sizes.json $(wildcard tauquench/benches/*.j2)
 	$(PYTHON) -m tauquench.benches.render --kit $* --sizes $< --out build/$*/benches
 
 # LAYOUT
-build/%/layout/quench_frontend.gds: build/%/spice/quench_frontend.spice $(wildcard tauquench/layout/*.py)
-	$(PYTHON) -m tauquench.layout --kit $* --netlist $< --cell quench_frontend --out build/$*/layout > build/$*/layout.txt || (cat build/$*/layout.txt; false)
+build/%/layout/quench_frontend.gds: build/%/spice/quench_frontend.spice $(wildcard tauquench/layout/*.py) tauquench/blocks/quench/floorplan.toml
+	$(PYTHON) -m tauquench.layout --kit $* --netlist $< --cell quench_frontend --floorplan tauquench/blocks/quench/floorplan.toml --out build/$*/layout > build/$*/layout.txt || (cat build/$*/layout.txt; false)
 
 # SIGN-OFF
 signoff: $(KIT)
