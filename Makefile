@@ -11,6 +11,7 @@ LAYOUT = build/$(1)/layout/quench_frontend.gds
 BENCHES = build/$(1)/benches/photon.sp
 
 .PHONY: all build signoff test pytest pending clean $(KITS)
+.SECONDARY:
 
 all: build signoff
 
@@ -20,6 +21,7 @@ $(KITS): %: build/%/layout/quench_frontend.gds build/%/benches/photon.sp
 
 # SIZING AND SCHEMATIC
 build/%/sizes.json: tauquench/blocks/quench/sizing.py tauquench/kits/%.toml tauquench/spad/standin.toml
+	@mkdir -p $(@D)
 	$(PYTHON) -m tauquench.blocks.quench.sizing --kit $* --out $@ > build/$*/sizing.txt || (cat build/$*/sizing.txt; false)
 
 build/%/spice/quench_frontend.spice: build/%/sizes.json tauquench/blocks/quench/quench_frontend.spice.j2 tauquench/blocks/quench/schematic.py
