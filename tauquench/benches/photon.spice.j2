@@ -32,35 +32,47 @@ tran {{ step }} {{ setting.t_stop }} 0 {{ max_step }}
 let vdd_level = v(probe_vdd)[0]
 let vddh_level = v(probe_vddh)[0]
 let vex_level = v(probe_vex)[0]
+let t_edge = 0
+let t_anode = 0
+let t_end = 0
 let out_mid = 0.5*vdd_level
 let hv_mid = 0.5*vddh_level
 let recharged = 0.02*vex_level
 meas tran t_edge when v(OUT)=out_mid rise=1 from={{ t_photon }}
-meas tran t_trip when v(xdut.det)=hv_mid fall=1 from={{ t_photon }}
-meas tran t_hold when v(xdut.hold_end)=hv_mid rise=1 from={{ t_photon }}
-meas tran t_qb when v(xdut.qb)=hv_mid rise=1 from={{ t_photon }}
-meas tran t_rch_on when v(xdut.rch)=hv_mid rise=1 from={{ t_photon }}
-meas tran t_rch_off when v(xdut.rch)=hv_mid fall=1 from={{ t_photon }}
-meas tran t_anode when v(ANODE)=recharged fall=last from={{ t_photon }}
-let t_after = t_trip + 1n
-meas tran i_after find i(v.xspad.vbreakdown) at=$&t_after
-let t_out_ns = (t_edge - {{ t_photon }})*1e9
-let t_recharge_ns = (t_anode - t_hold)*1e9
-let t_end = t_anode
-if t_rch_off gt t_anode
-  let t_end = t_rch_off
+if t_edge gt 0
+  meas tran t_trip when v(xdut.det)=hv_mid fall=1 from={{ t_photon }}
+  meas tran t_hold when v(xdut.hold_end)=hv_mid rise=1 from={{ t_photon }}
+  meas tran t_qb when v(xdut.qb)=hv_mid rise=1 from={{ t_photon }}
+  meas tran t_rch_on when v(xdut.rch)=hv_mid rise=1 from={{ t_photon }}
+  meas tran t_rch_off when v(xdut.rch)=hv_mid fall=1 from={{ t_photon }}
+  meas tran t_anode when v(ANODE)=recharged fall=last from={{ t_photon }}
+  let t_after = t_trip + 1n
+  meas tran i_after find i(v.xspad.vbreakdown) at=$&t_after
+  let t_out_ns = (t_edge - {{ t_photon }})*1e9
+  let t_recharge_ns = (t_anode - t_hold)*1e9
+  let t_end = t_anode
+  if t_rch_off gt t_anode
+    let t_end = t_rch_off
+  end
+  let t_dead = (t_end - {{ t_photon }})*1e9
+  let t_bbm_ns = (t_rch_on - t_qb)*1e9
+  let i_spad_ua = abs(i_after)*1e6
+  echo "t_out_ns = $&t_out_ns"
+  echo "t_recharge_ns = $&t_recharge_ns"
+  echo "{{ setting.dead_name }} = $&t_dead"
+  echo "t_bbm_ns = $&t_bbm_ns"
+  echo "i_spad_ua = $&i_spad_ua"
+else
+  echo "photon_missed = 1"
 end
-let t_dead = (t_end - {{ t_photon }})*1e9
-let t_bbm_ns = (t_rch_on - t_qb)*1e9
-let i_spad_ua = abs(i_after)*1e6
-echo "t_out_ns = $&t_out_ns"
-echo "t_recharge_ns = $&t_recharge_ns"
-echo "{{ setting.dead_name }} = $&t_dead"
-echo "t_bbm_ns = $&t_bbm_ns"
-echo "i_spad_ua = $&i_spad_ua"
 
 {% if setting.second %}
 * SECOND PHOTON, SHORTEST HOLD
+* A photon that was never detected (too little excess bias) leaves no re-arm time, so the
+* second pass then starts 20 ns after it.
+if t_end eq 0
+  let t_end = {{ t_photon }} + 20n
+end
 let t_second = t_end + 1n
 set second_at = "$&t_second"
 alterparam t2 = $second_at
