@@ -44,3 +44,38 @@ Every package that the plan names was served, so none was replaced. The kits are
 kit map (`tauquench/kits/`) → sizing script (`tauquench/blocks/quench/sizing.py`, prints its hand calculation and writes `build/KIT/sizes.json`) → schematic (`quench_frontend.spice.j2`) and benches (`tauquench/benches/`) → layout (`tauquench/layout/`, Magic Tcl, run in batch) → `signoff run signoff/KIT.toml`.
 
 Open items of the specification and the parts not built yet are listed in `signoff/pending`, which CI prints.
+
+## Results on SKY130
+
+Figures from `signoff run signoff/sky130.toml -j 2` on the extracted layout (Magic extraction inside signoff, wiring capacitance only), at the five locked corners and at VEX = 1.0, 2.0 and 3.3 V. The run is the one recorded in the CI time table below. DRC, LVS and extraction of `quench_frontend` are clean.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| delay | 1.5 ns | 1.85 ns | ss_cold, VEX = 1.0 V, second photon | missed at ss_cold and ss_hot (8 of 38 values), pending |
+| dead_time | 20 ns | 18.1 ns | ss_hot, VEX = 1.0 V | met |
+| recharge | 5 ns | 4.56 ns | ss_hot, VEX = 1.0 V | met |
+| static_current | 2 uA | 1.67 uA | ff_hot, VEX = 1.0 V | met |
+| delay_mismatch (own) | 1.5 ns, 40 samples | 1.58 ns | ss_cold, VEX = 1.0 V | missed, pending |
+| second_photon (own) | edge seen | seen in every run | | met |
+| quench_holds (own) | 100 uA | 1.3 pA | ff_cold | met |
+| break_before_make (own) | 0.05 ns | 0.48 ns (least) | ff_cold, VEX = 3.3 V | met |
+| static_det_high (own) | 0.9 VDDH | 0.94 VDDH (least) | ss_hot | met |
+| area (stretch) | 400 um2 | 3023 um2 | | missed |
+
+The first photon at ss_cold, VEX = 1.0 V, takes 1.53 ns. The jitter and shifter Monte Carlo rows have no bench yet and stay pending.
+
+## CI time
+
+Measured on this machine with `signoff run -j 2`, so that the figures hold on a two-core CI machine.
+
+| Step | Time |
+|---|---|
+| venv and package install | measured in the CI log (`ci: environment ready in N s`) |
+| `make build` (sizing, schematic, benches, layout) | 30 s |
+| pytest | 55 s |
+| signoff: drc, lvs, pex | 15 s |
+| signoff: photon bench, 20 runs of about 31 s | 310 s |
+| signoff: mismatch bench, 40 runs of about 5 s | 107 s |
+| signoff: static bench, 10 runs of about 3.5 s | 18 s |
+| signoff, whole | 7 min 21 s |
+| total | about 10 min |
