@@ -113,3 +113,18 @@ def test_unknown_kit_fails(sizes):
     from tauquench.kits import KitError
     with pytest.raises(KitError, match="unknown kit 'nokit'"):
         render.render("nokit", sizes, "photon")
+
+
+def test_sizes_without_out_load_fail(sizes):
+    broken = copy.deepcopy(sizes)
+    del broken["figures"]["out_load_ff"]
+    with pytest.raises(BenchError, match="no load on OUT"):
+        render.render("sky130", broken, "photon")
+
+
+@pytest.mark.parametrize("bad", [0.0, -50.0, float("nan"), "50f", True])
+def test_unusable_out_load_fails(sizes, bad):
+    broken = copy.deepcopy(sizes)
+    broken["figures"]["out_load_ff"] = bad
+    with pytest.raises(BenchError, match="load on OUT"):
+        render.render("sky130", broken, "static")

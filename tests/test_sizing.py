@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from tauquench import kits
-from tauquench.blocks.quench import sizing
+from tauquench.blocks.quench import schematic, sizing
 from tauquench.blocks.quench.sizing import SizingError
 from tauquench.spad.measure import run_ngspice
 
@@ -37,10 +37,26 @@ def test_every_template_device_has_a_size(design):
         assert values["w"] / values["nf"] <= sizing.MAX_FINGER_WIDTH + 1e-9, name
 
 
-def test_name_lists_follow_the_template():
-    roles = template_roles()
-    assert sizing.PMOS_NAMES == {name for name, role in roles.items() if role == "thick_pmos"}
-    assert sizing.CORE_NAMES == {name for name, role in roles.items() if role.startswith("core")}
+def test_roles_come_from_the_template():
+    assert schematic.device_roles() == template_roles()
+
+
+@pytest.mark.parametrize("text,message", [
+    ("* no devices here\n", "places no device"),
+    ('{{ m("Ma", "a b c d", "thick_nmos") }}\n{{ m("Ma", "a b c d", "thick_pmos") }}\n', "placed twice: Ma"),
+    ('{{ m("Ma", "a b c d", "thick_nmos") }}\n{{ m("Mb", "a b c d", "nokit_fet") }}\n', "no kit role: Mb"),
+])
+def test_unusable_template_fails(text, message):
+    with pytest.raises(schematic.SchematicError, match=message):
+        schematic.device_roles(text)
+
+
+def test_sized_device_missing_from_the_template_fails(monkeypatch):
+    logic = dict(sizing.LOGIC)
+    logic["Mnowhere"] = (1, None)
+    monkeypatch.setattr(sizing, "LOGIC", logic)
+    with pytest.raises(SizingError, match="Mnowhere is sized but not placed"):
+        sizing.size("sky130", ROOT)
 
 
 def test_thick_devices_keep_the_rated_length(design):

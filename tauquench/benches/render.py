@@ -13,7 +13,6 @@ HERE = Path(__file__).parent
 BENCHES = ("photon", "static", "mismatch")
 HOLD_CODES = (("00", 0, 0, "t_dead_ns"), ("01", 1, 0, "t_dead_h1_ns"), ("10", 0, 1, "t_dead_h2_ns"),
               ("11", 1, 1, "t_dead_h3_ns"))
-OUT_LOAD = "50f"
 T_PHOTON_NS = 200.0
 SLOW_HOLD_FACTOR = 2.0  # slowest corner against the hand figure at tt, with margin
 DEAD_MARGIN_NS = 20.0
@@ -35,6 +34,12 @@ def context(kit_name: str, sizes: dict) -> dict:
     for hold in holds:
         if isinstance(hold, bool) or not isinstance(hold, (int, float)) or not math.isfinite(hold) or hold <= 0:
             raise BenchError(f"hold figure {hold!r} is not a positive number of ns")
+    try:
+        out_load = sizes["figures"]["out_load_ff"]
+    except KeyError:
+        raise BenchError("sizes file has no load on OUT") from None
+    if isinstance(out_load, bool) or not isinstance(out_load, (int, float)) or not math.isfinite(out_load) or out_load <= 0:
+        raise BenchError(f"load on OUT {out_load!r} is not a positive number of fF")
     settings = []
     for (code, hold0, hold1, dead_name), hold in zip(HOLD_CODES, holds):
         t_stop = T_PHOTON_NS + SLOW_HOLD_FACTOR * hold + DEAD_MARGIN_NS
@@ -52,7 +57,7 @@ def context(kit_name: str, sizes: dict) -> dict:
         "second_window": "4n",
         "step": "10p",
         "max_step": "50p",
-        "out_load": OUT_LOAD,
+        "out_load": f"{out_load:g}f",
         "vbd": f"{vbd:g}",
         "cathode": f"{{{vbd:g}+vex}}",
         "t_armed": "10u",

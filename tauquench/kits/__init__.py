@@ -1,11 +1,13 @@
 """Kit map: device names, supplies, corner libraries and tool entry points per process."""
 
 import os
+import shutil
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 KIT_DIR = Path(__file__).parent
+ROLES = ("thick_nmos", "thick_pmos", "core_nmos", "core_pmos")
 
 
 class KitError(Exception):
@@ -65,7 +67,6 @@ class Kit:
         """Copy what a deck of this kit needs beside it (SG13G2 loads its OSDI models from .spiceinit)."""
         spiceinit = self.table["models"].get("spiceinit")
         if spiceinit:
-            import shutil
             shutil.copy(self.path(spiceinit), Path(folder) / ".spiceinit")
 
     def paths(self):
@@ -79,6 +80,15 @@ class Kit:
             for key, value in self.table.get(section, {}).items():
                 found.append((f"{section}.{key}", self.path(value)))
         return found
+
+
+def locked_corners(kit_name: str, root: str | os.PathLike | None = None) -> list[dict]:
+    """The corners of the project's copy of the locked limits file, in its order."""
+    path = Path(root or Path.cwd()) / "signoff" / f"{kit_name}.limits.toml"
+    if not path.is_file():
+        raise KitError(f"no locked limits file {path}")
+    with open(path, "rb") as handle:
+        return tomllib.load(handle)["corner"]
 
 
 def available() -> list[str]:

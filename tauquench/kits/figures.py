@@ -2,7 +2,6 @@
 
 import argparse
 import tempfile
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -11,7 +10,7 @@ import numpy as np
 from tauquench import kits
 from tauquench.spad.measure import MeasureError, run_ngspice
 
-ROLES = ("thick_nmos", "thick_pmos", "core_nmos", "core_pmos")
+ROLES = kits.ROLES
 WIDTH = 5.0
 VTH_CURRENT = 100e-9  # constant-current threshold, per square
 OVERDRIVE = {"thick": 1.0, "core": 0.5}
@@ -26,13 +25,7 @@ class Figure:
 
 
 def corners(kit_name: str, root: Path | None = None) -> list[dict]:
-    root = root or Path.cwd()
-    path = root / "signoff" / f"{kit_name}.limits.toml"
-    if not path.is_file():
-        raise kits.KitError(f"no locked limits file {path}")
-    with open(path, "rb") as handle:
-        table = tomllib.load(handle)
-    return table["corner"]
+    return kits.locked_corners(kit_name, root)
 
 
 def _supply(kit, role, corner):

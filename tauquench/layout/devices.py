@@ -2,10 +2,12 @@
 
 from dataclasses import dataclass, field
 
+from tauquench import kits
+
 from .magic import read_mag
 from .shapes import Rect, bounds, groups
 
-ROLES = ("thick_nmos", "thick_pmos", "core_nmos", "core_pmos")
+ROLES = kits.ROLES
 DIFF_CONTACTS = {"ndiffc", "pdiffc", "mvndiffc", "mvpdiffc"}
 TAP_CONTACTS = {"psubdiffcont", "nsubdiffcont", "mvpsubdiffcont", "mvnsubdiffcont"}
 TAPS = {"psubdiff", "nsubdiff", "mvpsubdiff", "mvnsubdiff"} | TAP_CONTACTS

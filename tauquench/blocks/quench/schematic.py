@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import re
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -9,14 +10,37 @@ import jinja2
 
 from tauquench import kits
 
+HERE = Path(__file__).parent
 TEMPLATE = "quench_frontend.spice.j2"
-ROLES = ("thick_nmos", "thick_pmos", "core_nmos", "core_pmos")
+ROLES = kits.ROLES
+DEVICE_CALL = re.compile(r'\{\{ m\("(\w+)", "[^"]*", "(\w+)"\) \}\}')
+
+
+class SchematicError(Exception):
+    pass
+
+
+def device_roles(text: str | None = None) -> dict:
+    """Every device of the template with its kit role, read from the template itself."""
+    if text is None:
+        text = (HERE / TEMPLATE).read_text()
+    calls = DEVICE_CALL.findall(text)
+    if not calls:
+        raise SchematicError("the template places no device")
+    roles = dict(calls)
+    if len(roles) != len(calls):
+        doubled = sorted({name for name, _ in calls if [n for n, _ in calls].count(name) > 1})
+        raise SchematicError("devices placed twice: " + ", ".join(doubled))
+    unknown = sorted(f"{name} ({role})" for name, role in roles.items() if role not in ROLES)
+    if unknown:
+        raise SchematicError("devices with no kit role: " + ", ".join(unknown))
+    return roles
 
 
 def render(kit_name: str, sizes: dict) -> str:
     kit = kits.load(kit_name)
     environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(Path(__file__).parent),
+        loader=jinja2.FileSystemLoader(HERE),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
     )

@@ -4,25 +4,24 @@ import argparse
 import json
 import math
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from tauquench import kits, spad
+from tauquench.blocks.quench import schematic
+from tauquench.kits.figures import OVERDRIVE as OVERDRIVE_READ
+from tauquench.kits.figures import VTH_CURRENT
 
 # HAND-MODEL CONSTANTS
 EPS_OX = 3.45e-11  # F/m, SiO2
 THETA = {"nmos": 0.1, "pmos": 0.5}  # 1/V, mobility degradation about the overdrive at which beta was read
-OVERDRIVE_READ = {"thick": 1.0, "core": 0.5}  # V, as in tauquench.kits.figures
 OVERLAP_FRACTION = 0.25  # gate-drain and gate-source overlap, as a share of W*L*Cox at L = 0.5 um
 
 SUBTHRESHOLD_N = 1.4  # slope factor of the thick NMOS
-VTH_CURRENT = 100e-9  # A per square, as in tauquench.kits.figures
 DETECTOR_WIRING = 25e-15  # F on the detector gate, from the first extracted layout
 ZERO_DECAY = 1.0e-9  # s of the zeroing window left to the weak source
 
 # SPECIFICATION TARGETS USED BY THE SIZING
-DELAY_NS = 1.5
 RECHARGE_NS = 5.0
 HOLD_SHORTEST_NS = 5.0
 OUT_LOAD_F = 50e-15  # maximum load on OUT, stated in the port table
@@ -83,11 +82,10 @@ class Design:
 
 
 def limits_corners(kit_name: str, root: Path) -> dict:
-    path = root / "signoff" / f"{kit_name}.limits.toml"
-    if not path.is_file():
-        raise SizingError(f"no locked limits file {path}")
-    with open(path, "rb") as handle:
-        corners = tomllib.load(handle)["corner"]
+    try:
+        corners = kits.locked_corners(kit_name, root)
+    except kits.KitError as error:
+        raise SizingError(str(error)) from None
     return {corner["name"]: corner for corner in corners}
 
 
@@ -139,6 +137,7 @@ def size(kit_name: str, root: Path | None = None) -> Design:
     corners = limits_corners(kit_name, root)
     standin = spad.parameters()
     rs, cj, i_release = standin["rs"], standin["cj"], standin["i_release"]
+    roles = schematic.device_roles()
     design = Design(kit=kit_name)
     say = design.say
     l_n = float(kit.device("thick_nmos").get("l_min_rated", kit.device("thick_nmos")["l_min"]))
@@ -147,13 +146,11 @@ def size(kit_name: str, root: Path | None = None) -> Design:
     vddh = {name: float(c["params"]["vddh"]) for name, c in corners.items()}
     vddl = {name: float(c["vdd"]) for name, c in corners.items()}
 
+    shortest = {"thick_nmos": l_n, "thick_pmos": l_p, "core_nmos": l_core, "core_pmos": l_core}
     for name, (w, l) in LOGIC.items():
-        if name in CORE_NAMES:
-            design.put(name, w, l_core)
-        elif l is None:
-            design.put(name, w, l_p if name in PMOS_NAMES else l_n)
-        else:
-            design.put(name, w, l)
+        if name not in roles:
+            raise SizingError(f"{name} is sized but not placed in the schematic template")
+        design.put(name, w, shortest[roles[name]] if l is None else l)
 
     say(f"quench_frontend sizing, {kit_name}")
     say(f"stand-in: Rs = {rs:g} ohm, Cj = {cj * 1e15:g} fF, I_release = {i_release * 1e6:g} uA")
@@ -292,19 +289,20 @@ def size(kit_name: str, root: Path | None = None) -> Design:
     i_per_um = dev.saturation("core_pmos", corner, 1.0, l_core, vddl[corner])
     w_out = math.ceil(i_need / i_per_um * 2) / 2
     design.put("Moutp", w_out, l_core)
+    design.figures["out_load_ff"] = round(OUT_LOAD_F * 1e15, 3)
     say(f"  {OUT_LOAD_F * 1e15:g} fF to VDDL/2 in {t_edge * 1e9:g} ns at {corner} needs {i_need * 1e6:.0f} uA:"
         f" PMOS {w_out:g}/{l_core:g}")
     say()
 
-    missing = sorted(set(TEMPLATE_DEVICES) - set(design.devices))
+    missing = sorted(set(roles) - set(design.devices))
     if missing:
         raise SizingError("devices without a size: " + ", ".join(missing))
 
     # RATED LENGTH OF THICK DEVICES
     for name, values in design.devices.items():
-        if name in CORE_NAMES:
+        role = roles[name]
+        if not role.startswith("thick"):
             continue
-        role = "thick_pmos" if name in PMOS_NAMES else "thick_nmos"
         rated = float(kit.device(role).get("l_min_rated", kit.device(role)["l_min"]))
         if values["l"] < rated - 1e-9:
             raise SizingError(f"{name}: L = {values['l']:g} um is below the rated {rated:g} um of {role}")
@@ -320,17 +318,6 @@ def check_ratio(hand: float, simulated: float, low: float = 0.67, high: float = 
         raise SizingError(f"hand figure {hand:.4g} against simulated {simulated:.4g} gives a ratio of"
                           f" {ratio:.3f}, outside {low:g} to {high:g}")
     return ratio
-
-
-PMOS_NAMES = {
-    "Mzerosrc", "Mdetkeep", "Mdetpre", "Mhitp", "Menp1", "Menp2", "Mqp", "Mtip", "Mhep", "Mqbp1", "Mqbp2", "Mqbp3", "Msetp1", "Msetp2",
-    "Mrlp1", "Mrlp2", "Mrbp1", "Mrbp2", "Mpwp", "Mpw2p", "Mpw3p", "Mcouple", "Mtsrc", "Mcap0",
-    "Mzerogate", "Mzerotrip", "Mzeroweak", "Mzonp1", "Mzonp2", "Mpassp", "Mzobp",
-    "Mcap1", "Mcap2", "Mcap4",
-}
-CORE_NAMES = {"Mlspa", "Mlspb", "Moutn", "Moutp"}
-TEMPLATE_DEVICES = set(LOGIC) | {"Mdet", "Mcouple", "Mkeep", "Mrch", "Mtsrc", "Mcap0", "Mcap1", "Mcap2",
-                                 "Mcap4", "Mlsl", "Mlsr", "Moutp"}
 
 
 def write(design: Design, path: Path):

@@ -10,7 +10,7 @@ All figures in this section come from ngspice runs of scratch decks at ss_cold, 
 |---|---|---|---|
 | W/L = 100 thick NMOS into a current mirror, DET from the mirror | no trip within 5 ns | none | the mirror node idles near VDDH − Vtp and has to swing 0.6 V before the mirror conducts |
 | W/L = 100 thick NMOS behind a cascode, high-trip inverter on DET | 2.9 ns | 3.5 ns | the gate-drain charge of the wide detector pulls the anode down by tens of mV, and the weak keeper on ANODE drops it further while DET falls |
-| AC-coupled detector, gate zeroed during recharge | 0.36 ns | 0.78 ns | the anode rise itself |
+| AC-coupled detector, gate zeroed during recharge (first version, no wiring) | 0.36 ns | 0.78 ns | the anode rise itself |
 
 The plain DC detector also sets the jitter through its delay slope against the anode level. The AC-coupled detector trips on the steep part of the anode rise, where the slope is about 1 V/ns.
 
@@ -24,6 +24,7 @@ The detector gate `det_g` is coupled to the anode through a PMOS capacitor in it
 
 ## Known weaknesses
 
-- The zeroed level depends on timing inside the recharge pulse, the kick capacitor and the wiring on `det_g`. A wiring estimate from the first extracted layout enters the sizing script as a constant.
+- The zeroed gate does not track the threshold over temperature. In scratch static runs of the schematic with the wiring of an extracted layout added as lumped capacitors, it rested about 0.35 V below Vth at ss_cold and about 0.02 V above it at ss_hot. The first gives the slow detection at ss_cold behind the delay miss in the README, and the second most of the armed current at the hot corners.
+- The zeroed level depends on timing inside the recharge pulse, the kick capacitor and the wiring on `det_g`. A wiring estimate from the first extracted layout enters the sizing script as a constant, and the sizing script's estimate of the resting gate at ss_cold (0.05 V below Vth) is far from the simulated one.
 - A gate that was never zeroed after power-up leaves the first photon to the level path, which is slow at ss_cold with VEX = 1.0 V. The start-up bench, which comes with the remaining benches, will measure this.
 - The gate is a floating node while the pixel is armed. Junction leakage pulls it toward VSS, which lowers sensitivity over long dark periods at high temperature. We have not yet measured how long the pixel can stay armed before the AC path loses the slow cold case.
