@@ -1,4 +1,5 @@
-PYTHON ?= python3
+VENV = .venv
+PYTHON ?= $(VENV)/bin/python
 KIT ?= sky130
 KITS := sky130
 JOBS ?= $(shell nproc)
@@ -10,17 +11,29 @@ NETLIST = build/$(1)/spice/quench_frontend.spice
 LAYOUT = build/$(1)/layout/quench_frontend.gds
 BENCHES = build/$(1)/benches/photon.sp
 
-.PHONY: all build signoff test pytest pending clean $(KITS)
+# The default interpreter is the project's own environment, made on first use.
+SETUP = $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
+
+.PHONY: all env build signoff test pytest pending clean $(KITS)
 .SECONDARY:
 
 all: build signoff
 
 build: $(KITS)
 
+# PYTHON ENVIRONMENT
+env: $(SETUP)
+
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check --upgrade pip
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
 $(KITS): %: build/%/layout/quench_frontend.gds build/%/benches/photon.sp
 
 # SIZING AND SCHEMATIC
-build/%/sizes.json: tauquench/blocks/quench/sizing.py tauquench/kits/%.toml tauquench/spad/standin.toml
+build/%/sizes.json: tauquench/blocks/quench/sizing.py tauquench/kits/%.toml tauquench/spad/standin.toml | $(SETUP)
 	@mkdir -p $(@D)
 	$(PYTHON) -m tauquench.blocks.quench.sizing --kit $* --out $@ > build/$*/sizing.txt || (cat build/$*/sizing.txt; false)
 
@@ -43,7 +56,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-pytest:
+pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 test: build

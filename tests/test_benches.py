@@ -34,7 +34,7 @@ def settings(photon):
 # RENDERING
 
 def test_every_bench_renders(decks):
-    assert set(decks) == {"photon", "static", "mismatch"}
+    assert set(decks) == {"photon", "static", "mismatch", "dark", "startup"}
     for bench, text in decks.items():
         assert text.startswith(f"* {bench} bench, sky130 quench_frontend"), bench
         assert "{{" not in text and "{%" not in text, bench
@@ -128,3 +128,60 @@ def test_unusable_out_load_fails(sizes, bad):
     broken["figures"]["out_load_ff"] = bad
     with pytest.raises(BenchError, match="load on OUT"):
         render.render("sky130", broken, "static")
+
+
+# BIAS, TIME GRID AND THE LONG BENCHES
+
+def test_every_deck_feeds_ibias_from_the_row_mirror(decks):
+    for bench, text in decks.items():
+        dut = next(line.split() for line in text.splitlines() if line.startswith("Xdut"))
+        assert dut[5] == "IBIAS", bench
+        mirror = [line.split() for line in text.splitlines() if line.startswith("Xrowout")]
+        assert mirror and mirror[0][1] == "IBIAS", bench
+        assert "Iref rowgate 0 0.25u" in text, bench
+
+
+def test_static_counts_a_quarter_of_the_row_reference(decks):
+    line = next(line for line in decks["static"].splitlines() if line.startswith("let i_armed_ua"))
+    assert "abs(i_rowout)" in line
+    assert "abs(i_rowref)/4" in line
+
+
+def test_photon_window_is_fine_through_the_edge():
+    offsets = [float(text[:-1]) for text in render.window()]
+    assert offsets == sorted(offsets) and len(set(offsets)) == len(offsets)
+    fine = [b - a for a, b in zip(offsets, offsets[1:]) if b <= 4000]
+    assert max(fine) == pytest.approx(50.0)
+    assert offsets[0] < 0 < offsets[-1]
+
+
+def test_dark_deck_measures_from_the_dark_photon(decks):
+    dark = decks["dark"]
+    assert ".param tdark=1002000n" in dark
+    assert "trig at=1002000n targ v(OUT) val=out_mid rise=1 td=1002000n" in dark
+    assert len(re.findall(r"^tran ", dark, flags=re.MULTILINE)) == 1
+
+
+def test_startup_deck_ramps_both_orders_at_both_rates(decks):
+    startup = decks["startup"]
+    cases = re.findall(r"^alterparam tramp = (\S+)\nalterparam order = (\d)$", startup, flags=re.MULTILINE)
+    assert cases == [("10u", "0"), ("10u", "1"), ("1000u", "0"), ("1000u", "1")]
+    assert ".param tlate={tramp*(1+0.4)}" in startup
+    assert startup.count('echo "t_first_ns = ') == 4
+    assert startup.count('echo "out_peak_frac = ') == 4
+    assert "{tin+5u}" in startup
+
+
+def test_sizes_without_ibias_fail(sizes):
+    broken = copy.deepcopy(sizes)
+    del broken["figures"]["ibias_ua"]
+    with pytest.raises(BenchError, match="no IBIAS current"):
+        render.render("sky130", broken, "dark")
+
+
+@pytest.mark.parametrize("bad", [0.0, -0.25, float("nan"), "0.25u", True])
+def test_unusable_ibias_fails(sizes, bad):
+    broken = copy.deepcopy(sizes)
+    broken["figures"]["ibias_ua"] = bad
+    with pytest.raises(BenchError, match="IBIAS current"):
+        render.render("sky130", broken, "startup")

@@ -7,7 +7,7 @@ from tauquench import kits
 from tauquench.blocks.quench import schematic, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
-SUBCKT = ".subckt quench_frontend ANODE OUT HOLD0 HOLD1 VDDH VDDL VSS"
+SUBCKT = ".subckt quench_frontend ANODE OUT HOLD0 HOLD1 IBIAS VDDH VDDL VSS"
 CORE_NETS = {"ls_a", "ls_b", "OUT", "VDDL", "VSS"}
 CORE_DEVICES = {"Mlspa", "Mlspb", "Moutp", "Moutn"}
 

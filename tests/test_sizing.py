@@ -69,7 +69,7 @@ def test_thick_devices_keep_the_rated_length(design):
 
 @pytest.mark.parametrize("name,length,passes", [
     ("Mcasc", 0.5, True), ("Mcasc", 0.49, False),
-    ("Mzerosrc", 0.5, True), ("Mzerosrc", 0.49, False),
+    ("Mdetpre", 0.5, True), ("Mdetpre", 0.49, False),
 ])
 def test_short_thick_device_fails(monkeypatch, name, length, passes):
     logic = dict(sizing.LOGIC)
@@ -200,3 +200,73 @@ def test_recharge_ron_hand_figure_against_ngspice(design, simulated_ron):
     assert design.devices["Mrch"]["w"] == design.figures["recharge_ron_w_um"]
     assert design.devices["Mrch"]["l"] == 0.5
     sizing.check_ratio(design.figures["recharge_ron_ohm_ss_hot"], simulated_ron)
+
+
+# DETECTOR OPERATING POINT AGAINST NGSPICE
+
+REST_CORNER = "ss_cold"
+REST_TOLERANCE = 0.06  # V; the landed detector's estimate was 0.3 V off
+
+REPLICA_DECK = """* detector replica at IBIAS, {kit} {corner}
+{models}
+.temp {temp}
+Xref vref vref 0 0 {model} w={w} l={l} nf={nf}
+Ibias 0 vref {ibias}
+.control
+set num_threads=1
+op
+echo "vref_v = $&v(vref)"
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("hand,simulated,passes", [
+    (0.80, 0.7401, True), (0.80, 0.7399, False), (0.7399, 0.80, False), (0.7401, 0.80, True),
+])
+def test_check_difference_limit(hand, simulated, passes):
+    if passes:
+        assert sizing.check_difference(hand, simulated, 0.06) == pytest.approx(hand - simulated)
+    else:
+        with pytest.raises(SizingError, match="more than 0.06"):
+            sizing.check_difference(hand, simulated, 0.06)
+
+
+@pytest.mark.parametrize("hand,simulated,tolerance", [
+    (0.8, float("nan"), 0.06), (float("inf"), 0.8, 0.06), (0.8, 0.8, 0.0), (0.8, 0.8, -0.1),
+])
+def test_check_difference_rejects_unusable_values(hand, simulated, tolerance):
+    with pytest.raises(SizingError, match="cannot compare"):
+        sizing.check_difference(hand, simulated, tolerance)
+
+
+@pytest.fixture(scope="module")
+def simulated_rest(design, tmp_path_factory):
+    kit = kits.load("sky130")
+    corner = sizing.limits_corners("sky130", ROOT)[REST_CORNER]
+    replica = design.devices["Mref"]
+    folder = tmp_path_factory.mktemp("replica")
+    deck = folder / "replica.spice"
+    deck.write_text(REPLICA_DECK.format(
+        kit=kit.name, corner=REST_CORNER, models="\n".join(kit.model_lines(corner["process"])),
+        temp=corner["temp"], model=kit.model("thick_nmos"), w=replica["w"], l=replica["l"], nf=replica["nf"],
+        ibias=design.figures["ibias_ua"] * 1e-6))
+    kit.prepare_run_dir(folder)
+    log = run_ngspice(deck, env=kit.env())
+    found = re.search(r"^vref_v = (\S+)$", log, re.MULTILINE)
+    assert found, "ngspice printed no vref_v"
+    return float(found.group(1))
+
+
+def test_detector_rest_hand_figure_against_ngspice(design, simulated_rest):
+    assert design.devices["Mref"]["w"] == design.devices["Mdet"]["w"] * sizing.REPLICA_RATIO
+    hand = design.figures[f"detector_rest_v_{REST_CORNER}"]
+    sizing.check_difference(hand, simulated_rest, REST_TOLERANCE)
+
+
+def test_sizing_prints_the_detector_at_every_corner(design):
+    text = "\n".join(design.lines)
+    for corner in sizing.limits_corners("sky130", ROOT):
+        assert re.search(rf"^  {corner}: det_g rests at ", text, re.MULTILINE), corner
+        assert f"detector_overdrive_v_{corner}" in design.figures, corner
+    assert "armed bias current" in text

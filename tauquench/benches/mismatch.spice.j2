@@ -1,14 +1,19 @@
 * mismatch bench, {{ kit }} quench_frontend: one photon at the shortest hold setting, for Monte Carlo samples
+{% import "timing.spice.j2" as timing %}
 .param tphoton={{ t_photon }}
 
 * SUPPLIES, STARTED FROM ZERO
 Vvddh VDDH 0 pwl(0 0 20n {vddh})
 Vvddl VDDL 0 pwl(0 0 20n {vdd})
-Vcathode CATHODE 0 pwl(0 {{ vbd }} 20n {{ vbd }} 60n {{ cathode }})
+Vcathode CATHODE 0 {{ cathode }}
 Vtrig TRIG 0 pwl(0 0 {tphoton} 0 {tphoton+10p} 1 {tphoton+60p} 1 {tphoton+70p} 0)
+{% with row_supply="pwl(0 0 20n {vddh})" %}{% include "row_bias.spice.j2" %}{% endwith %}
+
+* TIME GRID
+{{ timing.grid("grid1", "tphoton", photon_window) }}
 
 * DEVICE UNDER TEST
-Xdut ANODE OUT 0 0 VDDH VDDL 0 quench_frontend
+Xdut ANODE OUT 0 0 IBIAS VDDH VDDL 0 quench_frontend
 Xspad CATHODE ANODE TRIG spad_standin
 Cload OUT 0 {{ out_load }}
 

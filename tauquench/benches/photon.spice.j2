@@ -1,17 +1,25 @@
 * photon bench, {{ kit }} quench_frontend: one photon at each hold setting, and at the shortest a second photon 1 ns after re-arming
+{% import "timing.spice.j2" as timing %}
 .param hold0=0 hold1=0 t2=1
 .param tphoton={{ t_photon }}
 
 * SUPPLIES, STARTED FROM ZERO
 Vvddh VDDH 0 pwl(0 0 20n {vddh})
 Vvddl VDDL 0 pwl(0 0 20n {vdd})
-Vcathode CATHODE 0 pwl(0 {{ vbd }} 20n {{ vbd }} 60n {{ cathode }})
+Vcathode CATHODE 0 {{ cathode }}
 Vhold0 HOLD0 0 pwl(0 0 100n 0 101n {hold0*vddh})
 Vhold1 HOLD1 0 pwl(0 0 100n 0 101n {hold1*vddh})
 Vtrig TRIG 0 pwl(0 0 {tphoton} 0 {tphoton+10p} 1 {tphoton+60p} 1 {tphoton+70p} 0 {t2} 0 {t2+10p} 1 {t2+60p} 1 {t2+70p} 0)
+{% with row_supply="pwl(0 0 20n {vddh})" %}{% include "row_bias.spice.j2" %}{% endwith %}
+
+* TIME GRID
+* The step is long while the pixel settles. Breakpoints through each photon window and the hold
+* that follows it keep the step short where the figures are measured.
+{{ timing.grid("grid1", "tphoton", photon_window) }}
+{{ timing.grid("grid2", "t2", photon_window) }}
 
 * DEVICE UNDER TEST
-Xdut ANODE OUT HOLD0 HOLD1 VDDH VDDL 0 quench_frontend
+Xdut ANODE OUT HOLD0 HOLD1 IBIAS VDDH VDDL 0 quench_frontend
 Xspad CATHODE ANODE TRIG spad_standin
 Cload OUT 0 {{ out_load }}
 

@@ -10,20 +10,49 @@ import jinja2
 from tauquench import kits, spad
 
 HERE = Path(__file__).parent
-BENCHES = ("photon", "static", "mismatch")
+BENCHES = ("photon", "static", "mismatch", "dark", "startup")
 HOLD_CODES = (("00", 0, 0, "t_dead_ns"), ("01", 1, 0, "t_dead_h1_ns"), ("10", 0, 1, "t_dead_h2_ns"),
               ("11", 1, 1, "t_dead_h3_ns"))
-T_PHOTON_NS = 200.0
+T_PHOTON_NS = 2000.0  # after the detector's restore has settled from power-up
+GRID_FINE = (-0.1, 4.0, 0.05)  # ns: from, to and pitch of the breakpoints around a photon
+GRID_COARSE = (4.0, 100.0, 0.5)
+DARK_US = 1000.0
+READY_US = 5.0  # stated ready time after both supplies are in range
+STARTUP_RAMPS = ((10.0, 0, "100n"), (10.0, 1, "100n"), (1000.0, 0, "500n"), (1000.0, 1, "500n"))  # us, order, step
+RAMP_PHOTON = 0.4  # share of the second supply's ramp at which the ramp photon arrives
+NEXT_NS = 20.0  # second photon after the first, at the dead-time limit
+SETTLE_MV = 10
 SLOW_HOLD_FACTOR = 2.0  # slowest corner against the hand figure at tt, with margin
 DEAD_MARGIN_NS = 20.0
+MIRROR = (2, 2)  # um, thick PMOS of the row's mirror
+ROW_PIXELS = 4
 
 
 class BenchError(Exception):
     pass
 
 
+def window() -> list[str]:
+    """Breakpoint offsets from a photon, fine through the edge and coarser through the hold."""
+    offsets = []
+    for start, stop, pitch in (GRID_FINE, GRID_COARSE):
+        count = round((stop - start) / pitch)
+        offsets += [start + k * pitch for k in range(count)]
+    return [f"{offset * 1000:+.0f}p" for offset in offsets]
+
+
+def positive(sizes: dict, key: str, what: str) -> float:
+    try:
+        value = sizes["figures"][key]
+    except KeyError:
+        raise BenchError(f"sizes file has no {what}") from None
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise BenchError(f"{what} {value!r} is not a positive number")
+    return value
+
+
 def context(kit_name: str, sizes: dict) -> dict:
-    kits.load(kit_name, check_paths=False)
+    kit = kits.load(kit_name, check_paths=False)
     parameters = spad.parameters()
     try:
         holds = sizes["figures"]["hold_ns_tt_hand"]
@@ -34,29 +63,26 @@ def context(kit_name: str, sizes: dict) -> dict:
     for hold in holds:
         if isinstance(hold, bool) or not isinstance(hold, (int, float)) or not math.isfinite(hold) or hold <= 0:
             raise BenchError(f"hold figure {hold!r} is not a positive number of ns")
-    try:
-        out_load = sizes["figures"]["out_load_ff"]
-    except KeyError:
-        raise BenchError("sizes file has no load on OUT") from None
-    if isinstance(out_load, bool) or not isinstance(out_load, (int, float)) or not math.isfinite(out_load) or out_load <= 0:
-        raise BenchError(f"load on OUT {out_load!r} is not a positive number of fF")
+    out_load = positive(sizes, "out_load_ff", "load on OUT")
+    ibias = positive(sizes, "ibias_ua", "IBIAS current")
     settings = []
     for (code, hold0, hold1, dead_name), hold in zip(HOLD_CODES, holds):
         t_stop = T_PHOTON_NS + SLOW_HOLD_FACTOR * hold + DEAD_MARGIN_NS
         settings.append({
             "code": code, "hold0": hold0, "hold1": hold1, "dead_name": dead_name, "second": code == "00",
-            "t_stop": f"{t_stop:g}n",
-            "t_stop_second": f"{t_stop + SLOW_HOLD_FACTOR * hold + DEAD_MARGIN_NS:g}n",
+            "t_stop": f"{t_stop:.10g}n",
+            "t_stop_second": f"{t_stop + SLOW_HOLD_FACTOR * hold + DEAD_MARGIN_NS:.10g}n",
         })
     vbd = parameters["vbd"]
     return {
         "kit": kit_name,
         "settings": settings,
-        "t_photon": f"{T_PHOTON_NS:g}n",
-        "t_stop_mismatch": f"{T_PHOTON_NS + 10:g}n",
+        "t_photon": f"{T_PHOTON_NS:.10g}n",
+        "t_stop_mismatch": f"{T_PHOTON_NS + 10:.10g}n",
         "second_window": "4n",
         "step": "10p",
-        "max_step": "50p",
+        "max_step": "1n",
+        "photon_window": window(),
         "out_load": f"{out_load:g}f",
         "vbd": f"{vbd:g}",
         "cathode": f"{{{vbd:g}+vex}}",
@@ -64,6 +90,27 @@ def context(kit_name: str, sizes: dict) -> dict:
         "t_window": "9u",
         "t_settled": "1u",
         "static_max_step": "5n",
+        "ibias": f"{ibias:g}u",
+        "dark_label": f"{DARK_US / 1000:g} ms",
+        "t_first_look": f"{T_PHOTON_NS + 10:.10g}n",
+        "t_dark_armed": f"{T_PHOTON_NS + 1000:.10g}n",
+        "t_before_dark": f"{T_PHOTON_NS + DARK_US * 1000 - 1:.10g}n",
+        "t_dark_photon": f"{T_PHOTON_NS + DARK_US * 1000:.10g}n",
+        "t_stop_dark": f"{T_PHOTON_NS + DARK_US * 1000 + 10:.10g}n",
+        "dark_max_step": "100n",
+        "ramps": [(f"{ramp:g}u", order, step, f"{2 * ramp + READY_US + 0.1:.10g}u")
+                  for ramp, order, step in STARTUP_RAMPS],
+        "ramp_photon_fraction": RAMP_PHOTON,
+        "vddh_min": kit.supply("vddh")["min"],
+        "vddl_min": kit.supply("vddl")["min"],
+        "t_ready": f"{READY_US:g}u",
+        "t_next": f"{NEXT_NS:g}n",
+        "settle_mv": SETTLE_MV,
+        "trig_level": "1m",  # V on TRIG, 0.01 ps into the photon edge
+        "row_pixels": ROW_PIXELS,
+        "thick_pmos": kit.model("thick_pmos"),
+        "mirror_w": MIRROR[0],
+        "mirror_l": MIRROR[1],
     }
 
 

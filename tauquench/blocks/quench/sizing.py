@@ -19,7 +19,15 @@ OVERLAP_FRACTION = 0.25  # gate-drain and gate-source overlap, as a share of W*L
 
 SUBTHRESHOLD_N = 1.4  # slope factor of the thick NMOS
 DETECTOR_WIRING = 25e-15  # F on the detector gate, from the first extracted layout
-ZERO_DECAY = 1.0e-9  # s of the zeroing window left to the weak source
+
+# DETECTOR AND REFERENCE
+I_BIAS = 0.25e-6  # A into IBIAS, from the row's mirror
+ROW_PIXELS = 4  # pixels that share the row's reference
+DETECTOR = (16.0, 0.5)  # um
+REPLICA_RATIO = 1.0  # replica W over detector W at the same length
+STACK = (4.0, 2.0)
+SINK = (1.6, 0.5)  # sets the follower's current as a share of IBIAS
+COUPLING = (16.0, 4.0)
 
 # SPECIFICATION TARGETS USED BY THE SIZING
 RECHARGE_NS = 5.0
@@ -28,31 +36,32 @@ OUT_LOAD_F = 50e-15  # maximum load on OUT, stated in the port table
 HOLD_UNITS = (1, 2, 4, 8)
 VEX_POINTS = (1.0, 2.0, 3.3)
 SHIFTER_RATIO = 5.0  # pull-down current over the core PMOS it overpowers, worst corner
-RECHARGE_MARGIN = 2.0
+RECHARGE_MARGIN = 2.5
+SHIFTER_MIN_W = 3.0  # um; the set side carries the photon edge
 
 # FIXED SIZES
+# Core PMOS are drawn at 0.25 um because pfet_01v8 at 0.15 um leaks about 206 nA per um at ff_hot.
+CORE_PMOS_L = 0.25
 # Devices whose size follows from the calculation are set in size(); the rest are logic
 # and switches at near-minimum size, listed here as (w, l) in um; no length means the rated minimum.
 LOGIC = {
-    "Mpass": (4, None), "Mpassp": (1, None), "Mpassn": (1, None), "Mground": (1, None), "Mzero": (2, None), "Mzerosrc": (1, None), "Mzerogate": (1, None), "Mzeroweak": (0.42, 8), "Mzerotrip": (4, None), "Mzerotripn": (0.42, 4),
-    "Mzonp1": (2, None), "Mzonp2": (2, None), "Mzonn1": (1, None), "Mzonn2": (1, None),
-    "Mzobp": (2, None), "Mzobn": (1, None),
-    "Mkick": (3, 1), "Mcasc": (12, None), "Mlevel": (10, None),
-    "Mdetkeep": (0.42, 3), "Mdetcap": (3, 3), "Mdetpre": (2, None), "Mdetlatch": (0.42, 1),
-    "Mhitp": (8, None), "Mhitn": (1, None),
-    "Menp1": (4, None), "Menp2": (4, None), "Menn1": (1, None), "Menn2": (1, None),
+    "Mpass": (8, None), "Mpassp": (1, None), "Mpassn": (1, None), "Mgndp": (1, None), "Mgndn": (1, None),
+    "Mground": (1, None), "Mcasc": (8, None), "Mlevel": (10, None),
+    "Mdetkeep": (0.42, 3), "Mdetpre": (2, None), "Mdetlatch": (0.42, 1),
+    "Mhitp": (5, None), "Mhitn": (0.6, None),
     "Mqp": (10, None), "Mqn": (10, None),
     "Mtrst1": (1, None), "Mtrst2": (2, None),
     "Msw1a": (2, None), "Msw1b": (2, None), "Msw2": (2, None), "Msw4a": (4, None), "Msw4b": (4, None),
-    "Mtip": (1, None), "Mtin": (1, None), "Mhep": (1, None), "Mhen": (0.5, None),
+    "Mtfb": (0.42, 1), "Mtip": (1, None), "Mtin": (1, None), "Mhep": (1, None), "Mhen": (0.5, None),
     "Mqbp1": (2, None), "Mqbp2": (2, None), "Mqbp3": (2, None),
     "Mqbn1": (3, None), "Mqbn2": (3, None), "Mqbn3": (3, None),
     "Msetp1": (1, None), "Msetp2": (1, None), "Msetn1": (1, None), "Msetn2": (1, None),
     "Mrlp1": (4, None), "Mrlp2": (4, None), "Mrln1": (4, None), "Mrln2": (4, None),
     "Mrbp1": (2, None), "Mrbp2": (2, None), "Mrbn1": (2, None), "Mrbn2": (2, None),
-    "Mpwp": (1, None), "Mpwn": (0.42, 2), "Mpwcap": (2, 4),
+    "Mpwp": (1, None), "Mpwn": (0.42, 2), "Mpwcap": (4, 4),
     "Mpw2p": (1, None), "Mpw2n": (0.5, None), "Mpw3p": (1, None), "Mpw3n": (0.5, None),
-    "Mlspa": (0.42, None), "Mlspb": (0.42, None), "Moutn": (1, None),
+    "Mlspa": (0.42, CORE_PMOS_L), "Mlspb": (0.42, 0.5), "Moutn": (1, None),
+    "Mokf": (0.42, 1), "Moksf": (0.42, 4), "Mokp": (0.42, 1), "Moksp": (0.42, 4), "Mok": (6, None),
 }
 MAX_FINGER_WIDTH = 8.0  # um; narrower fingers at L = 0.5 um hit a bin of the thick NMOS model that ngspice rejects (Pclm < 0) for 16 to 20 um in 3 or more fingers
 
@@ -156,42 +165,49 @@ def size(kit_name: str, root: Path | None = None) -> Design:
     say(f"stand-in: Rs = {rs:g} ohm, Cj = {cj * 1e15:g} fF, I_release = {i_release * 1e6:g} uA")
     say()
 
-    # DETECTOR COUPLING
-    say("DETECTOR (AC coupled, zeroed during recharge)")
-    w_det, l_det = 16.0, l_n
-    w_cc, l_cc = 12.0, 4.0
+    # DETECTOR
+    say("DETECTOR (AC coupled, restored to a replica biased from IBIAS)")
+    w_det, l_det = DETECTOR
+    w_cc, l_cc = COUPLING
     design.put("Mdet", w_det, l_det)
+    design.put("Mref", w_det * REPLICA_RATIO, l_det)
+    design.put("Mstack", *STACK)
+    share = (SINK[0] / SINK[1]) / (w_det * REPLICA_RATIO / l_det)
+    follow_l = STACK[1]
+    design.put("Msink", *SINK)
+    design.put("Mfollow", max(round(share * STACK[0] / STACK[1] * follow_l, 2), kit.device("thick_nmos")["w_min"]), follow_l)
     design.put("Mcouple", w_cc, l_cc)
     c_couple = dev.gate_cap("thick", w_cc, l_cc)
-    w_kick, l_kick = design.devices["Mkick"]["w"], design.devices["Mkick"]["l"]
     c_gate = dev.gate_cap("thick", w_det, l_det) * (1 + 2 * OVERLAP_FRACTION)
-    c_kick = dev.gate_cap("thick", w_kick, l_kick)
-    c_g = c_couple + c_gate + 0.3 * c_kick + DETECTOR_WIRING
+    c_g = c_couple + c_gate + DETECTOR_WIRING
     ratio = c_couple / c_g
     say(f"  coupling {w_cc:g}/{l_cc:g} PMOS cap = {c_couple * 1e15:.0f} fF, detector gate {c_gate * 1e15:.0f} fF,"
-        f" kick cap off {0.3 * c_kick * 1e15:.0f} fF, wiring {DETECTOR_WIRING * 1e15:.0f} fF: ratio {ratio:.2f}")
-    say(f"  zeroing: the detector is diode-connected, driven hard, then left for {ZERO_DECAY * 1e9:g} ns on the weak"
-        f" source, so it ends near C*n*Ut/t; the kick cap then lowers the gate")
+        f" wiring {DETECTOR_WIRING * 1e15:.0f} fF: ratio {ratio:.2f}")
+    say(f"  IBIAS = {I_BIAS * 1e6:g} uA into the replica {w_det * REPLICA_RATIO:g}/{l_det:g} under the stacked diode"
+        f" {STACK[0]:g}/{STACK[1]:g}; detector {w_det:g}/{l_det:g}")
     plateau = 1.0 - rs * i_release
     step = ratio * plateau
-    for corner in ("ss_cold", "tt", "ss_hot", "ff_hot"):
+    squares_det = w_det / l_det
+    i_det = I_BIAS / REPLICA_RATIO
+    i_sink = share * I_BIAS
+    say(f"  armed detector current IBIAS / {REPLICA_RATIO:g} = {i_det * 1e9:.0f} nA;"
+        f" VEX = 1.0 V: the anode plateau {plateau:.2f} V lifts the gate by {step:.2f} V")
+    for corner in corners:
         vth = dev.vth("thick_nmos", corner)
         slope = SUBTHRESHOLD_N * thermal_voltage(corners[corner]["temp"])
-        w_weak, l_weak = design.devices["Mzeroweak"]["w"], design.devices["Mzeroweak"]["l"]
-        i_weak = dev.saturation("thick_pmos", corner, w_weak, l_weak, vddh[corner])
-        i_end = max(c_g * slope / ZERO_DECAY, i_weak)
-        i_vth = VTH_CURRENT * w_det / l_det
-        v_zero = vth + slope * math.log(i_end / i_vth)
-        kick = c_kick * max(vddh[corner] - v_zero - vth, 0.0) / (c_g + c_kick)
-        rest = v_zero - kick
-        armed = i_vth * math.exp((rest - vth) / slope)
+        rest = vth + slope * math.log(i_det / (VTH_CURRENT * squares_det))
         overdrive = rest + step - vth
-        say(f"  {corner}: zero at {i_end * 1e6:.1f} uA, gate {v_zero:.2f} V, kick {kick * 1e3:.0f} mV, rest"
-            f" {rest - vth:+.2f} V from Vth, armed detector current {armed * 1e9:.0f} nA,"
-            f" overdrive after the plateau step {overdrive:.2f} V")
+        tau = slope / i_sink * c_g
+        say(f"  {corner}: det_g rests at {rest:.3f} V ({rest - vth:+.3f} V from Vth), overdrive after the plateau"
+            f" step {overdrive:.2f} V, restore tau {tau * 1e9:.0f} ns")
+        design.figures[f"detector_rest_v_{corner}"] = round(rest, 4)
         design.figures[f"detector_overdrive_v_{corner}"] = round(overdrive, 3)
-        design.figures[f"detector_armed_na_{corner}"] = round(armed * 1e9, 2)
-    say(f"  VEX = 1.0 V: the anode plateau {plateau:.2f} V lifts the gate by {step:.2f} V")
+    armed = I_BIAS + i_det + i_sink + I_BIAS / ROW_PIXELS
+    say(f"  armed bias current: IBIAS {I_BIAS * 1e6:g} uA + detector {i_det * 1e6:.3f} uA + follower"
+        f" {i_sink * 1e6:.4f} uA + the row reference's"
+        f" {I_BIAS * 1e6:g} uA / {ROW_PIXELS} = {armed * 1e6:.3f} uA, before leakage")
+    design.figures["ibias_ua"] = I_BIAS * 1e6
+    design.figures["armed_bias_ua"] = round(armed * 1e6, 4)
 
     # ANODE NODE
     c_anode = cj + c_couple * (c_gate / (c_couple + c_gate)) + 15e-15
@@ -266,32 +282,32 @@ def size(kit_name: str, root: Path | None = None) -> Design:
 
     # LEVEL SHIFTER
     say("LEVEL SHIFTER (pull-down pair sized at maximum VDDL)")
-    w_core_p = design.devices["Mlspa"]["w"]
+    w_core_p, l_core_p = design.devices["Mlspa"]["w"], design.devices["Mlspa"]["l"]
     worst = None
     for corner in corners:
-        i_p = dev.saturation("core_pmos", corner, w_core_p, l_core, vddl[corner])
+        i_p = dev.saturation("core_pmos", corner, w_core_p, l_core_p, vddl[corner])
         i_n_per_um = dev.saturation("thick_nmos", corner, 1.0, l_n, vddh[corner])
         need = SHIFTER_RATIO * i_p / i_n_per_um
         if worst is None or need > worst[0]:
             worst = (need, corner, i_p)
-    w_ls = max(math.ceil(worst[0] * 2) / 2, 1.0)
+    w_ls = max(math.ceil(worst[0] * 2) / 2, SHIFTER_MIN_W)
     design.put("Mlsl", w_ls, l_n)
-    design.put("Mlsr", w_ls, l_n)
-    say(f"  core PMOS {w_core_p:g}/{l_core:g} gives {worst[2] * 1e6:.0f} uA at {worst[1]} (VDDL {vddl[worst[1]]:g} V);"
+    design.put("Mlsr", max(math.ceil(worst[0] * 2) / 2, 1.0), l_n)
+    say(f"  core PMOS {w_core_p:g}/{l_core_p:g} gives {worst[2] * 1e6:.0f} uA at {worst[1]} (VDDL {vddl[worst[1]]:g} V);"
         f" pull-down {w_ls:g}/{l_n:g} for a ratio of {SHIFTER_RATIO:g}")
     say()
 
     # OUTPUT INVERTER
     say("OUTPUT (load on OUT)")
     corner = "ss_cold"
-    t_edge = 0.15e-9
+    t_edge = 0.1e-9
     i_need = OUT_LOAD_F * vddl[corner] / 2 / t_edge
-    i_per_um = dev.saturation("core_pmos", corner, 1.0, l_core, vddl[corner])
+    i_per_um = dev.saturation("core_pmos", corner, 1.0, CORE_PMOS_L, vddl[corner])
     w_out = math.ceil(i_need / i_per_um * 2) / 2
-    design.put("Moutp", w_out, l_core)
+    design.put("Moutp", w_out, CORE_PMOS_L)
     design.figures["out_load_ff"] = round(OUT_LOAD_F * 1e15, 3)
     say(f"  {OUT_LOAD_F * 1e15:g} fF to VDDL/2 in {t_edge * 1e9:g} ns at {corner} needs {i_need * 1e6:.0f} uA:"
-        f" PMOS {w_out:g}/{l_core:g}")
+        f" PMOS {w_out:g}/{CORE_PMOS_L:g}")
     say()
 
     missing = sorted(set(roles) - set(design.devices))
@@ -318,6 +334,17 @@ def check_ratio(hand: float, simulated: float, low: float = 0.67, high: float = 
         raise SizingError(f"hand figure {hand:.4g} against simulated {simulated:.4g} gives a ratio of"
                           f" {ratio:.3f}, outside {low:g} to {high:g}")
     return ratio
+
+
+def check_difference(hand: float, simulated: float, tolerance: float) -> float:
+    """Difference of a hand voltage from its simulated value, failing beyond the tolerance."""
+    if not all(math.isfinite(value) for value in (hand, simulated, tolerance)) or tolerance <= 0:
+        raise SizingError(f"cannot compare hand figure {hand!r} with simulated {simulated!r}")
+    difference = hand - simulated
+    if abs(difference) > tolerance:
+        raise SizingError(f"hand figure {hand:.4g} against simulated {simulated:.4g} differs by"
+                          f" {difference:+.4g}, more than {tolerance:g}")
+    return difference
 
 
 def write(design: Design, path: Path):
