@@ -1,30 +1,44 @@
-# Detector at the slow cold corner
+# Detector
 
-The hardest case of the specification is SKY130 ss_cold with VEX = 1.0 V. The stand-in releases at 100 uA, so the anode stops at 0.94 V, and the thick NMOS threshold there is 0.84 V (`python -m tauquench.kits.figures --kit sky130`). A detector whose gate sits on ANODE sees 0.10 V of overdrive at the plateau, and its current is exponential in the anode level.
+The detector is an AC-coupled thick NMOS whose gate `det_g` is held at a level set by a replica of itself. The anode step reaches `det_g` through a 16/4 PMOS capacitor, so the detector trips on the steep part of the anode rise, and its rest level follows the threshold over corner, temperature and supply ramp.
 
-## What we tried first
+## Operating point
 
-All figures in this section come from ngspice runs of scratch decks at ss_cold, VEX = 1.0 V, with 50 fF on OUT, on the schematic without wiring. The decks were probes and are not kept in the repository. The runs that the sign-off configuration makes are in the results section of the README.
+The row supplies a current into IBIAS (0.25 uA from one output of a thick PMOS mirror). Inside the pixel it flows through a stacked diode (`Mstack`, 4/2) into a replica of the detector (`Mref`, 16/0.5), so `vref` is the detector's gate voltage at 0.25 uA and IBIAS sits one stacked diode above it.
 
-| Detector | Photon to DET at VDDH/2 | Photon to OUT | What limited it |
-|---|---|---|---|
-| W/L = 100 thick NMOS into a current mirror, DET from the mirror | no trip within 5 ns | none | the mirror node idles near VDDH − Vtp and has to swing 0.6 V before the mirror conducts |
-| W/L = 100 thick NMOS behind a cascode, high-trip inverter on DET | 2.9 ns | 3.5 ns | the gate-drain charge of the wide detector pulls the anode down by tens of mV, and the weak keeper on ANODE drops it further while DET falls |
-| AC-coupled detector, gate zeroed during recharge (first version, no wiring) | 0.36 ns | 0.78 ns | the anode rise itself |
+- A follower (`Mfollow`, 0.42/2, drain on VDDH) matched to the stacked diode drives `det_g`, and a sink (`Msink`, 1.6/0.5) matched to the replica pulls it down with a tenth of the reference current. The follower pulls `det_g` up hard from below, and the sink pulls it down with about 23 nA, so a photon's step is hardly restored away while it is being detected.
+- The coupling node follows ANODE while the pixel is armed and is grounded once `hit` rises. `det_g` therefore returns to its rest level right after the detection, and the anode's hold and recharge never reach it. The ground switch is driven through a second inverter, so it turns on after the pass switch is off.
+- The cascode between the detector and DET has its gate on VDDL. It holds `det_d` near the replica's drain level and is never switched, because the enable that the first cell used rose too slowly through thick PMOS at VDDL = 1.62 V.
+- No node of the detector floats, so the delay does not depend on how long the pixel was dark.
 
-The plain DC detector also sets the jitter through its delay slope against the anode level. The AC-coupled detector trips on the steep part of the anode rise, where the slope is about 1 V/ns.
+The sizing script prints the operating point at every corner. At ss_cold it gives 0.769 V for `vref`. The test `test_detector_rest_hand_figure_against_ngspice` runs the replica alone in ngspice and finds 0.792 V, and it fails when the two differ by more than 60 mV. On the extracted cell `det_g` rests 8 mV above `vref` at ss_cold and 40 mV above it at ss_hot (scratch ngspice runs of `signoff extract` netlists), because the follower sees a larger drain voltage than the stacked diode.
 
-## The detector we built
+## Supply ramps
 
-The detector gate `det_g` is coupled to the anode through a PMOS capacitor in its own n-well. During every recharge pulse the detector is diode-connected and driven from VDDH, first hard and then, once the pulse-width node has fallen past a high-trip inverter, from a weak source only. The gate therefore settles near the detector's own threshold at a few uA, with its mismatch included. When the zeroing window closes, a small MOS capacitor on the zeroing signal lowers the gate by about 0.1 to 0.2 V, which keeps the armed detector current in the nA range.
+OUT may rise only through `Mok`, which is in series with the set side of the shifter. Its gate `hvok` is high once VDDH exceeds VDDL − Vtn + |Vtp|, which is about 60 % of the final VDDH at every corner, because the thresholds of the two device types move together. A photon early in a VDDH ramp with VDDL already up then gives no OUT edge. The cross-coupled pair's VDDL-side PMOS are unequal (0.42/0.25 against 0.42/0.5), so while VDDH is absent the pair settles with OUT low. Both sinks of the gate mirror the replica and draw a few nA.
 
-- The coupling node is cut from ANODE as soon as the photon is detected and grounded during the recharge pulse. The gate is then back at its zeroed level when the anode falls, and the zeroing has only small errors to correct.
-- A second, small detector with its gate on ANODE works beside the AC path. It catches a photon when the gate has not been zeroed since power-up, and it keeps re-arming a level condition on the anode.
-- The cascode between the detector and DET opens only when the pixel is armed. Its gate swings to VDDL, so the detector drain moves little when it opens and couples little charge back into the gate.
+The pixel arms as soon as its logic works, and a photon in the second half of a ramp may still be detected. A photon in a VDDL ramp that comes last gives an OUT pulse no higher than VDDL at that moment. The start-up bench puts its ramp photon at 40 % of the later ramp, and the README states that point.
+
+## What we tried
+
+All figures below are photon to OUT at VEX = 1.0 V with 50 fF on OUT. "Extracted" means the netlist of `signoff extract` on the generated layout, run in scratch decks beside the sign-off configuration, unless a sign-off run is named.
+
+| Attempt | Result | What limited it |
+|---|---|---|
+| Restore device from `det_g` to `vref` with its gate on IBIAS | `det_g` 160 mV below `vref` 200 ns after power-up, 1.41 ns on the schematic at ss_cold | the pull-up came out of the 0.25 uA reference itself |
+| Follower at L = 2 um against a stacked diode at 0.5 um | `det_g` 78 mV below `vref` at ss_cold | threshold differs with length, so the pair must share it |
+| Stacked diode and follower at 0.5 um | 2.39 uA armed current at ff_hot (sign-off run, extracted) | the follower's drain-induced barrier lowering raised `det_g` by 71 mV |
+| Cascode enable from a NOR on VDDL | 1.61 ns for the photon 1 ns after re-arming at ss_cold (sign-off run, extracted) | the enable rose over about 1 ns |
+| Power-up without a supply gate | OUT at 1.04 VDDL for a photon at 40 % of the VDDH ramp with VDDL first, ss_cold | the pixel detects at VDDH = 1.2 V |
+| Wider shifter set device (3 um) and output PMOS (6.5 um), narrower cascode (8 um) | 1.27 to 1.19 ns at ss_hot, extracted | each part of the chain gained a little |
+| Pass switch 8 um and coupling capacitor 16/4 | 1.11 ns at ss_hot, extracted | |
+| Detector 24/0.5 instead of 16/0.5 | no gain at ss_hot | its gate lowers the coupling ratio |
+
+The pass switch of 8 um kicked the anode up by about 20 mV when it reconnected after the recharge, which crossed 0.02 VEX again at ff_cold and read as an 11.9 ns recharge. A recharge pulse that ends after the pass switch is on (pulse-width capacitor 4/4) absorbs the kick. At HOLD 11 the timer's slow input left `qb` 1.5 ns behind `hold_end` at ss_hot, which gave a 5.05 ns recharge. A small feedback PMOS on the timer node now sharpens the trip, and the recharge at ss_hot is 3.76 ns (`signoff sim` on the extracted cell).
 
 ## Known weaknesses
 
-- The zeroed gate does not track the threshold over temperature. In scratch static runs of the schematic with the wiring of an extracted layout added as lumped capacitors, it rested about 0.35 V below Vth at ss_cold and about 0.02 V above it at ss_hot. The first gives the slow detection at ss_cold behind the delay miss in the README, and the second most of the armed current at the hot corners.
-- The zeroed level depends on timing inside the recharge pulse, the kick capacitor and the wiring on `det_g`. A wiring estimate from the first extracted layout enters the sizing script as a constant, and the sizing script's estimate of the resting gate at ss_cold (0.05 V below Vth) is far from the simulated one.
-- A gate that was never zeroed after power-up leaves the first photon to the level path, which is slow at ss_cold with VEX = 1.0 V. The start-up bench, which comes with the remaining benches, will measure this.
-- The gate is a floating node while the pixel is armed. Junction leakage pulls it toward VSS, which lowers sensitivity over long dark periods at high temperature. We have not yet measured how long the pixel can stay armed before the AC path loses the slow cold case.
+- The delay at ss_hot, VEX = 1.0 V, is the worst case and has about 0.28 ns of margin. Most of it is the detector's current against the capacitance of DET at high temperature.
+- `det_g` rests 40 mV above `vref` at ss_hot and about 70 mV at ff_hot, which doubles the detector's armed current there.
+- The IBIAS range of 0.2 to 0.3 uA was probed at ss_hot only (1.24 to 1.19 ns, scratch runs of the extracted cell). The sign-off benches run at 0.25 uA.
+- The level path `Mlevel` keeps DET low while the anode is above threshold during a recharge. At VEX = 1.0 V and ss_cold the anode plateau is barely above that threshold, so the level path does little there, and a photon during the recharge is left to the hold and re-arm work that follows.
