@@ -115,19 +115,25 @@ def test_unknown_kit_fails(sizes):
         render.render("nokit", sizes, "photon")
 
 
-def test_sizes_without_out_load_fail(sizes):
+@pytest.mark.parametrize("key,what,bench", [
+    ("out_load_ff", "load on OUT", "photon"), ("ibias_ua", "IBIAS current", "dark"),
+])
+def test_sizes_without_a_bench_figure_fail(sizes, key, what, bench):
     broken = copy.deepcopy(sizes)
-    del broken["figures"]["out_load_ff"]
-    with pytest.raises(BenchError, match="no load on OUT"):
-        render.render("sky130", broken, "photon")
+    del broken["figures"][key]
+    with pytest.raises(BenchError, match=f"no {what}"):
+        render.render("sky130", broken, bench)
 
 
+@pytest.mark.parametrize("key,what,bench", [
+    ("out_load_ff", "load on OUT", "static"), ("ibias_ua", "IBIAS current", "startup"),
+])
 @pytest.mark.parametrize("bad", [0.0, -50.0, float("nan"), "50f", True])
-def test_unusable_out_load_fails(sizes, bad):
+def test_unusable_bench_figure_fails(sizes, key, what, bench, bad):
     broken = copy.deepcopy(sizes)
-    broken["figures"]["out_load_ff"] = bad
-    with pytest.raises(BenchError, match="load on OUT"):
-        render.render("sky130", broken, "static")
+    broken["figures"][key] = bad
+    with pytest.raises(BenchError, match=what):
+        render.render("sky130", broken, bench)
 
 
 # BIAS, TIME GRID AND THE LONG BENCHES
@@ -170,18 +176,3 @@ def test_startup_deck_ramps_both_orders_at_both_rates(decks):
     assert startup.count('echo "t_first_ns = ') == 4
     assert startup.count('echo "out_peak_frac = ') == 4
     assert "{tin+5u}" in startup
-
-
-def test_sizes_without_ibias_fail(sizes):
-    broken = copy.deepcopy(sizes)
-    del broken["figures"]["ibias_ua"]
-    with pytest.raises(BenchError, match="no IBIAS current"):
-        render.render("sky130", broken, "dark")
-
-
-@pytest.mark.parametrize("bad", [0.0, -0.25, float("nan"), "0.25u", True])
-def test_unusable_ibias_fails(sizes, bad):
-    broken = copy.deepcopy(sizes)
-    broken["figures"]["ibias_ua"] = bad
-    with pytest.raises(BenchError, match="IBIAS current"):
-        render.render("sky130", broken, "startup")

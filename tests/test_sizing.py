@@ -178,22 +178,25 @@ echo "ron_ohm = $&ron"
 """
 
 
+def thick_nmos_figure(factory, template, corner_name, name, **values):
+    """Run a one-device deck of the thick NMOS at a locked corner and return the figure it prints."""
+    kit = kits.load("sky130")
+    corner = sizing.limits_corners("sky130", ROOT)[corner_name]
+    deck = factory.mktemp(name) / f"{name}.spice"
+    deck.write_text(template.format(
+        kit=kit.name, corner=corner_name, models="\n".join(kit.model_lines(corner["process"])),
+        temp=corner["temp"], model=kit.model("thick_nmos"), vgs=corner["params"]["vddh"], **values))
+    kit.prepare_run_dir(deck.parent)
+    log = run_ngspice(deck, env=kit.env())
+    found = re.search(rf"^{name} = (\S+)$", log, re.MULTILINE)
+    assert found, f"ngspice printed no {name}"
+    return float(found.group(1))
+
+
 @pytest.fixture(scope="module")
 def simulated_ron(design, tmp_path_factory):
-    kit = kits.load("sky130")
-    corner = sizing.limits_corners("sky130", ROOT)[RON_CORNER]
-    switch = design.devices["Mrch"]
-    folder = tmp_path_factory.mktemp("ron")
-    deck = folder / "ron.spice"
-    deck.write_text(RON_DECK.format(
-        kit=kit.name, corner=RON_CORNER, models="\n".join(kit.model_lines(corner["process"])),
-        temp=corner["temp"], model=kit.model("thick_nmos"), w=design.figures["recharge_ron_w_um"],
-        l=switch["l"], vgs=corner["params"]["vddh"], vds=RON_VDS))
-    kit.prepare_run_dir(folder)
-    log = run_ngspice(deck, env=kit.env())
-    found = re.search(r"^ron_ohm = (\S+)$", log, re.MULTILINE)
-    assert found, "ngspice printed no ron_ohm"
-    return float(found.group(1))
+    return thick_nmos_figure(tmp_path_factory, RON_DECK, RON_CORNER, "ron_ohm",
+                             w=design.figures["recharge_ron_w_um"], l=design.devices["Mrch"]["l"], vds=RON_VDS)
 
 
 def test_recharge_ron_hand_figure_against_ngspice(design, simulated_ron):
@@ -242,20 +245,9 @@ def test_check_difference_rejects_unusable_values(hand, simulated, tolerance):
 
 @pytest.fixture(scope="module")
 def simulated_rest(design, tmp_path_factory):
-    kit = kits.load("sky130")
-    corner = sizing.limits_corners("sky130", ROOT)[REST_CORNER]
     replica = design.devices["Mref"]
-    folder = tmp_path_factory.mktemp("replica")
-    deck = folder / "replica.spice"
-    deck.write_text(REPLICA_DECK.format(
-        kit=kit.name, corner=REST_CORNER, models="\n".join(kit.model_lines(corner["process"])),
-        temp=corner["temp"], model=kit.model("thick_nmos"), w=replica["w"], l=replica["l"], nf=replica["nf"],
-        ibias=design.figures["ibias_ua"] * 1e-6))
-    kit.prepare_run_dir(folder)
-    log = run_ngspice(deck, env=kit.env())
-    found = re.search(r"^vref_v = (\S+)$", log, re.MULTILINE)
-    assert found, "ngspice printed no vref_v"
-    return float(found.group(1))
+    return thick_nmos_figure(tmp_path_factory, REPLICA_DECK, REST_CORNER, "vref_v", w=replica["w"], l=replica["l"],
+                             nf=replica["nf"], ibias=design.figures["ibias_ua"] * 1e-6)
 
 
 def test_detector_rest_hand_figure_against_ngspice(design, simulated_rest):
@@ -267,6 +259,6 @@ def test_detector_rest_hand_figure_against_ngspice(design, simulated_rest):
 def test_sizing_prints_the_detector_at_every_corner(design):
     text = "\n".join(design.lines)
     for corner in sizing.limits_corners("sky130", ROOT):
-        assert re.search(rf"^  {corner}: det_g rests at ", text, re.MULTILINE), corner
+        assert re.search(rf"^  {corner}: det_g rests at .* armed [0-9.]+ uA, overdrive ", text, re.MULTILINE), corner
         assert f"detector_overdrive_v_{corner}" in design.figures, corner
     assert "armed bias current" in text

@@ -192,17 +192,17 @@ def size(kit_name: str, root: Path | None = None) -> Design:
     i_sink = share * I_BIAS
     say(f"  armed detector current IBIAS / {REPLICA_RATIO:g} = {i_det * 1e9:.0f} nA;"
         f" VEX = 1.0 V: the anode plateau {plateau:.2f} V lifts the gate by {step:.2f} V")
+    armed = I_BIAS + i_det + i_sink + I_BIAS / ROW_PIXELS
     for corner in corners:
         vth = dev.vth("thick_nmos", corner)
         slope = SUBTHRESHOLD_N * thermal_voltage(corners[corner]["temp"])
         rest = vth + slope * math.log(i_det / (VTH_CURRENT * squares_det))
         overdrive = rest + step - vth
         tau = slope / i_sink * c_g
-        say(f"  {corner}: det_g rests at {rest:.3f} V ({rest - vth:+.3f} V from Vth), overdrive after the plateau"
-            f" step {overdrive:.2f} V, restore tau {tau * 1e9:.0f} ns")
+        say(f"  {corner}: det_g rests at {rest:.3f} V ({rest - vth:+.3f} V from Vth), armed {armed * 1e6:.3f} uA,"
+            f" overdrive after the plateau step {overdrive:.2f} V, restore tau {tau * 1e9:.0f} ns")
         design.figures[f"detector_rest_v_{corner}"] = round(rest, 4)
         design.figures[f"detector_overdrive_v_{corner}"] = round(overdrive, 3)
-    armed = I_BIAS + i_det + i_sink + I_BIAS / ROW_PIXELS
     say(f"  armed bias current: IBIAS {I_BIAS * 1e6:g} uA + detector {i_det * 1e6:.3f} uA + follower"
         f" {i_sink * 1e6:.4f} uA + the row reference's"
         f" {I_BIAS * 1e6:g} uA / {ROW_PIXELS} = {armed * 1e6:.3f} uA, before leakage")

@@ -6,7 +6,7 @@ The detector is an AC-coupled thick NMOS whose gate `det_g` is held at a level s
 
 The row supplies a current into IBIAS (0.25 uA from one output of a thick PMOS mirror). Inside the pixel it flows through a stacked diode (`Mstack`, 4/2) into a replica of the detector (`Mref`, 16/0.5), so `vref` is the detector's gate voltage at 0.25 uA and IBIAS sits one stacked diode above it.
 
-- A follower (`Mfollow`, 0.42/2, drain on VDDH) matched to the stacked diode drives `det_g`, and a sink (`Msink`, 1.6/0.5) matched to the replica pulls it down with a tenth of the reference current. The follower pulls `det_g` up hard from below, and the sink pulls it down with about 23 nA, so a photon's step is hardly restored away while it is being detected.
+- A follower (`Mfollow`, 0.42/2, drain on VDDH) matched to the stacked diode drives `det_g`, and a sink (`Msink`, 1.6/0.5) matched to the replica pulls it down with a tenth of the reference current. The follower pulls `det_g` up hard from below, and the sink pulls it down with about 25 nA, so a photon's step is hardly restored away while it is being detected.
 - The coupling node follows ANODE while the pixel is armed and is grounded once `hit` rises. `det_g` therefore returns to its rest level right after the detection, and the anode's hold and recharge never reach it. The ground switch is driven through a second inverter, so it turns on after the pass switch is off.
 - The cascode between the detector and DET has its gate on VDDL. It holds `det_d` near the replica's drain level and is never switched, because the enable that the first cell used rose too slowly through thick PMOS at VDDL = 1.62 V.
 - No node of the detector floats, so the delay does not depend on how long the pixel was dark.
