@@ -175,4 +175,7 @@ def test_startup_deck_ramps_both_orders_at_both_rates(decks):
     assert ".param tlate={tramp*(1+0.4)}" in startup
     assert startup.count('echo "t_first_ns = ') == 4
     assert startup.count('echo "out_peak_frac = ') == 4
+    assert re.findall(r"^if hit_look lt hv_mid\n  let t_ready_us = .*\n  echo \"t_ready_us = ", startup,
+                      flags=re.MULTILINE) != []
+    assert startup.count('echo "not_armed = 1"') == 4
     assert "{tin+5u}" in startup

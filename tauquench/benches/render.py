@@ -41,14 +41,18 @@ def window() -> list[str]:
     return [f"{offset * 1000:+.0f}p" for offset in offsets]
 
 
+def check_positive(value, what: str) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise BenchError(f"{what} {value!r} is not a positive number")
+    return value
+
+
 def positive(sizes: dict, key: str, what: str) -> float:
     try:
         value = sizes["figures"][key]
     except KeyError:
         raise BenchError(f"sizes file has no {what}") from None
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise BenchError(f"{what} {value!r} is not a positive number")
-    return value
+    return check_positive(value, what)
 
 
 def context(kit_name: str, sizes: dict) -> dict:
@@ -61,8 +65,7 @@ def context(kit_name: str, sizes: dict) -> dict:
     if len(holds) != len(HOLD_CODES):
         raise BenchError(f"sizes file gives {len(holds)} hold figures, expected {len(HOLD_CODES)}")
     for hold in holds:
-        if isinstance(hold, bool) or not isinstance(hold, (int, float)) or not math.isfinite(hold) or hold <= 0:
-            raise BenchError(f"hold figure {hold!r} is not a positive number of ns")
+        check_positive(hold, "hold figure")
     out_load = positive(sizes, "out_load_ff", "load on OUT")
     ibias = positive(sizes, "ibias_ua", "IBIAS current")
     settings = []

@@ -76,8 +76,14 @@ end
 if t_low gt t_armed
   let t_armed = t_low
 end
-let t_ready_us = (t_armed - t_in)*1e6
-echo "t_ready_us = $&t_ready_us"
+* A pixel still detected at the first photon has no ready time, so the row gets no value and fails.
+meas tran hit_look find v(xdut.hit) at=$&t_look
+if hit_look lt hv_mid
+  let t_ready_us = (t_armed - t_in)*1e6
+  echo "t_ready_us = $&t_ready_us"
+else
+  echo "not_armed = 1"
+end
 meas tran t_delay trig v(TRIG) val={{ trig_level }} rise=2 targ v(OUT) val=out_mid rise=1 td=$&t_look
 if t_delay gt 0
   let t_first_ns = t_delay*1e9

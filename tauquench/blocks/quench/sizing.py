@@ -290,11 +290,13 @@ def size(kit_name: str, root: Path | None = None) -> Design:
         need = SHIFTER_RATIO * i_p / i_n_per_um
         if worst is None or need > worst[0]:
             worst = (need, corner, i_p)
-    w_ls = max(math.ceil(worst[0] * 2) / 2, SHIFTER_MIN_W)
-    design.put("Mlsl", w_ls, l_n)
-    design.put("Mlsr", max(math.ceil(worst[0] * 2) / 2, 1.0), l_n)
+    w_ratio = max(math.ceil(worst[0] * 2) / 2, 1.0)
+    w_set = max(w_ratio, SHIFTER_MIN_W)
+    design.put("Mlsl", w_set, l_n)
+    design.put("Mlsr", w_ratio, l_n)
     say(f"  core PMOS {w_core_p:g}/{l_core_p:g} gives {worst[2] * 1e6:.0f} uA at {worst[1]} (VDDL {vddl[worst[1]]:g} V);"
-        f" pull-down {w_ls:g}/{l_n:g} for a ratio of {SHIFTER_RATIO:g}")
+        f" reset pull-down {w_ratio:g}/{l_n:g} for a ratio of {SHIFTER_RATIO:g}, set pull-down {w_set:g}/{l_n:g}"
+        f" for the photon edge")
     say()
 
     # OUTPUT INVERTER

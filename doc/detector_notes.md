@@ -36,6 +36,10 @@ All figures below are photon to OUT at VEX = 1.0 V with 50 fF on OUT. "Extracted
 
 The pass switch of 8 um kicked the anode up by about 20 mV when it reconnected after the recharge, which crossed 0.02 VEX again at ff_cold and read as an 11.9 ns recharge. A recharge pulse that ends after the pass switch is on (pulse-width capacitor 4/4) absorbs the kick. At HOLD 11 the timer's slow input left `qb` 1.5 ns behind `hold_end` at ss_hot, which gave a 5.05 ns recharge. A small feedback PMOS on the timer node now sharpens the trip, and the recharge at ss_hot is 3.76 ns (`signoff sim` on the extracted cell).
 
+## Bench stepping
+
+The benches now fire the first photon 2 us after power-up, once the restore has settled, and let the step grow to 1 ns (100 ns and 500 ns in the dark and start-up benches) outside the photon windows. Breakpoints every 50 ps from 0.1 ns before a photon to 4 ns after it, and every 0.5 ns to 100 ns, keep the step short there. In scratch runs of the photon deck on the schematic at ss_cold, VEX = 1.0 V, this gave 0.7782 ns from photon to OUT, against 0.7785 ns with a 20 ps maximum step everywhere and 0.7835 ns with the 50 ps step of the earlier benches. ngspice drops breakpoints closer than 5e-5 of the maximum step, so the 50 ps grid needs a maximum step of 1 us or less.
+
 ## Known weaknesses
 
 - The delay at ss_hot, VEX = 1.0 V, is the worst case and has about 0.28 ns of margin. Most of it is the detector's current against the capacitance of DET at high temperature.
