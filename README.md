@@ -48,7 +48,7 @@ Open items of the specification and the parts not built yet are listed in `signo
 
 ## Results on SKY130
 
-Figures from `signoff run signoff/sky130.toml -j 2` on the extracted layout (Magic extraction inside signoff, wiring capacitance only) at commit df95800 with the start-up rows dropped from `signoff/pending` afterwards, at the five locked corners and at VEX = 1.0, 2.0 and 3.3 V. The run is the one in the CI time table below. DRC, LVS and extraction of `quench_frontend` are clean.
+Figures from `signoff run signoff/sky130.toml -j 2` on the extracted layout (Magic extraction inside signoff, wiring capacitance only) at commit df95800 with the start-up rows dropped from `signoff/pending` afterwards, at the five locked corners and at VEX = 1.0, 2.0 and 3.3 V. The run is the one in the CI time table below. The `.ci/run` of e66ef4e on a clean clone (`signoff run -j 8`) gave the same figures, since the design did not change after df95800. DRC, LVS and extraction of `quench_frontend` are clean.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
