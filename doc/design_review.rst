@@ -1,7 +1,90 @@
 Design review
 =============
 
-The table of the first review's findings R1 to R9 comes with the detector study and is still listed as open in ``signoff/pending``. This page holds the cases of the second review of the plan, each with what was run and what it showed, and the row or test that now keeps it.
+The design review raised findings R1 to R9 on the plan and R10 to R14 on the landed SKY130 cell. The first table below gives each finding with the severity the review gave it, what we changed in the cell, and the row, test or run that keeps it. Where the cover comes with a later issue, the table says so and names the item that stays open in ``signoff/pending``. The second table holds the cases of the second review of the plan, each with what was run and what it showed, and the row or test that now keeps it.
+
+Findings R1 to R14
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 32 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix in the cell
+     - Covered by
+   * - R1
+     - With VEX above VDDH (VEX = 3.3 V), a quench switch to VDDH leaves the SPAD above breakdown, so the avalanche runs through the hold and the pixel fires again without a photon.
+     - high
+     - The quench path is a stack of a thick PMOS from VDDH in series with a thick NMOS whose gate is at VDDH.
+     - Photon bench at VEX = 3.3 V (rows ``recharge``, ``dead_time`` and ``quench_holds``), and since R10 the hold bench rows ``hold_anode_droop`` and ``hold_late_charge``.
+   * - R2
+     - At ss_cold with VEX = 1.0 V the anode stops just above the detector threshold, and the detector of the plan was too weak to meet the delay limit.
+     - high
+     - The detector is AC coupled and restored to the level of a replica biased from IBIAS.
+     - Row ``delay`` at every corner after extraction, and ``delay_mismatch`` (40 samples at ss_cold, VEX = 1.0 V).
+   * - R3
+     - After a supply ramp, or after a photon during the recharge, no recharge pulse follows and the cell stays with DET low.
+     - high
+     - Re-arming is a level condition. The hold timer runs while DET is low, and each expiry fires a recharge pulse.
+     - Start-up bench rows, the static bench row ``static_out_low``, and the re-arm bench with photons during the recharge (``rearm_edges`` and ``rearm_delay``).
+   * - R4
+     - The first lock set SG13G2 VDDH above the thick devices' maximum voltage at the ff corners.
+     - medium
+     - SG13G2 VDDH is 2.7 to 3.3 V in the locked corners, and the kit map holds each kit's maxima.
+     - Not covered yet. The stress bench is not built (``unbuilt:bench:stress``) and comes with the SG13G2 issue.
+   * - R5
+     - The recharge criterion could be read as a level near VSS or a level near VEX, and the second reading lets a slow recharge pass.
+     - medium
+     - The photon bench alone defines it. ANODE is recharged when V(ANODE) ≤ 0.02·VEX, taken at the last downward crossing before the next photon.
+     - Row ``recharge`` and the fault ``recharge_narrowed``. The numpy second reader is not built yet (``unbuilt:check:second_reader``).
+   * - R6
+     - The locked shifter Monte Carlo row runs at minimum VDDL, the easy end, so a pull-down pair that fails only at maximum VDDL would pass.
+     - medium
+     - The sizing script sizes the shifter pull-downs at the corner of maximum VDDL.
+     - Not covered yet. The shifter bench and its rows come with the shifter and jitter issue, and ``sky130:spec:shifter_mc`` stands in ``signoff/pending``.
+   * - R7
+     - Near the anode plateau the delay depends steeply on the anode level, so input noise gives far more jitter than the plan estimated.
+     - medium
+     - The detector trips on the rising anode, as for R2.
+     - Not covered yet. The jitter bench comes with the shifter and jitter issue, and ``sky130:spec:jitter`` stands in ``signoff/pending``.
+   * - R8
+     - Two switched capacitors cannot give hold settings that double at each step, and the hold spreads further over the corners than the plan assumed.
+     - low
+     - HOLD[1:0] add 0, 1, 3 and 7 units in the sizing script.
+     - Rows ``dead_time`` and the stretch rows ``dead_time_hold1`` to ``dead_time_hold3``. The Verilog model and its comparison with SPICE are not built (``unbuilt:view:verilog``).
+   * - R9
+     - Separate benches for each figure would spend most of the CI time loading the SKY130 models.
+     - low
+     - The photon bench loops over the hold settings with alterparam in one run, so delay, dead time and recharge share its runs.
+     - The CI time table in the README, which gives each bench's run count and time.
+   * - R10
+     - Through the hold the anode keeper drains the quenched anode, so at high VEX the SPAD is above breakdown again before the hold ends.
+     - high
+     - The anode keeper is cut while the pixel is detected, by a switch gated by the pass-switch enable. A dummy on ANODE, switched opposite to the pass switch, keeps the pass switch's gate charge from pulling the quenched anode down.
+     - Hold bench rows ``hold_anode_droop`` and ``hold_late_charge``.
+   * - R11
+     - The floating detector gate leaks away in long dark periods at the hot corners, so the delay grows with the time since the last event.
+     - high
+     - Fixed in the detector issue. A follower matched to a replica biased from IBIAS holds ``det_g``.
+     - Dark bench row ``dark_delay`` (photon after 1 ms of dark).
+   * - R12
+     - After a slow supply ramp the detector is left unzeroed, so the first photon comes late or is missed, and OUT can float high.
+     - high
+     - A supply-good gate holds OUT low until VDDH is at about 60 % of its final value.
+     - Start-up bench rows ``startup_out_low``, ``startup_first_delay``, ``startup_next_delay`` and ``startup_ready``.
+   * - R13
+     - The recharge switch stays on after the anode is recharged, so a photon in that window is held in avalanche, and OUT falls before the detector is ready.
+     - high
+     - The recharge pulse ends a short settling time after the pass switch is back on, once the anode has crossed the detector threshold. OUT can fall only after the pulse has ended, and the dead time ends when OUT falls.
+     - Re-arm bench rows ``rearm_edges`` and ``rearm_delay``, and the photon bench rows ``dead_time`` and ``second_photon``.
+   * - R14
+     - On SG13G2 the thick cascode and enable with their gates on VDDL conduct too little at the slow cold corner.
+     - medium
+     - None yet, because SG13G2 is not built (``unbuilt:block:quench_frontend_sg13g2``). The SG13G2 issue sizes the shared topology at its slow corner. On SKY130 the cascode gate is still on VDDL.
+     - Not covered yet. The SG13G2 photon, re-arm and start-up benches come with the SG13G2 issue.
 
 Second review of the plan
 -------------------------

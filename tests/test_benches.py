@@ -34,7 +34,7 @@ def settings(photon):
 # RENDERING
 
 def test_every_bench_renders(decks):
-    assert set(decks) == {"photon", "static", "mismatch", "dark", "startup"}
+    assert set(decks) == {"photon", "static", "mismatch", "dark", "startup", "hold", "rearm"}
     for bench, text in decks.items():
         assert text.startswith(f"* {bench} bench, sky130 quench_frontend"), bench
         assert "{{" not in text and "{%" not in text, bench
@@ -179,3 +179,35 @@ def test_startup_deck_ramps_both_orders_at_both_rates(decks):
                       flags=re.MULTILINE) != []
     assert startup.count('echo "not_armed = 1"') == 4
     assert "{tin+5u}" in startup
+
+
+def test_photon_dead_time_ends_when_out_falls(decks):
+    photon = decks["photon"]
+    assert photon.count("meas tran t_out_fall when v(OUT)=out_mid fall=1 from=$&t_edge") == 4
+    assert photon.count("let t_end = t_out_fall") == 4
+    assert "t_rch_off gt t_anode" not in photon
+
+
+def test_hold_deck_runs_the_longest_hold_then_a_late_photon(decks):
+    hold = decks["hold"]
+    assert "Vhold0 HOLD0 0 pwl(0 0 100n 0 101n {vddh})" in hold
+    assert "Vhold1 HOLD1 0 pwl(0 0 100n 0 101n {vddh})" in hold
+    assert len(re.findall(r"^ *tran ", hold, flags=re.MULTILINE)) == 2
+    assert "let t_late = 2000n + 0.9*(t_hold - 2000n)" in hold
+    assert "meas tran t_rch_on when v(xdut.rch)=hv_low rise=1" in hold
+    for name in ("droop_mv", "late_charge_frac"):
+        assert hold.count(f'echo "{name} = ') == 1, name
+
+
+def test_rearm_deck_probes_the_pulse_and_after_out_falls(decks):
+    rearm = decks["rearm"]
+    probes = re.findall(r"^  let t_probe = (.*)$", rearm, flags=re.MULTILINE)
+    assert probes == ["t_rch_on + 0*pulse", "t_rch_on + 0.25*pulse", "t_rch_on + 0.5*pulse",
+                      "t_rch_on + 0.75*pulse", "t_rch_on + 1*pulse", "t_fall + 0.1n", "t_fall + 0.5n",
+                      "t_fall + 1n", "t_fall + 2n"]
+    assert len(re.findall(r"^ *tran ", rearm, flags=re.MULTILINE)) == 10
+    assert rearm.count("alterparam tprobe = ") == 9
+    assert ".param hold_on={vex > 2 ? 1 : 0}" in rearm
+    for name in ("rearm_edges", "rearm_delay_ns"):
+        assert rearm.count(f'echo "{name} = ') == 1, name
+

@@ -1,4 +1,4 @@
-* photon bench, {{ kit }} quench_frontend: one photon at each hold setting, and at the shortest a second photon 1 ns after re-arming
+* photon bench, {{ kit }} quench_frontend: one photon at each hold setting, and at the shortest a second photon 1 ns after OUT falls
 {% import "timing.spice.j2" as timing %}
 .param hold0=0 hold1=0 t2=1
 .param tphoton={{ t_photon }}
@@ -54,22 +54,28 @@ if t_edge gt 0
   meas tran t_rch_on when v(xdut.rch)=hv_mid rise=1 from={{ t_photon }}
   meas tran t_rch_off when v(xdut.rch)=hv_mid fall=1 from={{ t_photon }}
   meas tran t_anode when v(ANODE)=recharged fall=last from={{ t_photon }}
+  let t_out_fall = 0
+  meas tran t_out_fall when v(OUT)=out_mid fall=1 from=$&t_edge
   let t_after = t_trip + 1n
   meas tran i_after find i(v.xspad.vbreakdown) at=$&t_after
   let t_out_ns = (t_edge - {{ t_photon }})*1e9
   let t_recharge_ns = (t_anode - t_hold)*1e9
-  let t_end = t_anode
-  if t_rch_off gt t_anode
-    let t_end = t_rch_off
-  end
-  let t_dead = (t_end - {{ t_photon }})*1e9
   let t_bbm_ns = (t_rch_on - t_qb)*1e9
+  let t_release_ns = (t_rch_off - t_anode)*1e9
   let i_spad_ua = abs(i_after)*1e6
   echo "t_out_ns = $&t_out_ns"
   echo "t_recharge_ns = $&t_recharge_ns"
-  echo "{{ setting.dead_name }} = $&t_dead"
   echo "t_bbm_ns = $&t_bbm_ns"
+  echo "t_release_ns = $&t_release_ns"
   echo "i_spad_ua = $&i_spad_ua"
+* The dead time ends when OUT falls. OUT still high at the end of the run leaves no dead time.
+  if t_out_fall gt 0
+    let t_end = t_out_fall
+    let t_dead = (t_end - {{ t_photon }})*1e9
+    echo "{{ setting.dead_name }} = $&t_dead"
+  else
+    echo "out_stuck = 1"
+  end
 else
   echo "photon_missed = 1"
 end

@@ -10,7 +10,7 @@ import jinja2
 from tauquench import kits, spad
 
 HERE = Path(__file__).parent
-BENCHES = ("photon", "static", "mismatch", "dark", "startup")
+BENCHES = ("photon", "static", "mismatch", "dark", "startup", "hold", "rearm")
 HOLD_CODES = (("00", 0, 0, "t_dead_ns"), ("01", 1, 0, "t_dead_h1_ns"), ("10", 0, 1, "t_dead_h2_ns"),
               ("11", 1, 1, "t_dead_h3_ns"))
 T_PHOTON_NS = 2000.0  # after the detector's restore has settled from power-up
@@ -24,6 +24,10 @@ NEXT_NS = 20.0  # second photon after the first, at the dead-time limit
 SETTLE_MV = 10
 SLOW_HOLD_FACTOR = 2.0  # slowest corner against the hand figure at tt, with margin
 DEAD_MARGIN_NS = 20.0
+LATE_SHARE = 0.9  # late photon of the hold bench, as a share of the hold
+PULSE_SHARES = (0.0, 0.25, 0.5, 0.75, 1.0)  # re-arm probes across the recharge pulse
+AFTER_FALL_NS = (0.1, 0.5, 1.0, 2.0)  # re-arm probes after OUT falls
+LATE_DEAD_TIMES = 3  # re-arm bench: a last photon this many dead times after each probe
 MIRROR = (2, 2)  # um, thick PMOS of the row's mirror
 ROW_PIXELS = 4
 
@@ -77,6 +81,11 @@ def context(kit_name: str, sizes: dict) -> dict:
             "t_stop_second": f"{t_stop + SLOW_HOLD_FACTOR * hold + DEAD_MARGIN_NS:.10g}n",
         })
     vbd = parameters["vbd"]
+    longest = max(holds)
+    rearm_points = [{"label": f"{share:.0%} of the way through the recharge pulse",
+                     "expression": f"t_rch_on + {share:g}*pulse"} for share in PULSE_SHARES]
+    rearm_points += [{"label": f"{after:g} ns after OUT falls", "expression": f"t_fall + {after:g}n"}
+                     for after in AFTER_FALL_NS]
     return {
         "kit": kit_name,
         "settings": settings,
@@ -111,6 +120,14 @@ def context(kit_name: str, sizes: dict) -> dict:
         "settle_mv": SETTLE_MV,
         "trig_level": "1m",  # V on TRIG, 0.01 ps into the photon edge
         "row_pixels": ROW_PIXELS,
+        "t_stop_hold": f"{T_PHOTON_NS + SLOW_HOLD_FACTOR * longest + DEAD_MARGIN_NS:.10g}n",
+        "late_share": LATE_SHARE,
+        "rearm_points": rearm_points,
+        "late_dead_times": LATE_DEAD_TIMES,
+        "edge_window": "10n",
+        "rearm_max_step": "10n",
+        "t_stop_rearm": f"{T_PHOTON_NS + SLOW_HOLD_FACTOR * longest + DEAD_MARGIN_NS:.10g}n",
+        "t_stop_rearm_late": f"{T_PHOTON_NS + (LATE_DEAD_TIMES + 1) * (SLOW_HOLD_FACTOR * longest + DEAD_MARGIN_NS):.10g}n",
         "thick_pmos": kit.model("thick_pmos"),
         "mirror_w": MIRROR[0],
         "mirror_l": MIRROR[1],

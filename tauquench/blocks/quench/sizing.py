@@ -227,9 +227,11 @@ def size(kit_name: str, root: Path | None = None) -> Design:
     i_keep = dev.saturation("thick_nmos", corner, w_keep, l_keep, vddl[corner])
     design.put("Mkeep", w_keep, l_keep)
     say(f"  keeper {w_keep:g}/{l_keep:g}, gate on VDDL, saturated: {i_keep * 1e9:.0f} nA at {corner},"
-        f" anode droop {i_keep / c_anode * 1e-6:.1f} mV/ns")
+        f" which would pull a floating anode down at {i_keep / c_anode * 1e-6:.1f} mV/ns")
     i_keep_hot = dev.saturation("thick_nmos", "ff_hot", w_keep, l_keep, vddl["ff_hot"])
-    say(f"  keeper at ff_hot {i_keep_hot * 1e6:.2f} uA")
+    say(f"  keeper at ff_hot {i_keep_hot * 1e6:.2f} uA, cut by Mkeepsw while the pixel is detected")
+    passdum = design.devices["Mpassdum"]["w"]
+    say(f"  pass switch {design.devices['Mpass']['w']:g} um with a {passdum:g} um dummy on ANODE switched the other way")
     say()
 
     # RECHARGE SWITCH
@@ -249,6 +251,8 @@ def size(kit_name: str, root: Path | None = None) -> Design:
     say(f"  Mrch {w_rch:g}/{l_n:g}: Ron = {r_on:.0f} ohm at {corner}, settling {settle * r_on * c_total * 1e9:.2f} ns")
     design.figures["recharge_ron_ohm_ss_hot"] = round(r_on, 1)
     design.figures["recharge_ron_w_um"] = w_rch
+    say("  the pulse ends through Mpwf1 and Mpwf2 once pass_en is high, so the pass switch's charge is")
+    say("  absorbed before the release. Mpwn alone ends it when hit stays high.")
     say()
 
     # HOLD TIMER
