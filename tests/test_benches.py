@@ -186,6 +186,7 @@ def test_photon_dead_time_ends_when_out_falls(decks):
     assert photon.count("meas tran t_out_fall when v(OUT)=out_mid fall=1 from=$&t_edge") == 4
     assert photon.count("let t_end = t_out_fall") == 4
     assert "t_rch_off gt t_anode" not in photon
+    assert photon.count("if t_anode gt t_hold") == 4
 
 
 def test_hold_deck_runs_the_longest_hold_then_a_late_photon(decks):

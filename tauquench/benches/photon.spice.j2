@@ -53,21 +53,27 @@ if t_edge gt 0
   meas tran t_qb when v(xdut.qb)=hv_mid rise=1 from={{ t_photon }}
   meas tran t_rch_on when v(xdut.rch)=hv_mid rise=1 from={{ t_photon }}
   meas tran t_rch_off when v(xdut.rch)=hv_mid fall=1 from={{ t_photon }}
+  let t_anode = 0
   meas tran t_anode when v(ANODE)=recharged fall=last from={{ t_photon }}
   let t_out_fall = 0
   meas tran t_out_fall when v(OUT)=out_mid fall=1 from=$&t_edge
   let t_after = t_trip + 1n
   meas tran i_after find i(v.xspad.vbreakdown) at=$&t_after
   let t_out_ns = (t_edge - {{ t_photon }})*1e9
-  let t_recharge_ns = (t_anode - t_hold)*1e9
   let t_bbm_ns = (t_rch_on - t_qb)*1e9
-  let t_release_ns = (t_rch_off - t_anode)*1e9
   let i_spad_ua = abs(i_after)*1e6
   echo "t_out_ns = $&t_out_ns"
-  echo "t_recharge_ns = $&t_recharge_ns"
   echo "t_bbm_ns = $&t_bbm_ns"
-  echo "t_release_ns = $&t_release_ns"
   echo "i_spad_ua = $&i_spad_ua"
+* An anode that never falls to 0.02 VEX after the hold leaves no recharge time.
+  if t_anode gt t_hold
+    let t_recharge_ns = (t_anode - t_hold)*1e9
+    let t_release_ns = (t_rch_off - t_anode)*1e9
+    echo "t_recharge_ns = $&t_recharge_ns"
+    echo "t_release_ns = $&t_release_ns"
+  else
+    echo "not_recharged = 1"
+  end
 * The dead time ends when OUT falls. OUT still high at the end of the run leaves no dead time.
   if t_out_fall gt 0
     let t_end = t_out_fall

@@ -1,8 +1,8 @@
 # tauquench
 
-tauquench builds high-voltage SPAD pixel cells for time-correlated photon counting from one set of Python sources, for SKY130 and (next) SG13G2. The central cell is `quench_frontend`, an active quench-and-recharge front end on the SPAD anode. An AC-coupled thick-oxide detector, held at the level of a replica biased from IBIAS, trips on the rising anode. A quench stack holds the SPAD below breakdown through a hold-off set by HOLD[1:0], a self-timed recharge pulse pulls the anode back to VSS, and a level shifter hands the photon edge to the core domain on OUT.
+tauquench builds high-voltage SPAD pixel cells for time-correlated photon counting from one set of Python sources, for SKY130 and (next) SG13G2. The central cell is `quench_frontend`, an active quench-and-recharge front end on the SPAD anode. An AC-coupled thick-oxide detector, held at the level of a replica biased from IBIAS, trips on the rising anode. A quench stack holds the SPAD below breakdown through a hold-off set by HOLD[1:0], with the anode keeper cut, and a recharge pulse pulls the anode back to VSS and ends once the detector is reconnected. A level shifter hands the photon edge to the core domain on OUT, and OUT falls only after the recharge switch is released.
 
-The design is described in `doc/detector_notes.md` and in the sizing script's printed hand calculation (`python -m tauquench.blocks.quench.sizing --kit sky130`).
+The design is described in `doc/detector_notes.md`, `doc/hold_notes.md` and the sizing script's printed hand calculation (`python -m tauquench.blocks.quench.sizing --kit sky130`). `doc/design_review.rst` lists the findings of the design review with what covers each.
 
 ## Ports
 
@@ -11,7 +11,7 @@ The pin list and its order are the same on both kits.
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
 | ANODE | inout | VDDH | SPAD anode; it reaches VEX − 60 mV, which can be above VDDH |
-| OUT | output | VDDL | high from detection until re-armed; the rising edge marks the photon; at most 50 fF of load |
+| OUT | output | VDDL | high from detection until the pixel can detect again; the rising edge marks the photon, and the dead time ends when it falls; at most 50 fF of load |
 | HOLD0, HOLD1 | input | VDDH | static hold-off setting; 00 is the shortest, and the settings are in the ratio 1 : 2 : 4 : 8 |
 | IBIAS | input | VDDH | bias current of 0.25 uA into the pin, from one output of the row's thick PMOS mirror (the 1x4 row shares one reference); 0.2 to 0.3 uA was probed at ss_hot only |
 | VDDH | supply | | thick-oxide supply, 3.0 to 3.6 V on SKY130 |

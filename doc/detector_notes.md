@@ -7,7 +7,7 @@ The detector is an AC-coupled thick NMOS whose gate `det_g` is held at a level s
 The row supplies a current into IBIAS (0.25 uA from one output of a thick PMOS mirror). Inside the pixel it flows through a stacked diode (`Mstack`, 4/2) into a replica of the detector (`Mref`, 16/0.5), so `vref` is the detector's gate voltage at 0.25 uA and IBIAS sits one stacked diode above it.
 
 - A follower (`Mfollow`, 0.42/2, drain on VDDH) matched to the stacked diode drives `det_g`, and a sink (`Msink`, 1.6/0.5) matched to the replica pulls it down with a tenth of the reference current. The follower pulls `det_g` up hard from below, and the sink pulls it down with about 25 nA, so a photon's step is hardly restored away while it is being detected.
-- The coupling node follows ANODE while the pixel is armed and is grounded once `hit` rises. `det_g` therefore returns to its rest level right after the detection, and the anode's hold and recharge never reach it. The ground switch is driven through a second inverter, so it turns on after the pass switch is off.
+- The coupling node follows ANODE while the pixel is armed and is grounded once `hitq` rises. `det_g` therefore returns to its rest level right after the detection, and the anode's hold and recharge never reach it. The ground switch is driven through a second inverter, so it turns on after the pass switch is off.
 - The cascode between the detector and DET has its gate on VDDL. It holds `det_d` near the replica's drain level and is never switched, because the enable that the first cell used rose too slowly through thick PMOS at VDDL = 1.62 V.
 - No node of the detector floats, so the delay does not depend on how long the pixel was dark.
 
@@ -34,7 +34,7 @@ All figures below are photon to OUT at VEX = 1.0 V with 50 fF on OUT. "Extracted
 | Pass switch 8 um and coupling capacitor 16/4 | 1.11 ns at ss_hot, extracted | |
 | Detector 24/0.5 instead of 16/0.5 | no gain at ss_hot | its gate lowers the coupling ratio |
 
-The pass switch of 8 um kicked the anode up by about 20 mV when it reconnected after the recharge, which crossed 0.02 VEX again at ff_cold and read as an 11.9 ns recharge. A recharge pulse that ends after the pass switch is on (pulse-width capacitor 4/4) absorbs the kick. At HOLD 11 the timer's slow input left `qb` 1.5 ns behind `hold_end` at ss_hot, which gave a 5.05 ns recharge. A small feedback PMOS on the timer node now sharpens the trip, and the recharge at ss_hot is 3.76 ns (`signoff sim` on the extracted cell).
+The pass switch of 8 um kicked the anode up by about 20 mV when it reconnected after the recharge, which crossed 0.02 VEX again at ff_cold and read as an 11.9 ns recharge. The recharge pulse therefore ends only after the pass switch is back on, which absorbs the kick. The hold-off work then narrowed the pass switch to 4 um with a dummy beside it (`doc/hold_notes.md`). At HOLD 11 the timer's slow input left `qb` 1.5 ns behind `hold_end` at ss_hot, which gave a 5.05 ns recharge. A small feedback PMOS on the timer node now sharpens the trip, and the recharge at ss_hot is 3.76 ns (`signoff sim` on the extracted cell).
 
 ## Bench stepping
 
@@ -42,7 +42,8 @@ The benches now fire the first photon 2 us after power-up, once the restore has 
 
 ## Known weaknesses
 
-- The delay at ss_hot, VEX = 1.0 V, is the worst case and has about 0.28 ns of margin. Most of it is the detector's current against the capacitance of DET at high temperature.
+- The delay at ss_hot, VEX = 1.0 V, is the worst case and has about 0.30 ns of margin (1.196 ns in the run of `doc/hold_notes.md`). Most of it is the detector's current against the capacitance of DET at high temperature.
 - `det_g` rests 40 mV above `vref` at ss_hot and about 70 mV at ff_hot, which doubles the detector's armed current there.
 - The IBIAS range of 0.2 to 0.3 uA was probed at ss_hot only (1.24 to 1.19 ns, scratch runs of the extracted cell). The sign-off benches run at 0.25 uA.
-- The level path `Mlevel` keeps DET low while the anode is above threshold during a recharge. At VEX = 1.0 V and ss_cold the anode plateau is barely above that threshold, so the level path does little there, and a photon during the recharge is left to the hold and re-arm work that follows.
+- The level path `Mlevel` keeps DET low while the anode is above threshold during a recharge. At VEX = 1.0 V and ss_cold the anode plateau is barely above that threshold, so the level path does little there. A photon during the recharge is held by the switch until the pulse ends, and the re-arm bench checks that OUT stays high and that the next photon is on time.
+- The switch's turn-off and the keeper leave the coupling node some mV away from where it was grounded, and `det_g` takes the sink's few hundred ns to return, so the delay depends a little on the time since the last re-arm. In the run of `doc/hold_notes.md` at VEX = 1.0 V, a photon 0.1 ns after OUT falls, one three dead times later and one after 1 ms of dark took 1.190, 1.193 and 1.195 ns at ss_hot, 0.939, 0.934 and 0.942 ns at ff_hot, and 0.872, 0.876 and 0.875 ns at ss_cold. Intervals between 100 ns and 1 ms were not run.

@@ -1,0 +1,69 @@
+# Hold-off and re-arm
+
+After a detection the SPAD must stay below breakdown until the hold timer expires, and OUT must stay high until the pixel can detect again within the delay limit. These notes cover how the cell does both, what the hold and re-arm benches measure, and what we tried.
+
+## Hold-off
+
+At detection `hitq`, a high-trip inverter on DET of its own, turns the quench stack on through `qb` and opens the pass switch. The stack pulls ANODE up to VDDH − Vtn, which is above VEX − 60 mV at low VEX. At high VEX the anode self-quenches at VEX − 60 mV and floats there.
+
+- The anode keeper (`Mkeep`, 0.42/4 with its gate on VDDL) reaches ANODE only through `Mkeepsw`, whose gate is `pass_en`. The keeper is therefore cut for the whole hold, and nothing else on ANODE conducts.
+- The switch sits on the ANODE side of the keeper, so no node between them charges from the anode when it is cut.
+- Opening the 4 um pass switch takes its gate charge out of ANODE, and the detector's gate charge pulls the coupling node with it, before the stack has turned on. An 8 um dummy (`Mpassdum`, source and drain on ANODE) switched by `hitq` puts that charge back. It is twice the half-width that the pass switch alone would need, because the stack comes on about 0.2 ns after the stand-in's release at the hot corners.
+
+`hitq` carries the quench gate, the pass switch and its dummy, so `hit` drives only the DET latch and the shifter's set side. The photon edge to OUT got faster when `hit` lost that load (1.196 ns worst, ss_hot, VEX = 1.0 V).
+
+## Recharge and re-arm
+
+The hold timer fires `hold_end`, `qb` rises and the recharge latch sets `rch`. The recharge switch pulls ANODE down, `Mlevel` lets DET rise once the anode is below its threshold, and `hitq` and `hit` fall. `pass_en` then reconnects the coupling node and the dummy turns off. All of this happens while the switch is still on, so the switch absorbs their charge.
+
+- The pulse ends through `Mpwf1` and `Mpwf2` once `pass_en` is high. A weak path (`Mpwn` on `Mpwcap`) ends it on its own when `hit` stays high, as after a photon early in the pulse, which keeps the avalanche held for at most one pulse width.
+- The shifter's reset side passes through `Mlsr2`, whose gate is `rch_b`, so OUT can fall only after the latch has released the switch. The shifter's slow reset (about 1.5 ns) gives the detector time to trip again if a held avalanche is still running when the switch opens, and OUT then stays high.
+- The dead time runs from the photon to OUT falling, in the photon bench and in every later view.
+
+The photon bench prints `t_release_ns`, the time from the anode's last crossing of 0.02·VEX to the end of the pulse. In the run below it was 1.11 ns (ff_cold) to 2.26 ns (ss_hot) at HOLD 00. R13 found 2.9 ns at ss_cold in the first cell; here it is 1.78 ns there. The switch is still on for that time, and a carrier in it is held until the pulse ends, without an OUT edge.
+
+## Benches
+
+| Bench | Runs | What it does | Figures |
+|---|---|---|---|
+| hold | 15 (5 corners, VEX 1.0, 2.0, 3.3 V) | HOLD 11, one photon at 2 us, then the same run with a second photon at 90 % of the hold | `droop_mv`, `late_charge_frac` |
+| rearm | 10 (5 corners, VEX 1.0 V at HOLD 00, 3.3 V at HOLD 11) | one photon, then nine runs with a probe photon at 0, 25, 50, 75 and 100 % of the recharge pulse and 0.1, 0.5, 1 and 2 ns after OUT falls, and a last photon three dead times after the probe | `rearm_edges`, `rearm_delay_ns` |
+
+The hold window runs from the stand-in's release (avalanche current falling through 10 uA) to `rch` rising through 10 % of VDDH, where the switch is still off. The droop limit of 20 mV is 2 % of the lowest VEX, the same share that counts the anode as recharged. A carrier at the lowest point lifts the anode back by the droop, so its charge is about C·droop, 6 fC for 300 fF at 20 mV, or 1.6 % of the 0.38 pC of a first photon at VEX = 1.0 V. The late-charge limit is 5 % of the first photon's charge at the same VEX.
+
+The late photon's TRIG pulse is 1 V for 50 ps, which adds 4 V to the stand-in's switch control while the excess bias is above Rs·I_release. At the self-quenched level the control rests at 2 V, inside the switch's 1 V to 3 V band, so the stand-in fires only once the anode is about 1.6 mV below that level, and then for a charge of about C times the droop. The step is at most 1 ns, with breakpoints every 50 ps for 4 ns after each photon. Whether a photon right at the release level latches the switch depends on these numbers and not on the cell, which is why the rows judge the droop and the charge.
+
+In the re-arm bench a probe that finds OUT high must give no OUT edge before the last photon. A probe that finds OUT low must give exactly one edge within 10 ns, and the last photon exactly one edge, with OUT low when it arrives. `rearm_delay_ns` is the longest delay of every photon that found OUT low. HOLD follows VEX (00 below 2 V, 11 above), so each run covers one of the two cases. The interval from the end of the pulse to OUT falling (about 1.5 ns) is not probed. A photon there meets an armed detector while OUT is still high, and whether OUT then stays high or falls and rises again is a race that the bench does not settle.
+
+## Results
+
+`signoff run signoff/sky130.toml -j 5` at 797ac22, extracted layout, every corner.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| hold_anode_droop | 20 mV | 8.1 mV | ss_cold, VEX = 1.0 V |
+| hold_late_charge | 0.05 | 0.0019 | ss_cold, VEX = 3.3 V |
+| rearm_edges | every probe right | every probe right | every run |
+| rearm_delay | 1.5 ns | 1.195 ns | ss_hot, VEX = 1.0 V |
+| dead_time | 20 ns | 16.17 ns | ss_hot, VEX = 1.0 V |
+| recharge | 5 ns | 3.87 ns | ss_hot, VEX = 3.3 V |
+
+## What we tried
+
+Scratch ngspice runs of `signoff extract` netlists at HOLD 00 and VEX = 1.0 and 3.3 V, with a 1 ns maximum step, unless a sign-off run is named. The droop here is taken to `hold_end`, a little earlier than the bench's window.
+
+| Attempt | Result | What limited it |
+|---|---|---|
+| Cell of the detector issue | anode 491 mV down by hold end at ss_cold, VEX = 3.3 V, HOLD 11 | the keeper on VDDL drained the anode |
+| Keeper cut by a switch below it | 19 to 43 mV at VEX = 3.3 V, 62 mV at ss_hot, VEX = 1.0 V | the pass switch's charge when it opens, and the node between keeper and switch |
+| Switch above the keeper, 4 um dummy on `gnd_en` | 0 to 9 mV at VEX = 3.3 V, 64 mV at ss_hot, VEX = 1.0 V | the dummy switched one gate after the pass switch |
+| Dummy on `hit` | 39 to 44 mV at the hot corners, delay 1.30 ns at ss_hot | `hit` loaded, and the stack still late |
+| Stack PMOS driven from DET (probe only) | no droop, delay 1.40 ns at ss_hot | DET loaded, and the stack stays on into the recharge (R1 case 1) |
+| Own high-trip stage `hitq`, 4 um pass switch, 8 um dummy | 0 to 8 mV, delay 1.19 ns at ss_hot | adopted |
+| Pulse ended from DET rising | 0 to 1.0 ns from recharged to release, delay 1.39 ns at ss_hot | DET loaded, and the pass switch reconnected after the release and lifted the anode above 0.02·VEX at VEX = 1.0 V |
+| Pulse ended from `pass_en` with a 2 um fast path | 1.3 to 2.6 ns from recharged to release | five gate delays after `hit` falls |
+| 4 um fast path, pulse capacitor 4/2, stronger latch reset and ground switch | 1.1 to 2.3 ns (sign-off run at 797ac22) | adopted |
+
+## Hold timer spread
+
+The hold is a thick PMOS (0.42/1, gate on DET) charging the timer node. At HOLD 00 the time from the photon to `hold_end` ran from 4.4 ns (ff_cold) to 9.6 ns (ss_hot) in the scratch runs above, a ratio of 2.2 that comes from mobility over temperature and from process. We did not narrow it. A timer current set from IBIAS would need a mirror of about 140 from 0.25 uA to the 36 uA that the present capacitors use, or capacitors of a few fF next to about 50 fF of switch and wiring capacitance on the node. A 60 um PMOS output switched at its source would kick its own gate node, which recovers through the diode's few uS only over tens of ns. The dead time still has 3.8 ns of margin at ss_hot, against 3.2 ns before the later end point, because the re-arm sequence got shorter.
