@@ -45,10 +45,10 @@ CORE_PMOS_L = 0.25
 # Devices whose size follows from the calculation are set in size(); the rest are logic
 # and switches at near-minimum size, listed here as (w, l) in um; no length means the rated minimum.
 LOGIC = {
-    "Mpass": (4, None), "Mpassp": (2, None), "Mpassn": (2, None), "Mgndp": (1, None), "Mgndn": (1, None),
+    "Mpass": (4, None), "Mpassp": (3, None), "Mpassn": (2, None), "Mgndp": (1, None), "Mgndn": (2, None),
     "Mground": (4, None), "Mpassdum": (8, None), "Mcasc": (8, None), "Mlevel": (10, None),
     "Mdetkeep": (0.42, 3), "Mdetpre": (2, None), "Mdetlatch": (0.42, 1),
-    "Mhitp": (5, None), "Mhitn": (0.6, None), "Mhqp": (5, None), "Mhqn": (0.6, None),
+    "Mhitp": (5, None), "Mhitn": (0.6, None), "Mhqp": (5, None), "Mhqn": (1, None),
     "Mqp": (10, None), "Mqn": (10, None),
     "Mtrst1": (1, None), "Mtrst2": (2, None),
     "Msw1a": (2, None), "Msw1b": (2, None), "Msw2": (2, None), "Msw4a": (4, None), "Msw4b": (4, None),
@@ -57,8 +57,8 @@ LOGIC = {
     "Mqbn1": (3, None), "Mqbn2": (5, None), "Mqbn3": (5, None),
     "Msetp1": (1, None), "Msetp2": (1, None), "Msetn1": (1, None), "Msetn2": (1, None),
     "Mrlp1": (4, None), "Mrlp2": (4, None), "Mrln1": (6, None), "Mrln2": (6, None),
-    "Mrbp1": (2, None), "Mrbp2": (4, None), "Mrbn1": (2, None), "Mrbn2": (2, None),
-    "Mpwp": (1, None), "Mpwn": (0.42, 4), "Mpwcap": (4, 2), "Mpwf1": (4, None), "Mpwf2": (4, None),
+    "Mrbp1": (2, None), "Mrbp2": (4, None), "Mrbp3": (4, None), "Mrbn1": (3, None), "Mrbn2": (3, None), "Mrbn3": (3, None),
+    "Mpwp": (1, None), "Mpwn": (0.42, 4), "Mpwcap": (4, 2),
     "Mpw2p": (1, None), "Mpw2n": (0.5, None), "Mpw3p": (2, None), "Mpw3n": (1, None),
     "Mkeepsw": (1, None),
     "Mlspa": (0.42, CORE_PMOS_L), "Mlspb": (0.42, 0.5), "Moutn": (1, None),
@@ -251,8 +251,8 @@ def size(kit_name: str, root: Path | None = None) -> Design:
     say(f"  Mrch {w_rch:g}/{l_n:g}: Ron = {r_on:.0f} ohm at {corner}, settling {settle * r_on * c_total * 1e9:.2f} ns")
     design.figures["recharge_ron_ohm_ss_hot"] = round(r_on, 1)
     design.figures["recharge_ron_w_um"] = w_rch
-    say("  the pulse ends through Mpwf1 and Mpwf2 once pass_en is high, so the pass switch's charge is")
-    say("  absorbed before the release. Mpwn alone ends it when hit stays high.")
+    say("  the latch resets once gnd_en falls, after the pass switch is back on, so the switch absorbs")
+    say("  its charge. The pulse-width delay on Mpwn ends the pulse when hit stays high.")
     say()
 
     # HOLD TIMER

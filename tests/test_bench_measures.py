@@ -1,0 +1,161 @@
+"""The hold and re-arm benches' own measurements, run in ngspice on a stand-in whose waveforms are set by hand."""
+
+import json
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from tauquench.benches import render
+from tauquench.blocks.quench import sizing
+
+ROOT = Path(__file__).resolve().parents[1]
+SUPPLIES = ".param vdd=1.8 vddh=3.3 vex=1.0\n"
+FIRST_CHARGE = 0.5 * 400e-6 * 10e-12 + 0.5 * (400e-6 + 100e-6) * 0.78e-9 + 0.5 * 100e-6 * 20e-12  # C, the hold stand-in's first avalanche
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+
+# The row mirror's PMOS becomes a resistor, so that no kit model is needed.
+ROW_DEVICE = """
+.subckt sky130_fd_pr__pfet_g5v0d10v5 d g s b w=1 l=1 nf=1
+r1 d s 1meg
+.ends
+"""
+
+# OUT is the sum of three pulses: the first photon's, the probe's and the late photon's. The probe's
+# pulse appears only when the probe finds OUT low, unless edge_high forces an edge after OUT falls.
+# extra drops OUT for 0.5 ns 2 ns into the probe's pulse, which makes a second edge.
+REARM_DUT = """
+.param d_first=1n dead=10n rch_on=6n rch_off=9n d_probe=1.2n d_late=1.3n edge_high=0 extra=0 late_on=1
+.param probe_low={tprobe > tphoton+dead ? 1 : 0}
+.param probe_amp={(probe_low + edge_high) > 0 ? vdd : 0}
+.param probe_rise={probe_low > 0 ? tprobe+d_probe : tphoton+dead+1n}
+.subckt quench_frontend ANODE OUT HOLD0 HOLD1 IBIAS VDDH VDDL VSS
+vrch rch 0 pwl(0 0 {tphoton+rch_on} 0 {tphoton+rch_on+2p} {vddh} {tphoton+rch_off} {vddh} {tphoton+rch_off+2p} 0)
+v1 OUT n1 pwl(0 0 {tphoton+d_first} 0 {tphoton+d_first+2p} {vdd} {tphoton+dead} {vdd} {tphoton+dead+2p} 0)
+v2 n1 n2 pwl(0 0 {probe_rise} 0 {probe_rise+2p} {probe_amp} {probe_rise+dead} {probe_amp} {probe_rise+dead+2p} 0)
+v3 n2 n3 pwl(0 0 {tlate+d_late} 0 {tlate+d_late+2p} {late_on*vdd} {tlate+d_late+dead} {late_on*vdd} {tlate+d_late+dead+2p} 0)
+v4 n3 0 pwl(0 0 {probe_rise+2n} 0 {probe_rise+2n+2p} {-extra*probe_amp} {probe_rise+2.5n} {-extra*probe_amp} {probe_rise+2.5n+2p} 0)
+ra IBIAS 0 1meg
+.ends
+.subckt spad_standin CATHODE ANODE TRIG
+r1 ANODE 0 1k
+vbreakdown CATHODE avl 0
+r2 avl 0 1meg
+.ends
+"""
+
+# The anode rises to 0.94 V by the release at 0.8 ns, and falls once the recharge pulse has risen. A
+# dip of droop starts at dip_at and is over 0.4 ns later. The avalanche current falls through 10 uA
+# at the release to rest. The late photon draws a triangle of late_peak for 0.5 ns.
+HOLD_DUT = """
+.param droop=5m dip_at=2n hold=40n late_peak=10u first_peak=400u release=0.8n rest=0
+.subckt quench_frontend ANODE OUT HOLD0 HOLD1 IBIAS VDDH VDDL VSS
+vanode ANODE dip pwl(0 0 {tphoton} 0 {tphoton+release} 0.94 {tphoton+hold+3n} 0.94 {tphoton+hold+4n} 0)
+vdip dip 0 pwl(0 0 {tphoton+dip_at} 0 {tphoton+dip_at+0.2n} {-droop} {tphoton+dip_at+0.4n} 0)
+vhold hold_end 0 pwl(0 0 {tphoton+hold} 0 {tphoton+hold+2p} {vddh})
+vrch rch 0 pwl(0 0 {tphoton+hold+1n} 0 {tphoton+hold+1.2n} {vddh} {tphoton+hold+5n} {vddh} {tphoton+hold+5.2n} 0)
+vout OUT 0 0
+ra IBIAS 0 1meg
+.ends
+.subckt spad_standin CATHODE ANODE TRIG
+vbreakdown CATHODE avl 0
+iavalanche avl ANODE pwl(0 0 {tphoton} 0 {tphoton+10p} {first_peak} {tphoton+release-10p} 100u {tphoton+release+10p} {rest} {tlate} {rest} {tlate+250p} {rest+late_peak} {tlate+500p} {rest})
+.ends
+"""
+
+
+@pytest.fixture(scope="module")
+def decks(tmp_path_factory):
+    path = tmp_path_factory.mktemp("sizes") / "sizes.json"
+    sizing.write(sizing.size("sky130", ROOT), path)
+    sizes = json.loads(path.read_text())
+    return {bench: render.render("sky130", sizes, bench) for bench in ("hold", "rearm")}
+
+
+def run(tmp_path, deck: str, dut: str, **params) -> dict:
+    title, body = deck.split("\n", 1)
+    overrides = "".join(f".param {name}={value}\n" for name, value in params.items())
+    head, control = body.split(".control", 1)
+    text = title + "\n" + SUPPLIES + ROW_DEVICE + dut + overrides + head + ".control" + control
+    (tmp_path / "run.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    figures = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, flags=re.MULTILINE):
+        figures[name] = float(value)
+    return figures
+
+
+# RE-ARM BENCH
+
+def test_rearm_nominal(decks, tmp_path):
+    figures = run(tmp_path, decks["rearm"], REARM_DUT)
+    assert figures["rearm_edges"] == 1
+    assert figures["rearm_delay_ns"] == pytest.approx(1.301, abs=0.003)
+    assert figures["pulse_ns"] == pytest.approx(3.0, abs=0.003)
+
+
+@pytest.mark.parametrize("probe,late,worst", [("1.45n", "1.2n", 1.451), ("1.2n", "1.45n", 1.451)])
+def test_rearm_delay_is_the_longest_in_either_order(decks, tmp_path, probe, late, worst):
+    figures = run(tmp_path, decks["rearm"], REARM_DUT, d_probe=probe, d_late=late)
+    assert figures["rearm_delay_ns"] == pytest.approx(worst, abs=0.003)
+    assert figures["rearm_edges"] == 1
+
+
+def test_rearm_delay_just_past_the_limit(decks, tmp_path):
+    figures = run(tmp_path, decks["rearm"], REARM_DUT, d_late="1.51n")
+    assert figures["rearm_delay_ns"] == pytest.approx(1.511, abs=0.003)
+    assert figures["rearm_delay_ns"] > 1.5
+
+
+@pytest.mark.parametrize("params", [{"edge_high": 1}, {"extra": 1}, {"late_on": 0}])
+def test_rearm_wrong_edges_fail(decks, tmp_path, params):
+    figures = run(tmp_path, decks["rearm"], REARM_DUT, **params)
+    assert figures["rearm_edges"] == 0
+
+
+def test_rearm_without_a_recharge_pulse_gives_no_figures(decks, tmp_path):
+    figures = run(tmp_path, decks["rearm"], REARM_DUT, rch_on=1, rch_off=2)
+    assert figures.get("rearm_missed") == 1
+    assert "rearm_edges" not in figures and "rearm_delay_ns" not in figures
+
+
+# HOLD BENCH
+
+def test_hold_droop_and_late_charge(decks, tmp_path):
+    figures = run(tmp_path, decks["hold"], HOLD_DUT)
+    assert figures["droop_mv"] == pytest.approx(5.0, abs=0.05)
+    late = 0.5 * 10e-6 * 0.5e-9
+    assert figures["late_charge_frac"] == pytest.approx(late / FIRST_CHARGE, rel=0.01)
+
+
+def test_hold_droop_just_past_the_limit(decks, tmp_path):
+    figures = run(tmp_path, decks["hold"], HOLD_DUT, droop="20.5m")
+    assert figures["droop_mv"] == pytest.approx(20.5, abs=0.05)
+
+
+@pytest.mark.parametrize("dip_at", ["0.2n", "41.1n"])
+def test_hold_droop_counts_only_the_hold(decks, tmp_path, dip_at):
+    # A dip before the release, or after the recharge pulse has risen, is outside the hold.
+    figures = run(tmp_path, decks["hold"], HOLD_DUT, droop="50m", dip_at=dip_at)
+    assert figures["droop_mv"] < 0.1
+
+
+def test_hold_anode_above_its_release_level_is_no_droop(decks, tmp_path):
+    figures = run(tmp_path, decks["hold"], HOLD_DUT, droop="-30m")
+    assert figures["droop_mv"] == 0
+
+
+def test_hold_late_charge_just_past_the_limit(decks, tmp_path):
+    peak = 2 * 0.051 * FIRST_CHARGE / 0.5e-9
+    figures = run(tmp_path, decks["hold"], HOLD_DUT, late_peak=f"{peak:.6g}")
+    assert figures["late_charge_frac"] == pytest.approx(0.051, rel=0.01)
+
+
+def test_hold_without_a_release_gives_no_figures(decks, tmp_path):
+    figures = run(tmp_path, decks["hold"], HOLD_DUT, rest="50u")
+    assert figures.get("photon_missed") == 1
+    assert "droop_mv" not in figures and "late_charge_frac" not in figures
