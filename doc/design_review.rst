@@ -78,8 +78,8 @@ Findings R1 to R14
    * - R13
      - The recharge switch stays on after the anode is recharged, so a photon in that window is held in avalanche, and OUT falls before the detector is ready.
      - high
-     - The recharge pulse ends a short settling time after the pass switch is back on, once the anode has crossed the detector threshold. OUT can fall only after the pulse has ended, and the dead time ends when OUT falls.
-     - Re-arm bench rows ``rearm_edges`` and ``rearm_delay``, and the photon bench rows ``dead_time`` and ``second_photon``.
+     - The recharge latch resets once the pass switch is back on and the coupling node's ground switch is off, which follows the anode's fall below the detector threshold. OUT can fall only after the pulse has ended, and the dead time ends when OUT falls.
+     - Re-arm bench rows ``rearm_edges`` and ``rearm_delay``, and the photon bench rows ``dead_time`` and ``second_photon``. A photon just before OUT falls can still give a short low pulse and an edge at VEX = 1.0 V, so ``rearm_gap_edges`` stands open in ``signoff/pending``.
    * - R14
      - On SG13G2 the thick cascode and enable with their gates on VDDL conduct too little at the slow cold corner.
      - medium
@@ -99,7 +99,7 @@ Second review of the plan
      - Kept by
    * - 1. Quench stack gated by DET
      - With the stack PMOS on DET, the stack stays on until DET rises, and DET rises only after ANODE has fallen below the detector threshold, so the recharge switch starts against a fully-on stack. We ran our own schematic with only that gate changed back to DET (scratch ngspice probe, SKY130 ss_cold, VEX = 1.0 V, HOLD = 00, 50 fF on OUT). The stack's middle node sat at VDDH when the recharge pulse rose, so the stack was on. The switch still won at nominal sizes (2.30 ns from hold end to ANODE at 0.02 VEX against 2.14 ns with the fix), but only by its width ratio. The extra gate on DET also slowed the photon to OUT from 1.33 ns to 2.60 ns.
-     - The stack PMOS has its own gate ``qb``, a NAND of ``hit``, the inverted timing node and the inverted recharge pulse, so it turns off at hold end. The recharge latch is set by ``hold_end`` and ``qb`` together, so the pulse starts only once ``qb`` is high.
+     - The stack PMOS has its own gate ``qb``, a NAND of ``hitq`` (a copy of ``hit`` on its own inverter), the inverted timing node and the inverted recharge pulse, so it turns off at hold end. The recharge latch is set by ``hold_end`` and ``qb`` together, so the pulse starts only once ``qb`` is high.
      - project row ``break_before_make`` (``photon.t_bbm_ns`` at least 0.05 ns) and ``quench_holds`` in ``signoff/sky130.toml``
    * - 2. Thick devices too short for the SG13G2 gate rating
      - The plan gives the 3.3 V gate-source rating only for L of at least 0.6 um (NMOS) and 0.5 um (PMOS), and nothing stopped a shorter device.

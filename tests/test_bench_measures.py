@@ -94,6 +94,7 @@ def run(tmp_path, deck: str, dut: str, **params) -> dict:
 def test_rearm_nominal(decks, tmp_path):
     figures = run(tmp_path, decks["rearm"], REARM_DUT)
     assert figures["rearm_edges"] == 1
+    assert figures["gap_edges"] == 1
     assert figures["rearm_delay_ns"] == pytest.approx(1.301, abs=0.003)
     assert figures["pulse_ns"] == pytest.approx(3.0, abs=0.003)
 
@@ -111,10 +112,11 @@ def test_rearm_delay_just_past_the_limit(decks, tmp_path):
     assert figures["rearm_delay_ns"] > 1.5
 
 
-@pytest.mark.parametrize("params", [{"edge_high": 1}, {"extra": 1}, {"late_on": 0}])
-def test_rearm_wrong_edges_fail(decks, tmp_path, params):
+@pytest.mark.parametrize("params,gap", [({"edge_high": 1}, 0), ({"extra": 1}, 1), ({"late_on": 0}, 0)])
+def test_rearm_wrong_edges_fail(decks, tmp_path, params, gap):
     figures = run(tmp_path, decks["rearm"], REARM_DUT, **params)
     assert figures["rearm_edges"] == 0
+    assert figures["gap_edges"] == gap
 
 
 def test_rearm_without_a_recharge_pulse_gives_no_figures(decks, tmp_path):

@@ -205,10 +205,12 @@ def test_rearm_deck_probes_the_pulse_and_after_out_falls(decks):
     probes = re.findall(r"^  let t_probe = (.*)$", rearm, flags=re.MULTILINE)
     assert probes == ["t_rch_on + 0*pulse", "t_rch_on + 0.25*pulse", "t_rch_on + 0.5*pulse",
                       "t_rch_on + 0.75*pulse", "t_rch_on + 1*pulse", "t_fall + 0.1n", "t_fall + 0.5n",
-                      "t_fall + 1n", "t_fall + 2n"]
-    assert len(re.findall(r"^ *tran ", rearm, flags=re.MULTILINE)) == 10
-    assert rearm.count("alterparam tprobe = ") == 9
+                      "t_fall + 1n", "t_fall + 2n", "t_rch_off + 0.5*(t_fall - t_rch_off)"]
+    assert len(re.findall(r"^ *tran ", rearm, flags=re.MULTILINE)) == 11
+    assert rearm.count("alterparam tprobe = ") == 10
+    assert rearm.count("let all_ok = $rearm_ok & ok") == 9
+    assert rearm.count("let all_ok = $gap_ok & ok") == 1
     assert ".param hold_on={vex > 2 ? 1 : 0}" in rearm
-    for name in ("rearm_edges", "rearm_delay_ns"):
+    for name in ("rearm_edges", "gap_edges", "rearm_delay_ns"):
         assert rearm.count(f'echo "{name} = ') == 1, name
 

@@ -1,4 +1,4 @@
-* rearm bench, {{ kit }} quench_frontend: a photon at points of the recharge pulse and just after OUT falls, then one later photon
+* rearm bench, {{ kit }} quench_frontend: a photon at points of the recharge pulse, between its end and OUT falling, and just after OUT falls, then one later photon
 {% import "timing.spice.j2" as timing %}
 .param tphoton={{ t_photon }}
 .param tprobe=1 tlate=1
@@ -59,6 +59,7 @@ if (t_rch_on gt 0) & (t_rch_off gt t_rch_on) & (t_fall gt t_rch_off)
   set late{{ loop.index }}_at = "$&t_late"
 {%- endfor %}
   set rearm_ok = "1"
+  set gap_ok = "1"
   set rearm_worst = "0"
 {% for point in rearm_points %}
 
@@ -100,7 +101,7 @@ if (t_rch_on gt 0) & (t_rch_off gt t_rch_on) & (t_fall gt t_rch_off)
   echo "probe{{ loop.index }}_ok = $&ok"
   echo "probe{{ loop.index }}_delay_ns = $&probe_ns"
   echo "probe{{ loop.index }}_late_ns = $&late_ns"
-  let all_ok = $rearm_ok & ok
+  let all_ok = ${{ point.group }}_ok & ok
   let worst = $rearm_worst
   if probe_ns gt worst
     let worst = probe_ns
@@ -108,11 +109,12 @@ if (t_rch_on gt 0) & (t_rch_off gt t_rch_on) & (t_fall gt t_rch_off)
   if late_ns gt worst
     let worst = late_ns
   end
-  set rearm_ok = "$&all_ok"
+  set {{ point.group }}_ok = "$&all_ok"
   set rearm_worst = "$&worst"
 {%- endfor %}
 
   echo "rearm_edges = $rearm_ok"
+  echo "gap_edges = $gap_ok"
   echo "rearm_delay_ns = $rearm_worst"
 else
   echo "rearm_missed = 1"

@@ -83,9 +83,11 @@ def context(kit_name: str, sizes: dict) -> dict:
     vbd = parameters["vbd"]
     longest = max(holds)
     rearm_points = [{"label": f"{share:.0%} of the way through the recharge pulse",
-                     "expression": f"t_rch_on + {share:g}*pulse"} for share in PULSE_SHARES]
-    rearm_points += [{"label": f"{after:g} ns after OUT falls", "expression": f"t_fall + {after:g}n"}
+                     "expression": f"t_rch_on + {share:g}*pulse", "group": "rearm"} for share in PULSE_SHARES]
+    rearm_points += [{"label": f"{after:g} ns after OUT falls", "expression": f"t_fall + {after:g}n", "group": "rearm"}
                      for after in AFTER_FALL_NS]
+    rearm_points.append({"label": "halfway from the end of the pulse to OUT falling",
+                         "expression": "t_rch_off + 0.5*(t_fall - t_rch_off)", "group": "gap"})
     return {
         "kit": kit_name,
         "settings": settings,

@@ -16,24 +16,26 @@ At detection `hitq`, a high-trip inverter on DET of its own, turns the quench st
 
 The hold timer fires `hold_end`, `qb` rises and the recharge latch sets `rch`. The recharge switch pulls ANODE down, `Mlevel` lets DET rise once the anode is below its threshold, and `hitq` and `hit` fall. `pass_en` then reconnects the coupling node and the dummy turns off. All of this happens while the switch is still on, so the switch absorbs their charge.
 
-- The pulse ends through `Mpwf1` and `Mpwf2` once `pass_en` is high. A weak path (`Mpwn` on `Mpwcap`) ends it on its own when `hit` stays high, as after a photon early in the pulse, which keeps the avalanche held for at most one pulse width.
+- The recharge latch resets as soon as `gnd_en` falls, which follows the pass switch back on and turns the coupling node's ground switch off. The pulse-width delay (`Mpwn` on `Mpwcap`) ends the pulse only when `hit` stays high, as after a photon early in the pulse, so such an avalanche is held for at most one pulse width.
 - The shifter's reset side passes through `Mlsr2`, whose gate is `rch_b`, so OUT can fall only after the latch has released the switch. The shifter's slow reset (about 1.5 ns) gives the detector time to trip again if a held avalanche is still running when the switch opens, and OUT then stays high.
 - The dead time runs from the photon to OUT falling, in the photon bench and in every later view.
 
-The photon bench prints `t_release_ns`, the time from the anode's last crossing of 0.02·VEX to the end of the pulse. In the run below it was 1.11 ns (ff_cold) to 2.26 ns (ss_hot) at HOLD 00. R13 found 2.9 ns at ss_cold in the first cell; here it is 1.78 ns there. The switch is still on for that time, and a carrier in it is held until the pulse ends, without an OUT edge.
+The photon bench prints `t_release_ns`, the time from the anode's last crossing of 0.02·VEX to the end of the pulse. In the run below it was RELEASE_RANGE at HOLD 00. R13 found 2.9 ns at ss_cold in the first cell, and here it is RELEASE_SS_COLD there. The switch is still on for that time, and a carrier in it is held until the pulse ends, without an OUT edge.
 
 ## Benches
 
 | Bench | Runs | What it does | Figures |
 |---|---|---|---|
 | hold | 15 (5 corners, VEX 1.0, 2.0, 3.3 V) | HOLD 11, one photon at 2 us, then the same run with a second photon at 90 % of the hold | `droop_mv`, `late_charge_frac` |
-| rearm | 10 (5 corners, VEX 1.0 V at HOLD 00, 3.3 V at HOLD 11) | one photon, then nine runs with a probe photon at 0, 25, 50, 75 and 100 % of the recharge pulse and 0.1, 0.5, 1 and 2 ns after OUT falls, and a last photon three dead times after the probe | `rearm_edges`, `rearm_delay_ns` |
+| rearm | 10 (5 corners, VEX 1.0 V at HOLD 00, 3.3 V at HOLD 11) | one photon, then ten passes with a probe photon at 0, 25, 50, 75 and 100 % of the recharge pulse, 0.1, 0.5, 1 and 2 ns after OUT falls, and halfway from the end of the pulse to OUT falling, each with a last photon three dead times after the probe | `rearm_edges`, `gap_edges`, `rearm_delay_ns` |
 
 The hold window runs from the stand-in's release (avalanche current falling through 10 uA) to `rch` rising through 10 % of VDDH, where the switch is still off. The droop limit of 20 mV is 2 % of the lowest VEX, the same share that counts the anode as recharged. A carrier at the lowest point lifts the anode back by the droop, so its charge is about C·droop, 6 fC for 300 fF at 20 mV, or 1.6 % of the 0.38 pC of a first photon at VEX = 1.0 V. The late-charge limit is 5 % of the first photon's charge at the same VEX.
 
 The late photon's TRIG pulse is 1 V for 50 ps, which adds 4 V to the stand-in's switch control while the excess bias is above Rs·I_release. At the self-quenched level the control rests at 2 V, inside the switch's 1 V to 3 V band, so the stand-in fires only once the anode is about 1.6 mV below that level, and then for a charge of about C times the droop. The step is at most 1 ns, with breakpoints every 50 ps for 4 ns after each photon. Whether a photon right at the release level latches the switch depends on these numbers and not on the cell, which is why the rows judge the droop and the charge.
 
-In the re-arm bench a probe that finds OUT high must give no OUT edge before the last photon. A probe that finds OUT low must give exactly one edge within 10 ns, and the last photon exactly one edge, with OUT low when it arrives. `rearm_delay_ns` is the longest delay of every photon that found OUT low. HOLD follows VEX (00 below 2 V, 11 above), so each run covers one of the two cases. The interval from the end of the pulse to OUT falling (about 1.5 ns) is not probed. A photon there meets an armed detector while OUT is still high, and whether OUT then stays high or falls and rises again is a race that the bench does not settle.
+In the re-arm bench a probe that finds OUT high must give no OUT edge before the last photon. A probe that finds OUT low must give exactly one edge within 10 ns, and the last photon exactly one edge, with OUT low when it arrives. `rearm_edges` holds for the probes in the pulse and after OUT falls, and `gap_edges` for the probe between the end of the pulse and OUT falling. `rearm_delay_ns` is the longest delay of every photon that found OUT low. HOLD follows VEX (00 below 2 V, 11 above), so each run covers one of the two cases.
+
+The gap from the end of the pulse to OUT falling is 0.9 ns (ff_hot) to 1.9 ns (ss_cold) at VEX = 1.0 V. A photon in its first part is detected before the shifter has settled, and OUT stays high. A photon within about one detection delay of OUT falling trips the detector while OUT is falling, and OUT shows a short low pulse and then an edge about one delay after the photon. At VEX = 1.0 V the halfway probe falls in that window at ss_hot, tt, ff_hot and ff_cold (`gap_edges` = 0), and `sky130:spec:rearm_gap_edges` stands in `signoff/pending`. A longer wait before OUT falls would move the window, not remove it. At VEX = 3.3 V the detection is faster and the halfway probe passes at every corner.
 
 ## Results
 
@@ -62,7 +64,8 @@ Scratch ngspice runs of `signoff extract` netlists at HOLD 00 and VEX = 1.0 and 
 | Own high-trip stage `hitq`, 4 um pass switch, 8 um dummy | 0 to 8 mV, delay 1.19 ns at ss_hot | adopted |
 | Pulse ended from DET rising | 0 to 1.0 ns from recharged to release, delay 1.39 ns at ss_hot | DET loaded, and the pass switch reconnected after the release and lifted the anode above 0.02·VEX at VEX = 1.0 V |
 | Pulse ended from `pass_en` with a 2 um fast path | 1.3 to 2.6 ns from recharged to release | five gate delays after `hit` falls |
-| 4 um fast path, pulse capacitor 4/2, stronger latch reset and ground switch | 1.1 to 2.3 ns (sign-off run at 797ac22) | adopted |
+| 4 um fast path, pulse capacitor 4/2, stronger latch reset and ground switch | 1.1 to 2.3 ns (sign-off run at 797ac22) | three of the gates were the pulse-width delay |
+| Latch reset directly by `gnd_en`, fast path removed | 0.9 to 1.7 ns (sign-off run at f8bfc16) | adopted |
 
 ## Hold timer spread
 
