@@ -1,5 +1,3 @@
-"""The hold and re-arm benches' own measurements, run in ngspice on a stand-in whose waveforms are set by hand."""
-
 import json
 import re
 import shutil

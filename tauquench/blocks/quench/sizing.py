@@ -49,7 +49,7 @@ LOGIC = {
     "Mground": (4, None), "Mpassdum": (8, None), "Mcasc": (8, None), "Mlevel": (10, None),
     "Mdetkeep": (0.42, 3), "Mdetpre": (2, None), "Mdetlatch": (0.42, 1),
     "Mhitp": (5, None), "Mhitn": (0.6, None), "Mhqp": (5, None), "Mhqn": (1, None),
-    "Mqp": (10, None), "Mqn": (10, None),
+    "Mqp": (10, None), "Mqn": (10, None), "Mkeepsw": (1, None),
     "Mtrst1": (1, None), "Mtrst2": (2, None),
     "Msw1a": (2, None), "Msw1b": (2, None), "Msw2": (2, None), "Msw4a": (4, None), "Msw4b": (4, None),
     "Mtfb": (0.42, 1), "Mtip": (1, None), "Mtin": (1, None), "Mhep": (1, None), "Mhen": (0.5, None),
@@ -57,10 +57,10 @@ LOGIC = {
     "Mqbn1": (3, None), "Mqbn2": (5, None), "Mqbn3": (5, None),
     "Msetp1": (1, None), "Msetp2": (1, None), "Msetn1": (1, None), "Msetn2": (1, None),
     "Mrlp1": (4, None), "Mrlp2": (4, None), "Mrln1": (6, None), "Mrln2": (6, None),
-    "Mrbp1": (2, None), "Mrbp2": (4, None), "Mrbp3": (4, None), "Mrbn1": (3, None), "Mrbn2": (3, None), "Mrbn3": (3, None),
+    "Mrbp1": (2, None), "Mrbp2": (4, None), "Mrbp3": (4, None),
+    "Mrbn1": (3, None), "Mrbn2": (3, None), "Mrbn3": (3, None),
     "Mpwp": (1, None), "Mpwn": (0.42, 4), "Mpwcap": (4, 2),
     "Mpw2p": (1, None), "Mpw2n": (0.5, None), "Mpw3p": (2, None), "Mpw3n": (1, None),
-    "Mkeepsw": (1, None),
     "Mlspa": (0.42, CORE_PMOS_L), "Mlspb": (0.42, 0.5), "Moutn": (1, None),
     "Mokf": (0.42, 1), "Moksf": (0.42, 4), "Mokp": (0.42, 1), "Moksp": (0.42, 4), "Mok": (6, None),
 }
@@ -298,11 +298,12 @@ def size(kit_name: str, root: Path | None = None) -> Design:
     w_ratio = max(math.ceil(worst[0] * 2) / 2, 1.0)
     w_set = max(w_ratio, SHIFTER_MIN_W)
     design.put("Mlsl", w_set, l_n)
-    design.put("Mlsr", w_ratio, l_n)
-    design.put("Mlsr2", 2 * w_ratio, l_n)
+    # The reset side is two devices in series, 1.5 and 3 times the single width.
+    design.put("Mlsr", 1.5 * w_ratio, l_n)
+    design.put("Mlsr2", 3 * w_ratio, l_n)
     say(f"  core PMOS {w_core_p:g}/{l_core_p:g} gives {worst[2] * 1e6:.0f} uA at {worst[1]} (VDDL {vddl[worst[1]]:g} V);"
-        f" reset pull-down {w_ratio:g}/{l_n:g} for a ratio of {SHIFTER_RATIO:g}, set pull-down {w_set:g}/{l_n:g}"
-        f" for the photon edge")
+        f" reset pull-down {w_ratio:g}/{l_n:g} for a ratio of {SHIFTER_RATIO:g} (Mlsr {1.5 * w_ratio:g} in series with"
+        f" Mlsr2 {3 * w_ratio:g}), set pull-down {w_set:g}/{l_n:g} for the photon edge")
     say()
 
     # OUTPUT INVERTER
