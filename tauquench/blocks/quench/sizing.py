@@ -61,6 +61,7 @@ LOGIC = {
     "Mrbn1": (3, None), "Mrbn2": (3, None), "Mrbn3": (3, None),
     "Mpwp": (1, None), "Mpwn": (0.42, 4), "Mpwcap": (4, 2),
     "Mpw2p": (1, None), "Mpw2n": (0.5, None), "Mpw3p": (2, None), "Mpw3n": (1, None),
+    "Mrdp": (1, None), "Mrdn": (0.42, None), "Mrdcap": (4, 2), "Mrelp": (1, None), "Mreln": (1, None),
     "Mlspa": (0.42, CORE_PMOS_L), "Mlspb": (0.42, 0.5), "Moutn": (1, None),
     "Mokf": (0.42, 1), "Moksf": (0.42, 4), "Mokp": (0.42, 1), "Moksp": (0.42, 4), "Mok": (6, None),
 }
@@ -252,7 +253,9 @@ def size(kit_name: str, root: Path | None = None) -> Design:
     design.figures["recharge_ron_ohm_ss_hot"] = round(r_on, 1)
     design.figures["recharge_ron_w_um"] = w_rch
     say("  the latch resets once gnd_en falls, after the pass switch is back on, so the switch absorbs")
-    say("  its charge. The pulse-width delay on Mpwn ends the pulse when hit stays high.")
+    say("  its charge. The pulse-width delay on Mpwn ends the pulse when hit stays high. OUT may fall")
+    say("  only once rel has risen, a delay on Mrdn and Mrdcap after the release, so that a photon that")
+    say("  meets the released switch is detected first.")
     say()
 
     # HOLD TIMER
