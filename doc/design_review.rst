@@ -78,8 +78,8 @@ Findings R1 to R14
    * - R13
      - The recharge switch stays on after the anode is recharged, so a photon in that window is held in avalanche, and OUT falls before the detector is ready.
      - high
-     - The recharge latch resets once the pass switch is back on and the coupling node's ground switch is off, which follows the anode's fall below the detector threshold. OUT can fall only after the pulse has ended, and the dead time ends when OUT falls.
-     - Re-arm bench rows ``rearm_edges`` and ``rearm_delay``, and the photon bench rows ``dead_time`` and ``second_photon``. A photon just before OUT falls can still give a short low pulse and an edge at VEX = 1.0 V, so ``rearm_gap_edges`` stands open in ``signoff/pending``.
+     - The recharge latch resets once the pass switch is back on and the coupling node's ground switch is off, which follows the anode's fall below the detector threshold. OUT can fall only a short delay after the pulse has ended, so a photon at the end of the pulse is detected first, and the dead time ends when OUT falls.
+     - Re-arm bench rows ``rearm_edges`` and ``rearm_delay``, and the photon bench rows ``dead_time`` and ``second_photon``. Row ``rearm_gap_edges`` holds a photon halfway from the end of the pulse to OUT falling.
    * - R14
      - On SG13G2 the thick cascode and enable with their gates on VDDL conduct too little at the slow cold corner.
      - medium

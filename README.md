@@ -48,28 +48,33 @@ Open items of the specification and the parts not built yet are listed in `signo
 
 ## Results on SKY130
 
-Figures from `signoff run signoff/sky130.toml -j 2` on the extracted layout (Magic extraction inside signoff, wiring capacitance only) at commit df95800 with the start-up rows dropped from `signoff/pending` afterwards, at the five locked corners and at VEX = 1.0, 2.0 and 3.3 V. The run is the one in the CI time table below. The `.ci/run` of e66ef4e on a clean clone (`signoff run -j 8`) gave the same figures, since the design did not change after df95800. DRC, LVS and extraction of `quench_frontend` are clean.
+Figures from `signoff run signoff/sky130.toml -j 2` on the extracted layout (Magic extraction inside signoff, wiring capacitance only) at commit bd47480, at the five locked corners and at VEX = 1.0, 2.0 and 3.3 V. The run is the one in the CI time table below. DRC, LVS and extraction of `quench_frontend` are clean, and both planted faults are caught.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| delay | 1.5 ns | 1.22 ns | ss_hot, VEX = 1.0 V | met |
-| dead_time | 20 ns | 16.8 ns | ss_hot, VEX = 1.0 V | met |
-| recharge | 5 ns | 4.15 ns | ff_hot, VEX = 1.0 V | met |
+| delay | 1.5 ns | 1.243 ns | ss_hot, VEX = 1.0 V | met |
+| dead_time | 20 ns | 16.77 ns | ss_hot, VEX = 1.0 V | met |
+| recharge | 5 ns | 3.80 ns | ss_hot, VEX = 3.3 V | met |
 | static_current | 2 uA | 1.16 uA | ff_hot | met |
-| delay_mismatch (own) | 1.5 ns, 40 samples | 0.92 ns | ss_cold, VEX = 1.0 V | met |
+| delay_mismatch (own) | 1.5 ns, 40 samples | 0.934 ns | ss_cold, VEX = 1.0 V | met |
 | detect_mismatch (own) | detected | every sample | ss_cold, VEX = 1.0 V | met |
-| dark_delay (own) | 1.5 ns after 1 ms dark | 1.21 ns | ss_hot, VEX = 1.0 V | met |
-| startup_out_low (own) | 0.5 VDDL | 0.45 VDDL | ss_hot, VDDH first, 10 us ramps | met |
-| startup_first_delay (own) | 1.5 ns | 1.21 ns | ss_hot | met |
-| startup_next_delay (own) | 1.5 ns | 1.22 ns | ss_hot | met |
+| dark_delay (own) | 1.5 ns after 1 ms dark | 1.242 ns | ss_hot, VEX = 1.0 V | met |
+| startup_out_low (own) | 0.5 VDDL | 0.447 VDDL | ff_cold | met |
+| startup_first_delay (own) | 1.5 ns | 1.242 ns | ss_hot | met |
+| startup_next_delay (own) | 1.5 ns | 1.231 ns | ss_hot | met |
 | startup_ready (own) | 50 us | 0 us | every corner | met |
+| hold_anode_droop (own) | 20 mV | 6.8 mV | tt, VEX = 3.3 V | met |
+| hold_late_charge (own) | 0.05 of the first photon's charge | 0.0025 | ss_cold, VEX = 3.3 V | met |
+| rearm_edges (own) | every probe right | every probe right | | met |
+| rearm_gap_edges (own) | halfway probe right | right | | met |
+| rearm_delay (own) | 1.5 ns | 1.238 ns | ss_hot, VEX = 1.0 V | met |
 | second_photon (own) | edge seen | seen in every run | | met |
 | quench_holds (own) | 100 uA | 1.3 pA | ff_cold | met |
-| break_before_make (own) | 0.05 ns | 0.36 ns (least) | ff_cold, VEX = 2.0 V | met |
+| break_before_make (own) | 0.05 ns | 0.39 ns (least) | ff_cold, VEX = 1.0 V | met |
 | static_det_high (own) | 0.9 VDDH | 0.98 VDDH (least) | ff_hot | met |
-| area (stretch) | 400 um2 | 3116 um2 | | missed |
+| area (stretch) | 400 um2 | 3381 um2 | | missed |
 
-The armed current counts the pixel's own current from every pin, IBIAS included, and a quarter of the row reference's 0.25 uA. The jitter and shifter Monte Carlo rows have no bench yet and stay pending. At VEX = 0.4 V (stretch rows) the delay reaches 10.5 ns at ss_hot.
+The armed current counts the pixel's own current from every pin, IBIAS included, and a quarter of the row reference's 0.25 uA. The jitter and shifter Monte Carlo rows have no bench yet and stay pending. At VEX = 0.4 V (stretch rows) the delay reaches 13.2 ns at ff_hot. The hold and re-arm benches and their limits are described in `doc/hold_notes.md`.
 
 ## Start-up
 
@@ -77,18 +82,22 @@ The cathode is biased throughout, and the supplies are ramped one after the othe
 
 ## CI time
 
-Measured on this machine with `signoff run -j 2`, so that the figures hold on a two-core CI machine. A bench's time is the sum of its runs.
+Measured on this machine with `signoff run -j 2` at bd47480, so that the figures hold on a two-core CI machine. A bench's time is the sum of its runs, and the whole run took 14 min 4 s.
 
 | Step | Time |
 |---|---|
 | venv and package install | measured in the CI log (`ci: environment ready in N s`) |
-| `make build` (sizing, schematic, benches, layout) | 30 s |
-| pytest | 35 s |
-| signoff: drc, lvs, pex | 15 s |
-| signoff: photon bench, 20 runs of about 12.7 s | 254 s |
-| signoff: mismatch bench, 40 runs of about 2.2 s | 88 s |
-| signoff: start-up bench, 5 runs of about 16.9 s | 85 s |
-| signoff: dark bench, 10 runs of about 7.6 s | 76 s |
-| signoff: static bench, 10 runs of about 2.0 s | 20 s |
-| signoff, whole | 4 min 37 s |
-| total | about 6 min |
+| `make build` (sizing, schematic, benches, layout) | 17 s |
+| pytest | 50 s (in the `.ci/run` of 860fc25) |
+| signoff: drc, lvs, pex | 10 s |
+| signoff: photon bench, 20 runs of about 13.8 s | 276 s |
+| signoff: mismatch bench, 40 runs of about 3.4 s | 136 s |
+| signoff: start-up bench, 5 runs of about 23.8 s | 119 s |
+| signoff: dark bench, 10 runs of about 12.7 s | 127 s |
+| signoff: static bench, 10 runs of about 2.4 s | 24 s |
+| signoff: hold bench, 15 runs of about 6.5 s | 98 s |
+| signoff: re-arm bench, 10 runs of about 35.4 s | 354 s |
+| signoff: spec, whole | 586 s |
+| signoff: faults (a narrowed recharge switch and a cut well gap, each in a copy) | 257 s |
+| signoff, whole | 14 min 4 s |
+| total | about 15 min |

@@ -10,17 +10,17 @@ At detection `hitq`, a high-trip inverter on DET of its own, turns the quench st
 - The switch sits on the ANODE side of the keeper, so no node between them charges from the anode when it is cut.
 - Opening the 4 um pass switch takes its gate charge out of ANODE, and the detector's gate charge pulls the coupling node with it, before the stack has turned on. An 8 um dummy (`Mpassdum`, source and drain on ANODE) switched by `hitq` puts that charge back. It is twice the half-width that the pass switch alone would need, because the stack comes on about 0.2 ns after the stand-in's release at the hot corners.
 
-`hitq` carries the quench gate, the pass switch and its dummy, so `hit` drives only the DET latch and the shifter's set side. The photon edge to OUT got faster when `hit` lost that load (1.196 ns worst, ss_hot, VEX = 1.0 V).
+`hitq` carries the quench gate, the pass switch and its dummy, so `hit` drives only the DET latch and the shifter's set side. The photon edge to OUT got faster when `hit` lost that load (1.196 ns worst in the sign-off run at 797ac22, against 1.22 ns before), and the later changes in these notes moved it to 1.243 ns (run below).
 
 ## Recharge and re-arm
 
 The hold timer fires `hold_end`, `qb` rises and the recharge latch sets `rch`. The recharge switch pulls ANODE down, `Mlevel` lets DET rise once the anode is below its threshold, and `hitq` and `hit` fall. `pass_en` then reconnects the coupling node and the dummy turns off. All of this happens while the switch is still on, so the switch absorbs their charge.
 
 - The recharge latch resets as soon as `gnd_en` falls, which follows the pass switch back on and turns the coupling node's ground switch off. The pulse-width delay (`Mpwn` on `Mpwcap`) ends the pulse only when `hit` stays high, as after a photon early in the pulse, so such an avalanche is held for at most one pulse width.
-- The shifter's reset side passes through `Mlsr2`, whose gate is `rch_b`, so OUT can fall only after the latch has released the switch. The shifter's slow reset (about 1.5 ns) gives the detector time to trip again if a held avalanche is still running when the switch opens, and OUT then stays high.
+- The shifter's reset side passes through `Mlsr2`, whose gate is `rel`. `rel` rises a delay after the latch has released the switch (`Mrdn` discharging `Mrdcap`) and falls as soon as a new pulse starts. A photon that meets the released switch, or an avalanche held until the release, is detected within that delay, and OUT then stays high.
 - The dead time runs from the photon to OUT falling, in the photon bench and in every later view.
 
-The photon bench prints `t_release_ns`, the time from the anode's last crossing of 0.02·VEX to the end of the pulse. In the run below it was RELEASE_RANGE at HOLD 00. R13 found 2.9 ns at ss_cold in the first cell, and here it is RELEASE_SS_COLD there. The switch is still on for that time, and a carrier in it is held until the pulse ends, without an OUT edge.
+The photon bench prints `t_release_ns`, the time from the anode's last crossing of 0.02·VEX to the end of the pulse. In the run below it was 0.89 ns (ff_cold, VEX = 1.0 V) to 1.69 ns (ss_hot, VEX = 2.0 V) at HOLD 00. R13 found 2.9 ns at ss_cold in the first cell, and here it is 1.38 ns there. The switch is still on for that time, and a carrier in it is held until the pulse ends, without an OUT edge.
 
 ## Benches
 
@@ -35,20 +35,21 @@ The late photon's TRIG pulse is 1 V for 50 ps, which adds 4 V to the stand-in's 
 
 In the re-arm bench a probe that finds OUT high must give no OUT edge before the last photon. A probe that finds OUT low must give exactly one edge within 10 ns, and the last photon exactly one edge, with OUT low when it arrives. `rearm_edges` holds for the probes in the pulse and after OUT falls, and `gap_edges` for the probe between the end of the pulse and OUT falling. `rearm_delay_ns` is the longest delay of every photon that found OUT low. HOLD follows VEX (00 below 2 V, 11 above), so each run covers one of the two cases.
 
-The gap from the end of the pulse to OUT falling is 0.9 ns (ff_hot) to 1.9 ns (ss_cold) at VEX = 1.0 V. A photon in its first part is detected before the shifter has settled, and OUT stays high. A photon within about one detection delay of OUT falling trips the detector while OUT is falling, and OUT shows a short low pulse and then an edge about one delay after the photon. At VEX = 1.0 V the halfway probe falls in that window at ss_hot, tt, ff_hot and ff_cold (`gap_edges` = 0), and `sky130:spec:rearm_gap_edges` stands in `signoff/pending`. A longer wait before OUT falls would move the window, not remove it. At VEX = 3.3 V the detection is faster and the halfway probe passes at every corner.
+The gap from the end of the pulse to OUT falling is 1.59 ns (ff_cold) to 2.91 ns (ss_cold) at VEX = 1.0 V in the run below, against a photon-to-OUT delay of at most 1.24 ns. A photon in the gap is detected before the shifter has settled, and OUT stays high, as the halfway probe shows at every corner. A photon within about one detection delay of OUT falling would still trip the detector while OUT is falling, and OUT would show a short low pulse and then an edge about one delay after the photon. That window cannot be removed, only moved, and the bench does not probe it.
 
 ## Results
 
-`signoff run signoff/sky130.toml -j 5` at 797ac22, extracted layout, every corner.
+`signoff run signoff/sky130.toml -j 2` at bd47480, extracted layout, every corner. The README has the whole table.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| hold_anode_droop | 20 mV | 8.1 mV | ss_cold, VEX = 1.0 V |
-| hold_late_charge | 0.05 | 0.0019 | ss_cold, VEX = 3.3 V |
+| hold_anode_droop | 20 mV | 6.8 mV | tt, VEX = 3.3 V |
+| hold_late_charge | 0.05 | 0.0025 | ss_cold, VEX = 3.3 V |
 | rearm_edges | every probe right | every probe right | every run |
-| rearm_delay | 1.5 ns | 1.195 ns | ss_hot, VEX = 1.0 V |
-| dead_time | 20 ns | 16.17 ns | ss_hot, VEX = 1.0 V |
-| recharge | 5 ns | 3.87 ns | ss_hot, VEX = 3.3 V |
+| rearm_gap_edges | halfway probe right | right | every run |
+| rearm_delay | 1.5 ns | 1.238 ns | ss_hot, VEX = 1.0 V |
+| dead_time | 20 ns | 16.77 ns | ss_hot, VEX = 1.0 V |
+| recharge | 5 ns | 3.80 ns | ss_hot, VEX = 3.3 V |
 
 ## What we tried
 
@@ -66,6 +67,9 @@ Scratch ngspice runs of `signoff extract` netlists at HOLD 00 and VEX = 1.0 and 
 | Pulse ended from `pass_en` with a 2 um fast path | 1.3 to 2.6 ns from recharged to release | five gate delays after `hit` falls |
 | 4 um fast path, pulse capacitor 4/2, stronger latch reset and ground switch | 1.1 to 2.3 ns (sign-off run at 797ac22) | three of the gates were the pulse-width delay |
 | Latch reset directly by `gnd_en`, fast path removed | 0.9 to 1.7 ns (sign-off run at f8bfc16) | adopted |
+| Shifter reset gated by `rch_b` alone | a photon at the end of the pulse gave a short OUT low pulse and an edge at ff_hot, VEX = 1.0 V (re-arm runs of the `signoff run -j 2` at 77904d6), and the halfway probe failed at four corners (`signoff sim` at 860fc25) | the gap, 0.8 ns at ff_hot, was shorter than the detection delay there |
+| Release delay of a 0.42/2 NMOS on a 4/2 capacitor | dead time 19.4 ns at ss_hot, VEX = 1.0 V | too long at the hot corners |
+| Release delay of a 0.42/0.5 NMOS on a 4/2 capacitor | every re-arm probe right (`signoff sim` of the re-arm bench) | adopted |
 
 ## Hold timer spread
 
