@@ -73,4 +73,4 @@ Scratch ngspice runs of `signoff extract` netlists at HOLD 00 and VEX = 1.0 and 
 
 ## Hold timer spread
 
-The hold is a thick PMOS (0.42/1, gate on DET) charging the timer node. At HOLD 00 the time from the photon to `hold_end` ran from 4.4 ns (ff_cold) to 9.6 ns (ss_hot) in the scratch runs above, a ratio of 2.2 that comes from mobility over temperature and from process. We did not narrow it. A timer current set from IBIAS would need a mirror of about 140 from 0.25 uA to the 36 uA that the present capacitors use, or capacitors of a few fF next to about 50 fF of switch and wiring capacitance on the node. A 60 um PMOS output switched at its source would kick its own gate node, which recovers through the diode's few uS only over tens of ns. The dead time still has 3.8 ns of margin at ss_hot, against 3.2 ns before the later end point, because the re-arm sequence got shorter.
+The hold is a thick PMOS (0.42/1, gate on DET) charging the timer node. At HOLD 00 the time from the photon to `hold_end` ran from 4.4 ns (ff_cold) to 9.6 ns (ss_hot) in the scratch runs above, a ratio of 2.2 that comes from mobility over temperature and from process. We did not narrow it. A timer current set from IBIAS would need a mirror of about 140 from 0.25 uA to the 36 uA that the present capacitors use, or capacitors of a few fF next to about 50 fF of switch and wiring capacitance on the node. A 60 um PMOS output switched at its source would kick its own gate node, which recovers through the diode's few uS only over tens of ns. A bias low enough in impedance to shrug off that kick would draw more static current than the 2 uA limit leaves. The dead time has 3.2 ns of margin at ss_hot (16.77 ns in the run at bd47480), the same as before the later end point, because the shorter re-arm sequence paid for the release delay.
