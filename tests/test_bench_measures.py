@@ -65,12 +65,37 @@ iavalanche avl ANODE pwl(0 0 {tphoton} 0 {tphoton+10p} {first_peak} {tphoton+rel
 """
 
 
+# The photon bench's stand-in: the hold is 5 ns times 1, 2, 4 or 8 units by the HOLD setting. OUT
+# rises d_out after each photon and falls fall_after past the hold, and a second photon after that
+# fall raises it again d_second later. ANODE falls over 0.5 ns from 1 ns past the hold to low_level.
+PHOTON_DUT = """
+.param d_out=1n fall_after=5n d_second=1.2n low_level=0 photon_on=1
+.param hold_t={5n*(1 + hold0 + 3*hold1 + 3*hold0*hold1)}
+.param t_fall_out={tphoton+hold_t+fall_after}
+.param second_amp={t2 > t_fall_out ? vdd : 0}
+.subckt quench_frontend ANODE OUT HOLD0 HOLD1 IBIAS VDDH VDDL VSS
+vanode ANODE 0 pwl(0 0 {tphoton+0.2n} 0 {tphoton+0.4n} {vex} {tphoton+hold_t+1n} {vex} {tphoton+hold_t+1.5n} {low_level})
+vdet det 0 pwl(0 {vddh} {tphoton+0.3n} {vddh} {tphoton+0.3n+2p} 0 {tphoton+hold_t+1.6n} 0 {tphoton+hold_t+1.6n+2p} {vddh})
+vhold hold_end 0 pwl(0 0 {tphoton+hold_t} 0 {tphoton+hold_t+2p} {vddh})
+vqb qb 0 pwl(0 {vddh} {tphoton+0.3n} {vddh} {tphoton+0.3n+2p} 0 {tphoton+hold_t+0.2n} 0 {tphoton+hold_t+0.2n+2p} {vddh})
+vrch rch 0 pwl(0 0 {tphoton+hold_t+0.5n} 0 {tphoton+hold_t+0.5n+2p} {vddh} {tphoton+hold_t+3n} {vddh} {tphoton+hold_t+3n+2p} 0)
+v1 OUT n1 pwl(0 0 {tphoton+d_out} 0 {tphoton+d_out+2p} {photon_on*vdd} {t_fall_out} {photon_on*vdd} {t_fall_out+2p} 0)
+v2 n1 0 pwl(0 0 {t2+d_second} 0 {t2+d_second+2p} {second_amp} {t2+d_second+5n} {second_amp} {t2+d_second+5n+2p} 0)
+ra IBIAS 0 1meg
+.ends
+.subckt spad_standin CATHODE ANODE TRIG
+vbreakdown CATHODE avl 0
+r1 avl 0 1meg
+.ends
+"""
+
+
 @pytest.fixture(scope="module")
 def decks(tmp_path_factory):
     path = tmp_path_factory.mktemp("sizes") / "sizes.json"
     sizing.write(sizing.size("sky130", ROOT), path)
     sizes = json.loads(path.read_text())
-    return {bench: render.render("sky130", sizes, bench) for bench in ("hold", "rearm")}
+    return {bench: render.render("sky130", sizes, bench) for bench in ("photon", "hold", "rearm")}
 
 
 def run(tmp_path, deck: str, dut: str, **params) -> dict:
@@ -85,6 +110,45 @@ def run(tmp_path, deck: str, dut: str, **params) -> dict:
     for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, flags=re.MULTILINE):
         figures[name] = float(value)
     return figures
+
+
+# PHOTON BENCH
+
+def test_photon_dead_time_ends_when_out_falls(decks, tmp_path):
+    figures = run(tmp_path, decks["photon"], PHOTON_DUT)
+    assert figures["t_dead_ns"] == pytest.approx(10.001, abs=0.003)
+    assert figures["t_dead_h1_ns"] == pytest.approx(15.001, abs=0.003)
+    assert figures["t_dead_h2_ns"] == pytest.approx(25.001, abs=0.003)
+    assert figures["t_dead_h3_ns"] == pytest.approx(45.001, abs=0.003)
+    assert figures["t_recharge_ns"] == pytest.approx(1.49, abs=0.003)
+    assert figures["t_release_ns"] == pytest.approx(1.511, abs=0.003)
+    assert figures["second_edge"] == 1
+
+
+def test_photon_dead_time_just_past_the_limit(decks, tmp_path):
+    figures = run(tmp_path, decks["photon"], PHOTON_DUT, fall_after="15.01n")
+    assert figures["t_dead_ns"] == pytest.approx(20.011, abs=0.003)
+
+
+def test_photon_out_that_never_falls_gives_no_dead_time(decks, tmp_path):
+    figures = run(tmp_path, decks["photon"], PHOTON_DUT, fall_after="500n")
+    assert figures["out_stuck"] == 1
+    assert not any(name.startswith("t_dead") for name in figures)
+    assert figures["second_edge"] == 0
+
+
+def test_photon_anode_that_stays_up_gives_no_recharge_time(decks, tmp_path):
+    figures = run(tmp_path, decks["photon"], PHOTON_DUT, low_level=0.5)
+    assert figures["not_recharged"] == 1
+    assert "t_recharge_ns" not in figures and "t_release_ns" not in figures
+
+
+def test_photon_without_an_out_edge_is_missed(decks, tmp_path):
+    # The second pass still fires its photon 20 ns after the missed one, and only that edge is timed.
+    figures = run(tmp_path, decks["photon"], PHOTON_DUT, photon_on=0)
+    assert figures["photon_missed"] == 1
+    assert "t_dead_ns" not in figures and "t_recharge_ns" not in figures
+    assert figures["t_out_ns"] == pytest.approx(1.201, abs=0.003)
 
 
 # RE-ARM BENCH

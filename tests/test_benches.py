@@ -117,6 +117,7 @@ def test_unknown_kit_fails(sizes):
 
 @pytest.mark.parametrize("key,what,bench", [
     ("out_load_ff", "load on OUT", "photon"), ("ibias_ua", "IBIAS current", "dark"),
+    ("row_pixels", "pixel count of the row", "static"),
 ])
 def test_sizes_without_a_bench_figure_fail(sizes, key, what, bench):
     broken = copy.deepcopy(sizes)
@@ -127,6 +128,7 @@ def test_sizes_without_a_bench_figure_fail(sizes, key, what, bench):
 
 @pytest.mark.parametrize("key,what,bench", [
     ("out_load_ff", "load on OUT", "static"), ("ibias_ua", "IBIAS current", "startup"),
+    ("row_pixels", "pixel count of the row", "static"),
 ])
 @pytest.mark.parametrize("bad", [0.0, -50.0, float("nan"), "50f", True])
 def test_unusable_bench_figure_fails(sizes, key, what, bench, bad):

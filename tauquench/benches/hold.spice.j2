@@ -35,7 +35,7 @@ Vprobe_vddh probe_vddh 0 {vddh}
 set num_threads=1
 
 * FIRST PHOTON ALONE
-tran {{ step }} {{ t_stop_hold }} 0 {{ max_step }}
+tran {{ step }} {{ t_stop_longest }} 0 {{ max_step }}
 let hv_mid = 0.5*v(probe_vddh)[0]
 let hv_low = 0.1*v(probe_vddh)[0]
 let t_release = 0
@@ -66,7 +66,7 @@ if t_release gt 0 and t_hold gt t_release and t_rch_on gt t_hold
   set normal_charge = "$&q_normal"
   alterparam tlate = $late_at
   reset
-  tran {{ step }} {{ t_stop_hold }} 0 {{ max_step }}
+  tran {{ step }} {{ t_stop_longest }} 0 {{ max_step }}
   let hv_mid = 0.5*v(probe_vddh)[0]
   let t_hold = 0
   meas tran t_hold when v(xdut.hold_end)=hv_mid rise=1 from={{ t_photon }}

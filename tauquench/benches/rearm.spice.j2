@@ -38,7 +38,7 @@ set num_threads=1
 
 * FIRST PHOTON ALONE, FOR THE TIMES OF THE RECHARGE PULSE AND OF OUT FALLING
 * Vectors stay with their run, so the probe times pass on as strings, which keep six digits.
-tran {{ step }} {{ t_stop_rearm }} 0 {{ rearm_max_step }}
+tran {{ step }} {{ t_stop_longest }} 0 {{ rearm_max_step }}
 let out_mid = 0.5*v(probe_vdd)[0]
 let hv_mid = 0.5*v(probe_vddh)[0]
 let t_rch_on = 0

@@ -29,7 +29,6 @@ PULSE_SHARES = (0.0, 0.25, 0.5, 0.75, 1.0)  # re-arm probes across the recharge 
 AFTER_FALL_NS = (0.1, 0.5, 1.0, 2.0)  # re-arm probes after OUT falls
 LATE_DEAD_TIMES = 3  # re-arm bench: a last photon this many dead times after each probe
 MIRROR = (2, 2)  # um, thick PMOS of the row's mirror
-ROW_PIXELS = 4
 
 
 class BenchError(Exception):
@@ -72,16 +71,17 @@ def context(kit_name: str, sizes: dict) -> dict:
         check_positive(hold, "hold figure")
     out_load = positive(sizes, "out_load_ff", "load on OUT")
     ibias = positive(sizes, "ibias_ua", "IBIAS current")
+    row_pixels = positive(sizes, "row_pixels", "pixel count of the row")
     settings = []
-    for (code, hold0, hold1, dead_name), hold in zip(HOLD_CODES, holds):
-        t_stop = T_PHOTON_NS + SLOW_HOLD_FACTOR * hold + DEAD_MARGIN_NS
+    stops = [T_PHOTON_NS + SLOW_HOLD_FACTOR * hold + DEAD_MARGIN_NS for hold in holds]
+    for (code, hold0, hold1, dead_name), hold, t_stop in zip(HOLD_CODES, holds, stops):
         settings.append({
             "code": code, "hold0": hold0, "hold1": hold1, "dead_name": dead_name, "second": code == "00",
             "t_stop": f"{t_stop:.10g}n",
             "t_stop_second": f"{t_stop + SLOW_HOLD_FACTOR * hold + DEAD_MARGIN_NS:.10g}n",
         })
     vbd = parameters["vbd"]
-    longest = max(holds)
+    longest_stop = max(stops)
     rearm_points = [{"label": f"{share:.0%} of the way through the recharge pulse",
                      "expression": f"t_rch_on + {share:g}*pulse", "group": "rearm"} for share in PULSE_SHARES]
     rearm_points += [{"label": f"{after:g} ns after OUT falls", "expression": f"t_fall + {after:g}n", "group": "rearm"}
@@ -121,15 +121,14 @@ def context(kit_name: str, sizes: dict) -> dict:
         "t_next": f"{NEXT_NS:g}n",
         "settle_mv": SETTLE_MV,
         "trig_level": "1m",  # V on TRIG, 0.01 ps into the photon edge
-        "row_pixels": ROW_PIXELS,
-        "t_stop_hold": f"{T_PHOTON_NS + SLOW_HOLD_FACTOR * longest + DEAD_MARGIN_NS:.10g}n",
+        "row_pixels": row_pixels,
+        "t_stop_longest": f"{longest_stop:.10g}n",
         "late_share": LATE_SHARE,
         "rearm_points": rearm_points,
         "late_dead_times": LATE_DEAD_TIMES,
         "edge_window": "10n",
         "rearm_max_step": "10n",
-        "t_stop_rearm": f"{T_PHOTON_NS + SLOW_HOLD_FACTOR * longest + DEAD_MARGIN_NS:.10g}n",
-        "t_stop_rearm_late": f"{T_PHOTON_NS + (LATE_DEAD_TIMES + 1) * (SLOW_HOLD_FACTOR * longest + DEAD_MARGIN_NS):.10g}n",
+        "t_stop_rearm_late": f"{T_PHOTON_NS + (LATE_DEAD_TIMES + 1) * (longest_stop - T_PHOTON_NS):.10g}n",
         "thick_pmos": kit.model("thick_pmos"),
         "mirror_w": MIRROR[0],
         "mirror_l": MIRROR[1],

@@ -209,6 +209,7 @@ def size(kit_name: str, root: Path | None = None) -> Design:
         f" {i_sink * 1e6:.4f} uA + the row reference's"
         f" {I_BIAS * 1e6:g} uA / {ROW_PIXELS} = {armed * 1e6:.3f} uA, before leakage")
     design.figures["ibias_ua"] = I_BIAS * 1e6
+    design.figures["row_pixels"] = ROW_PIXELS
     design.figures["armed_bias_ua"] = round(armed * 1e6, 4)
 
     # ANODE NODE

@@ -13,7 +13,7 @@ The pin list and its order are the same on both kits.
 | ANODE | inout | VDDH | SPAD anode; it reaches VEX − 60 mV, which can be above VDDH |
 | OUT | output | VDDL | high from detection until the pixel can detect again; the rising edge marks the photon, and the dead time ends when it falls; at most 50 fF of load |
 | HOLD0, HOLD1 | input | VDDH | static hold-off setting; 00 is the shortest, and the settings are in the ratio 1 : 2 : 4 : 8 |
-| IBIAS | input | VDDH | bias current of 0.25 uA into the pin, from one output of the row's thick PMOS mirror (the 1x4 row shares one reference); 0.2 to 0.3 uA was probed at ss_hot only |
+| IBIAS | input | VDDH | bias current of 0.25 uA into the pin, from one output of the row's thick PMOS mirror (the 1x4 row shares one reference); 0.2 to 0.3 uA was probed at ss_hot only, on the cell of the detector issue (scratch runs, `doc/detector_notes.md`) |
 | VDDH | supply | | thick-oxide supply, 3.0 to 3.6 V on SKY130 |
 | VDDL | supply | | core supply, 1.62 to 1.98 V on SKY130 |
 | VSS | ground | | the only ground; it also ties the substrate |

@@ -44,6 +44,6 @@ The benches now fire the first photon 2 us after power-up, once the restore has 
 
 - The delay at ss_hot, VEX = 1.0 V, is the worst case and has about 0.26 ns of margin (1.243 ns in the sign-off run at bd47480). Most of it is the detector's current against the capacitance of DET at high temperature.
 - `det_g` rests 40 mV above `vref` at ss_hot and about 70 mV at ff_hot, which doubles the detector's armed current there.
-- The IBIAS range of 0.2 to 0.3 uA was probed at ss_hot only (1.24 to 1.19 ns, scratch runs of the extracted cell). The sign-off benches run at 0.25 uA.
+- The IBIAS range of 0.2 to 0.3 uA was probed at ss_hot only (1.24 to 1.19 ns, scratch runs of the extracted cell of the detector issue, before the hold-off rework). The sign-off benches run at 0.25 uA.
 - The level path `Mlevel` keeps DET low while the anode is above threshold during a recharge. At VEX = 1.0 V and ss_cold the anode plateau is barely above that threshold, so the level path does little there. A photon during the recharge is held by the switch until the pulse ends, and the re-arm bench checks that OUT stays high and that the next photon is on time.
 - The switch's turn-off and the keeper leave the coupling node some mV away from where it was grounded, and `det_g` takes the sink's few hundred ns to return, so the delay depends a little on the time since the last re-arm. In the sign-off run at bd47480, at VEX = 1.0 V, a photon 0.1 ns after OUT falls, one three dead times later and one after 1 ms of dark took 1.226, 1.234 and 1.242 ns at ss_hot, 0.957, 0.954 and 0.976 ns at ff_hot, and 0.904, 0.910 and 0.912 ns at ss_cold. Intervals between 100 ns and 1 ms were not run.
