@@ -7,6 +7,7 @@ import pytest
 from tauquench import kits
 from tauquench.layout import build, devices, magic, netlist, placer, spacing
 from tauquench.layout.shapes import Drawing, Rect, loop
+from tauquench.primitives import rings
 
 CASES = Path(__file__).parent / "cases" / "layout"
 U = 200  # internal units per um
@@ -19,7 +20,7 @@ def kit():
 
 @pytest.fixture(scope="module")
 def table(kit):
-    return kit.table["layout"]
+    return kit.layout()
 
 
 @pytest.fixture(scope="module")
@@ -384,7 +385,7 @@ def test_supply_pins_land_on_a_strip_of_their_row(composed, table):
 
 def test_rings_are_closed_on_every_layer(rules):
     drawing = Drawing("ring")
-    build.ring(drawing, (0, 0, 2000, 1400), rules, "mvnsubdiff", "mvnsubdiffcont", well="nwell")
+    rings.draw(drawing, (0, 0, 2000, 1400), rules, "n")
     for layer in ("nwell", "mvnsubdiff", "locali", "metal1"):
         assert loop(drawing.on(layer)), layer
     contacts = drawing.on("mvnsubdiffcont")

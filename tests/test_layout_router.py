@@ -7,7 +7,7 @@ from tauquench.layout.router import LOWER, UPPER, Column, Drop
 
 @pytest.fixture(scope="module")
 def rules():
-    return build.internal(kits.load("sky130", pdk_root="unused", check_paths=False).table["layout"])
+    return build.internal(kits.load("sky130", pdk_root="unused", check_paths=False).layout())
 
 
 def channel_of(*drops, level=0):

@@ -48,6 +48,13 @@ class Kit:
         except KeyError:
             raise KitError(f"kit {self.name}: no rating for device class '{device_class}'") from None
 
+    def layout(self) -> dict:
+        """The [layout] rules, with the kit's Magic layer names under 'layers'."""
+        if "layout" not in self.table:
+            raise KitError(f"kit {self.name} has no [layout] table")
+        return {**self.table["layout"], "layers": dict(self.table["magic"]["layers"]),
+                "namespace": self.table["magic"]["namespace"]}
+
     def env(self) -> dict:
         """Environment a simulation of this kit needs."""
         values = {"PDK_ROOT": str(self.pdk_root)}

@@ -9,6 +9,8 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from tauquench.primitives import rings as guard_rings, ties
+
 from . import devices, magic, netlist, placer, router, spacing
 from .shapes import Drawing, Instance, Label, Rect
 
@@ -40,6 +42,8 @@ def internal(table):
     rules["via2_pad"] = rules["via2"] // 2 + rules["via2_ext"]
     rules["track_min"] = rules["track"]
     rules["grid"] = table["grid"]
+    rules.update(layers=table["layers"], ground=table["ground"], thick_supply=table["thick_supply"],
+                 core_supply=table["core_supply"])
     rules["strip_estimate"] = 2 * rules["well_gap"] // 3
     rules["top_estimate"] = 2 * rules["ring_pitch"] + rules["core_gap"] + 4 * rules["well_gap"]
     return rules
@@ -47,47 +51,9 @@ def internal(table):
 
 # GUARD RINGS AND TAP STRIPS
 
-def ring(drawing, box, rules, tap, contact, well=None):
-    """A closed tap ring on the centre line box, contacted all round on li and metal1."""
-    x0, y0, x1, y1 = box
-    half = rules["tap_width"] // 2
-    cut = rules["contact_size"] // 2
-    metal = rules["ring_metal1"] // 2
-    inset = 2 * rules["tap_width"]  # contact strips stop short of the corners, so the crossing strips keep licon.2
-
-    def sides(width):
-        return [(x0 - width, y0 - width, x1 + width, y0 + width), (x0 - width, y1 - width, x1 + width, y1 + width),
-                (x0 - width, y0 - width, x0 + width, y1 + width), (x1 - width, y0 - width, x1 + width, y1 + width)]
-
-    strips = [(x0 + inset, y0 - cut, x1 - inset, y0 + cut), (x0 + inset, y1 - cut, x1 - inset, y1 + cut),
-              (x0 - cut, y0 + inset, x0 + cut, y1 - inset), (x1 - cut, y0 + inset, x1 + cut, y1 - inset)]
-    if well:
-        grow = half + rules["ring_nwell_surround"]
-        for side in sides(grow):
-            drawing.add(well, *side)
-    for side in sides(half):
-        drawing.add(tap, *side)
-    for side in sides(cut):
-        drawing.add("locali", *side)
-    for strip in strips:
-        drawing.add(contact, *strip)
-    for side in sides(metal):
-        drawing.add("metal1", *side)
-    for strip in strips:
-        drawing.add("viali", *strip)
-
-
 def strip_rects(kind, x0, x1, y, rules, inset=None):
-    """A contacted tap strip on the centre line y from x0 to x1: p+ on the ground, n+ on the thick supply."""
-    tap, contact = ("mvpsubdiff", "mvpsubdiffcont") if kind == "n" else ("mvnsubdiff", "mvnsubdiffcont")
-    half, cut, metal = rules["tap_width"] // 2, rules["contact_size"] // 2, rules["strip_metal1"] // 2
-    inset = 2 * rules["tap_width"] if inset is None else inset
-    rects = [Rect(tap, x0, y - half, x1, y + half), Rect("locali", x0, y - cut, x1, y + cut),
-             Rect("metal1", x0, y - metal, x1, y + metal)]
-    if x1 - x0 > 2 * inset + rules["contact_size"]:
-        rects += [Rect(contact, x0 + inset, y - cut, x1 - inset, y + cut),
-                  Rect("viali", x0 + inset, y - cut, x1 - inset, y + cut)]
-    return rects
+    """The tap strip of a row kind: p+ under NMOS rows, n+ under PMOS rows."""
+    return ties.strip("p" if kind == "n" else "n", x0, x1, y, rules, inset)
 
 
 def ring_side(rules, horizontal, outward):
@@ -100,9 +66,12 @@ def ring_side(rules, horizontal, outward):
     def band(layer, low, high):
         return Rect(layer, -FAR, low, FAR, high) if horizontal else Rect(layer, low, -FAR, high, FAR)
 
-    rects = [band("mvpsubdiff", -half, half), band("locali", -cut, cut), band("metal1", -metal, metal),
-             band("nwell", pitch - grow, pitch + grow), band("mvnsubdiff", pitch - half, pitch + half)]
-    return rects, [("ring",) if r.layer == "nwell" else None for r in rects]
+    layers = rules["layers"]
+    rects = [band(layers["thick_ptap"], -half, half), band(layers["metal1"], -metal, metal),
+             band(layers["nwell"], pitch - grow, pitch + grow), band(layers["thick_ntap"], pitch - half, pitch + half)]
+    if layers["li"]:
+        rects.append(band(layers["li"], -cut, cut))
+    return rects, [("ring",) if r.layer == layers["nwell"] else None for r in rects]
 
 
 # BUILD
@@ -396,8 +365,8 @@ def compose(circuit, parts, table, rows=None, spacer=None, bottom=(), core_below
         box = (min(m[0] for m in members), min(m[1] for m in members), max(m[2] for m in members),
                max(m[3] for m in members))
         wells.append(drawing.add("nwell", *box))
-    ring(drawing, inner, rules, "mvpsubdiff", "mvpsubdiffcont")
-    ring(drawing, outer, rules, "mvnsubdiff", "mvnsubdiffcont", well="nwell")
+    guard_rings.draw(drawing, inner, rules, "p")
+    guard_rings.draw(drawing, outer, rules, "n")
     draw_strips(drawing, strips, inner, outer, rules)
     draw_stubs(drawing, stubs, lines, strips, rules)
     for channel in every:
@@ -623,7 +592,7 @@ def score(plan, weights, alpha):
 
 def build(kit, netlist_path, cell, out, floorplan=None, rows=None, check=False, steps=None, seed=1, jobs=2):
     started = time.time()
-    table = kit.table["layout"]
+    table = kit.layout()
     models = {kit.model(role) for role in devices.ROLES}
     circuit = netlist.read(netlist_path, models)
     if cell and circuit.name != cell:
@@ -634,7 +603,7 @@ def build(kit, netlist_path, cell, out, floorplan=None, rows=None, check=False, 
     out.mkdir(parents=True, exist_ok=True)
     for old in (out / f"{circuit.name}.mag", out / f"{circuit.name}.gds"):
         old.unlink(missing_ok=True)
-    printed = magic.run(kit, magic.generate_cells(out, specs), out, "cells")
+    printed = magic.run(kit, magic.generate_cells(out, specs, table["namespace"]), out, "cells")
     names = dict(re.findall(r"^TQ_CELL (\S+) (\S+)$", printed, re.M))
     if set(names) != set(specs):
         raise LayoutError(f"magic drew {len(names)} of {len(specs)} device cells; see {out / 'cells.log'}")

@@ -92,13 +92,14 @@ def quote(value):
     return f"{{{text}}}" if re.search(r"\s", text) else text
 
 
-def generate_cells(folder, specs):
-    """specs: {key: (generator, parameters)}; prints 'TQ_CELL key name' for each."""
+def generate_cells(folder, specs, namespace):
+    """specs: {key: (generator, parameters)}, drawn by the generators of the kit's Tcl namespace; prints
+    'TQ_CELL key name' for each."""
     lines = [header(folder)]
     for key, (generator, parameters) in specs.items():
         words = " ".join(f"{name} {quote(value)}" for name, value in parameters.items())
         lines += [
-            f"set name [magic::gencell_makecell sky130::{generator} {words}]",
+            f"set name [magic::gencell_makecell {namespace}::{generator} {words}]",
             "load $name",
             "save $name",
             f"puts \"TQ_CELL {key} $name\"",
