@@ -33,7 +33,8 @@ def internal(table):
             "via2_extension", "metal3_space", "column_width", "gate_bar", "device_gap", "mixed_gap", "shared_gap",
             "well_gap", "channel_clearance", "ring_clearance", "ring_pitch", "core_gap", "tap_width",
             "contact_size", "ring_metal1", "ring_nwell_surround", "well_surround", "strip_metal1")
-    rules = {key: du(key) for key in keys}
+    tub = ("tub_tap_gap", "tub_well_inside", "tub_well_outside", "tub_spacing")
+    rules = {key: du(key) for key in keys + tuple(key for key in tub if key in table)}
     rules.update(track=rules["track_width"], m2space=rules["metal2_space"], via1=rules["via1_size"],
                  via1_ext=rules["via1_extension"], via2=rules["via2_size"], via2_ext=rules["via2_extension"],
                  column=rules["column_width"], m3space=rules["metal3_space"])

@@ -79,10 +79,11 @@ def kind_of(role, body, rules):
     return "p" if body == rules["thick_supply"] else "island"
 
 
-def plan(circuit, kit):
+def plan(circuit, kit, tubs=()):
     """Parts to draw, and {key: (generator, parameters)} for the distinct Magic cells.
     Thick devices in rows go without a guard ring of their own. Core devices and thick PMOS on a body net
-    other than the thick supply keep the generator's ring."""
+    other than the thick supply keep the generator's ring. An NMOS body may be a net of tubs, the isolated tubs
+    that the caller draws."""
     rules = kit.table["layout"]
     by_model = {kit.model(role): role for role in ROLES}
     parts, specs = [], {}
@@ -92,7 +93,7 @@ def plan(circuit, kit):
         if role is None:
             raise DeviceError(f"{where}: {device.model} is not a kit device")
         table = kit.device(role)
-        if role.endswith("nmos") and device.body != body_net(role, rules):
+        if role.endswith("nmos") and device.body != body_net(role, rules) and device.body not in tubs:
             raise DeviceError(f"{where}: an {role} body is the substrate, so it must be on {rules['ground']}, "
                               f"not {device.body}")
         if device.l < table["l_min"] - 1e-9:
