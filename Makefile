@@ -1,7 +1,8 @@
 VENV = .venv
 PYTHON ?= $(VENV)/bin/python
 KIT ?= sky130
-KITS := sky130
+KITS := sky130 sg13g2
+FRONT_END_KITS := sky130
 JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 
@@ -10,11 +11,12 @@ SIZES = build/$(1)/sizes.json
 NETLIST = build/$(1)/spice/quench_frontend.spice
 LAYOUT = build/$(1)/layout/quench_frontend.gds
 BENCHES = build/$(1)/benches/photon.sp
+KIT_LIST ?= $(KITS)
 
 # The default interpreter is the project's own environment, made on first use.
 SETUP = $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 
-.PHONY: all env build signoff test pytest pending clean $(KITS)
+.PHONY: all env build signoff test pytest pending rings clean $(KITS)
 .SECONDARY:
 
 all: build signoff
@@ -30,7 +32,8 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
-$(KITS): %: build/%/layout/quench_frontend.gds build/%/benches/photon.sp
+sky130: build/sky130/layout/quench_frontend.gds build/sky130/benches/photon.sp build/sky130/primitives/built
+sg13g2: build/sg13g2/primitives/built
 
 # SIZING AND SCHEMATIC
 build/%/sizes.json: tauquench/blocks/quench/sizing.py tauquench/kits/%.toml tauquench/spad/standin.toml | $(SETUP)
@@ -48,6 +51,21 @@ build/%/benches/photon.sp: build/%/sizes.json $(wildcard tauquench/benches/*.j2)
 build/%/layout/quench_frontend.gds: build/%/spice/quench_frontend.spice $(wildcard tauquench/layout/*.py) tauquench/blocks/quench/floorplan.toml
 	$(PYTHON) -m tauquench.layout --kit $* --netlist $< --cell quench_frontend --floorplan tauquench/blocks/quench/floorplan.toml --out build/$*/layout > build/$*/layout.txt || (cat build/$*/layout.txt; false)
 
+# PRIMITIVES
+PRIMITIVE_SOURCES = $(wildcard tauquench/primitives/*.py tauquench/primitives/*.toml tauquench/primitives/templates/*.j2 tauquench/layout/*.py)
+
+build/%/primitives/built: $(PRIMITIVE_SOURCES) tauquench/kits/%.toml | $(SETUP)
+	@mkdir -p $(@D)
+	$(PYTHON) -m tauquench.primitives --kit $* --out $(@D) > build/$*/primitives.txt || (cat build/$*/primitives.txt; false)
+	touch $@
+
+# RING RULE
+# Every built cell of the kits, the front end and the primitives.
+rings: $(KIT_LIST)
+	@status=0; for kit in $(KIT_LIST); do \
+		$(PYTHON) -m tauquench.rules.ring --kit $$kit $$(ls build/$$kit/layout/*.gds 2>/dev/null) build/$$kit/primitives/*.gds || status=1; \
+	done; exit $$status
+
 # SIGN-OFF
 signoff: $(KIT)
 	signoff run signoff/$(KIT).toml -j $(JOBS)
@@ -61,6 +79,7 @@ pytest: $(SETUP)
 
 test: build
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory rings
 	status=0; for kit in $(KITS); do signoff run signoff/$$kit.toml -j $(JOBS) || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

@@ -31,15 +31,16 @@ def main(argv=None):
         started = time.time()
         try:
             primitive = instances.make(name, kit, rules)
-            spice, gds, backend = write(kit, primitive, args.out, args.backend)
+            written = write(kit, primitive, args.out, args.backend)
         except (PrimitiveError, netlist.NetlistError, devices.DeviceError, placer.PlacementError, magic.MagicError,
                 router.RoutingError, spacing.RuleError, build.LayoutError) as error:
             print(f"primitive {name}: {error}", file=sys.stderr)
             status = 1
             continue
-        print(f"primitive {name} ({primitive.family}): {backend}, kit {args.kit}, {time.time() - started:.1f} s")
+        print(f"primitive {name} ({primitive.family}): {written.backend}, kit {args.kit}, "
+              f"{time.time() - started:.1f} s")
         print(f"  {primitive.about}")
-        print(f"  wrote {spice} and {gds}")
+        print(f"  wrote {written.spice} and {written.gds}")
     return status
 
 

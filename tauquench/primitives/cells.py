@@ -121,13 +121,17 @@ def draw_placed(primitive, parts, rules):
     return drawing
 
 
-def outline(part):
-    """The placed part's outline as a box."""
-    return part.outline().box
+@dataclass
+class Written:
+    spice: Path
+    gds: Path
+    backend: str  # the back end that ran, for the report
+    drawing: Drawing = None
+    plan: object = None  # the placer's plan, for a primitive in rows
 
 
 def write(kit, primitive, out, backend="magic"):
-    """Netlist and layout of one primitive in out; returns (netlist path, layout path, report line)."""
+    """Netlist and layout of one primitive in out."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     text = spice(primitive, kit)
@@ -144,12 +148,14 @@ def write(kit, primitive, out, backend="magic"):
                                  "they come from the kit's Magic generators")
         drawing = draw_placed(primitive, [], build.internal(kit.layout()))
         klayout_db.write(kit, drawing, gds)
-        return spice_path, gds, f"back end {klayout_db.version()}"
+        return Written(spice_path, gds, f"back end {klayout_db.version()}", drawing)
     if backend != "magic":
         raise PrimitiveError(f"unknown back end {backend}: magic or klayout")
+    plan = drawing = None
     if primitive.rows is not None:
         floorplan = placer.Floorplan(rows=primitive.rows)
-        build.build(kit, spice_path, primitive.name, out, floorplan=floorplan)
+        plan = build.build(kit, spice_path, primitive.name, out, floorplan=floorplan).plan
+        drawing = plan.drawing
     else:
         circuit = netlist.parse(text, str(spice_path), models) if primitive.devices else None
         rules = build.internal(kit.layout())
@@ -158,4 +164,4 @@ def write(kit, primitive, out, backend="magic"):
         magic.run(kit, magic.draw(out, drawing), out, f"layout_{primitive.name}")
     if not gds.is_file():
         raise PrimitiveError(f"no {gds} was written")
-    return spice_path, gds, f"back end Magic {magic.version()} (batch, -dnull)"
+    return Written(spice_path, gds, f"back end Magic {magic.version()} (batch, -dnull)", drawing, plan)
