@@ -46,6 +46,27 @@ kit map (`tauquench/kits/`) → sizing script (`tauquench/blocks/quench/sizing.p
 
 Open items of the specification and the parts not built yet are listed in `signoff/pending`, which CI prints.
 
+### Primitives
+
+The layout pieces that later cells place are generators in `tauquench/primitives/`, one family per file. Each is a function of its parameters that returns the devices for the netlist and either rows of unit fingers for the placer (which draws the double ring, tap strips and channels) or a drawing of its own around placed kit devices. The netlist comes from one Jinja2 template (`templates/primitive.spice.j2`), and the devices from the kit's Magic device generators.
+
+| Primitive | File | Parameters | Signed-off instance |
+|---|---|---|---|
+| thick-oxide array with dummies | `arrays.py` | device type, W, L, fingers per device, device count, pattern (interdigitated or common centroid), dummies at each end | `hv_array`: 2 thick NMOS of 4 fingers, common centroid, one dummy at each end |
+| cross-coupled pair | `pairs.py` | device type, W, L, fingers | `cross_pair`: thick NMOS, 2 fingers each, common centroid |
+| current mirror | `mirrors.py` | device type, W, L, ratio, fingers per ratio step | `current_mirror`: thick PMOS, 2 : 4 fingers, interdigitated |
+| well tie | `ties.py` | substrate or n-well, length, thick or core taps | `well_tie`: core NMOS over a substrate tie, core PMOS over an n-well tie |
+| guard ring, single and double | `rings.py` | enclosed box, tap width, nets, thick or core taps | `guard_ring_single` (core NMOS in a p+ ring), `guard_ring_double` (thick NMOS, 0.5 um taps) |
+| isolated p-well tub | `tubs.py` | enclosed box, tub and isolation nets | `iso_tub`: thick NMOS on the tub net, inside the double ring |
+
+The instances' values per kit are in `tauquench/primitives/instances.toml`. `python -m tauquench.primitives --kit KIT --out build/KIT/primitives` writes each instance's `.spice` and `.gds` and prints the back end that ran. `signoff/sky130.toml` and `signoff/sg13g2.toml` list them as cells, so `signoff run` checks each one for DRC, LVS with device sizes and extraction. The front end and the primitives share one drawing of the rings and tap strips (`rings.draw`, `ties.strip`).
+
+Magic is the normal back end on both kits. `tauquench/layout/klayout_db.py` writes the same shapes through the kit's GDS layer map for a machine where Magic cannot load the SG13G2 technology (`--backend klayout`). It draws shapes only, so the instances that hold kit devices need Magic.
+
+### Ring rule
+
+`python -m tauquench.rules.ring --kit KIT FILE.gds ...` reads built GDS with KLayout and fails every thick-oxide gate that is not inside a closed p+ ring tied to VSS and a closed n+ ring in n-well tied to VDDH. It names the gap, the missing ring or the device, in um. `make rings` runs it on every built cell of both kits, and `make test` runs it in CI. The fault `ring_segment_deleted` deletes one side of every ring in the generator and is caught by it on both kits.
+
 ## Results on SKY130
 
 Figures from `signoff run signoff/sky130.toml -j 2` on the extracted layout (Magic extraction inside signoff, wiring capacitance only) at commit bd47480, at the five locked corners and at VEX = 1.0, 2.0 and 3.3 V. The run is the one in the CI time table below. DRC, LVS and extraction of `quench_frontend` are clean, and both planted faults are caught.
