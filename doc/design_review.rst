@@ -113,3 +113,29 @@ Second review of the plan
      - No bench or budget gave OUT a load, so the delay row could pass unloaded.
      - OUT carries at most 50 fF. The port table in the README states it, every bench puts 50 fF on OUT, and the sizing script sizes the output inverter for it.
      - ``tests/test_benches.py`` (the load in every deck). The datasheet and the Verilog model, which will state it too, are not built yet.
+
+Review of the work items
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Finding
+     - What we did
+     - Kept by
+   * - Rows met today had no open row in the lock, so a rework that misses one cannot land.
+     - Every row met at the detector issue stayed met through the hold-off issue (README results table).
+     - ``signoff run`` in CI, which fails a met row that is missed.
+   * - The start-up bench had no bound on when the pixel arms.
+     - A ready time of 5 us is stated, with the cathode biased through the ramp and a photon during the ramp.
+     - Row ``startup_ready`` (at most 50 us) and the other start-up rows.
+   * - A late photon at the stand-in's release point sits inside the stand-in's own switching band.
+     - The hold rows judge the anode's droop and the late photon's charge.
+     - Rows ``hold_anode_droop`` and ``hold_late_charge``.
+   * - The ring rule would have failed ringless primitive instances, and the ring fault could not fail anything on SG13G2.
+     - Every instance with a thick device (array, pair, mirror, double ring, tub) is drawn inside a double ring from the ring generator, which the front end uses too. The rule starts from the thick gates and accepts a tub's inner ring inside the double ring.
+     - ``make rings`` on every built cell of both kits in CI, ``tests/test_ring_rule.py``, and the fault ``ring_segment_deleted`` of both configurations, caught by the rule.
+   * - No issue built the stress check, and the SG13G2 rating equals VDDH at ff.
+     - Not done yet. The stress bench comes with the SG13G2 front end.
+     - ``unbuilt:bench:stress`` in ``signoff/pending``.

@@ -214,7 +214,7 @@ def drawn(tmp_path_factory):
     rules = build.internal(kit.layout())
     out = tmp_path_factory.mktemp("primitives")
     return {name: cells.write(kit, instances.make(name, kit, rules), out)
-            for name in ("cross_pair", "guard_ring_double")}
+            for name in ("cross_pair", "hv_array", "guard_ring_double")}
 
 
 def test_cross_connections_get_equal_tracks_drops_and_vias(drawn):
@@ -226,6 +226,15 @@ def test_cross_connections_get_equal_tracks_drops_and_vias(drawn):
     assert lengths["A"] == lengths["B"]
     drops = {net: sum(1 for drop in channel.drops if drop.net == net) for net in ("A", "B")}
     assert drops["A"] == drops["B"] == 4
+
+
+def test_array_units_share_orientation_and_pitch_with_dummies_at_the_ends(drawn):
+    row = drawn["hv_array"].plan.rows[0]
+    assert len({part.flip for part in row.parts}) == 1 and len({part.y for part in row.parts}) == 1
+    xs = [part.x for part in row.parts]
+    assert len({right - left for left, right in zip(xs, xs[1:])}) == 1
+    assert row.parts[0].name.startswith("XMD") and row.parts[-1].name.startswith("XMD")
+    assert all(not part.name.startswith("XMD") for part in row.parts[1:-1])
 
 
 def test_magic_writes_the_instances_with_their_ports(drawn):
