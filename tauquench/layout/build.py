@@ -14,9 +14,11 @@ from tauquench.primitives import rings as guard_rings, ties
 from . import devices, magic, netlist, placer, router, spacing
 from .shapes import Drawing, Instance, Label, Rect
 
-LAYER_ORDER = ["nwell", "mvpsubdiff", "mvnsubdiff", "locali", "mvpsubdiffcont", "mvnsubdiffcont",
-               "metal1", "viali", "metal2", "via1", "metal3", "via2"]
-DIFFUSION = {"n": {"mvndiff", "mvndiffc", "mvnmos"}, "p": {"mvpdiff", "mvpdiffc", "mvpmos"}}
+LAYER_ORDER = ["nwell", "mvpsubdiff", "hvpsubdiff", "mvnsubdiff", "hvnsubdiff", "locali", "mvpsubdiffcont",
+               "hvpsubdiffcont", "mvnsubdiffcont", "hvnsubdiffcont", "metal1", "viali", "metal2", "via1", "metal3",
+               "via2"]
+DIFFUSION = {"n": {"mvndiff", "mvndiffc", "mvnmos", "hvndiff", "hvndiffc", "hvnmos"},
+             "p": {"mvpdiff", "mvpdiffc", "mvpmos", "hvpdiff", "hvpdiffc", "hvpmos"}}
 FAR = 10 ** 7  # half width of a strip or ring side that spans the whole cell, in stacking checks
 
 

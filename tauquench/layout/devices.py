@@ -8,9 +8,9 @@ from .magic import read_mag
 from .shapes import Rect, bounds, groups
 
 ROLES = kits.ROLES
-DIFF_CONTACTS = {"ndiffc", "pdiffc", "mvndiffc", "mvpdiffc"}
-TAP_CONTACTS = {"psubdiffcont", "nsubdiffcont", "mvpsubdiffcont", "mvnsubdiffcont"}
-TAPS = {"psubdiff", "nsubdiff", "mvpsubdiff", "mvnsubdiff"} | TAP_CONTACTS
+DIFF_CONTACTS = {"ndiffc", "pdiffc", "mvndiffc", "mvpdiffc", "hvndiffc", "hvpdiffc"}
+TAP_CONTACTS = {"psubdiffcont", "nsubdiffcont", "mvpsubdiffcont", "mvnsubdiffcont", "hvpsubdiffcont", "hvnsubdiffcont"}
+TAPS = {"psubdiff", "nsubdiff", "mvpsubdiff", "mvnsubdiff", "hvpsubdiff", "hvnsubdiff"} | TAP_CONTACTS
 
 
 class DeviceError(Exception):
@@ -84,6 +84,7 @@ def plan(circuit, kit):
     Thick devices in rows go without a guard ring of their own. Core devices and thick PMOS on a body net
     other than the thick supply keep the generator's ring."""
     rules = kit.table["layout"]
+    overrides = kit.table["magic"].get("parameters", {})
     by_model = {kit.model(role): role for role in ROLES}
     parts, specs = [], {}
     for device in circuit.devices:
@@ -116,7 +117,7 @@ def plan(circuit, kit):
         for number, size in enumerate(pieces):
             key = f"{role}_w{finger:g}_l{length:g}_nf{size}_g{guard}"
             specs[key] = (table["magic"], {"w": finger, "l": length, "nf": size, "m": 1, "guard": guard,
-                                           "topc": 1, "botc": 0, "viagl": 100 * guard})
+                                           "topc": 1, "botc": 0, "viagl": 100 * guard, **overrides})
             name = device.name if len(pieces) == 1 else f"{device.name}_{number}"
             parts.append(Part(name, device, role, key, kind))
     return parts, specs
@@ -149,6 +150,15 @@ class CellShape:
     ring: bool = False
 
 
+def metal1_layers(rules):
+    """Layers that carry metal1 in a generated cell. On a kit with no local interconnect the diffusion, tap and
+    poly contacts land on metal1 themselves, and Magic stores only the metal1 around them as metal1."""
+    layers = rules.get("layers")
+    if layers and not layers["li"]:
+        return {"metal1", "polycont"} | DIFF_CONTACTS | TAP_CONTACTS
+    return {"metal1"}
+
+
 def shape(path, name, rules):
     """Find the fingers, gate contacts and any guard ring of a generated cell, and add the gate strap."""
     rects, _ = read_mag(path)
@@ -158,7 +168,8 @@ def shape(path, name, rules):
         return any(piece_rect.touches(other) for piece_rect in piece for other in rects if other.layer in layers)
 
     strips, pads, ring = [], [], []
-    for piece in groups(r for r in rects if r.layer == "metal1"):
+    metal = metal1_layers(rules)
+    for piece in groups(r for r in rects if r.layer in metal):
         outline = Rect("metal1", *bounds(piece))
         if touching(piece, DIFF_CONTACTS):
             strips.append(outline)
@@ -166,12 +177,21 @@ def shape(path, name, rules):
             pads.append(outline)
         elif touching(piece, TAP_CONTACTS):
             ring.append(outline)
-    if len(strips) < 2 or not pads or len(ring) > 1:
-        raise DeviceError(f"{name}: expected fingers, gate contacts and at most one guard ring side on metal1, "
-                          f"found {len(strips)}, {len(pads)} and {len(ring)}")
+    ring.sort(key=lambda r: r.x0)
+    gate_top = max((pad.y1 for pad in pads), default=0)
+    if len(strips) < 2 or not pads or any(side.y0 <= gate_top for side in ring[1:]):
+        raise DeviceError(f"{name}: expected fingers, gate contacts and at most one guard ring side on metal1 "
+                          f"below them, found {len(strips)}, {len(pads)} and {len(ring)}")
     strips.sort(key=lambda r: r.x0)
     if any(pad.y0 < max(strip.y1 for strip in strips) for pad in pads):
         raise DeviceError(f"{name}: gate contacts below the top of the fingers")
+    reach = []
+    if metal != {"metal1"}:
+        # Contact metal1 is only as tall as the contact, which leaves a narrow finger's strip under M1.d where only
+        # a supply stub lands on it, so every strip reaches down to the lower end of the gates.
+        floor = min(r.y0 for r in rects if r.layer == "poly")
+        reach = [Rect("metal1", strip.x0, floor, strip.x1, strip.y0) for strip in strips if strip.y0 > floor]
+        strips = [Rect("metal1", strip.x0, min(strip.y0, floor), strip.x1, strip.y1) for strip in strips]
 
     space, stub, bar = (units(rules, rules[key]) for key in ("metal1_space", "metal1_stub", "gate_bar"))
     low = max(min(pad.y0 for pad in pads), max(strip.y1 for strip in strips) + space)
@@ -185,6 +205,7 @@ def shape(path, name, rules):
     drop = Rect("metal1", right, low, right + stub, high)
     wiring = [Rect("metal1", pad.x0, pad.y0, pad.x1, high) for pad in pads]
     wiring.append(Rect("metal1", min(pad.x0 for pad in pads), low, drop.x1, high))
+    wiring += reach
 
     pins = [Pin("ds"[index % 2], strip.x0, strip.x1, strip.y0 + 2, strip.y1) for index, strip in enumerate(strips)]
     if ring:

@@ -79,7 +79,8 @@ def _cards(text):
 
 
 def parse(text, source="netlist", models=None):
-    """One flat .subckt of four-terminal MOS devices (d g s b model w= l= [nf=] [m=])."""
+    """One flat .subckt of four-terminal MOS devices (d g s b model w= l= [nf=] [m=]). The SG13G2 models call the
+    finger count ng."""
     circuits, current = [], None
     for number, card in _cards(text):
         where = f"{source}, line {number}"
@@ -138,14 +139,16 @@ def _device(words, number, where, models):
     for key in ("w", "l"):
         if key not in values:
             raise NetlistError(f"{where}: {words[0]} has no {key}=")
-    unknown = set(values) - {"w", "l", "nf", "m", "mult", "ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "sd"}
+    unknown = set(values) - {"w", "l", "nf", "ng", "m", "mult", "ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "sd"}
     if unknown:
         raise NetlistError(f"{where}: unexpected parameter {', '.join(sorted(unknown))}")
     if "mult" in values:
         raise NetlistError(f"{where}: use m= for copies, mult= is not compared by LVS")
+    if "nf" in values and "ng" in values:
+        raise NetlistError(f"{where}: give the fingers as nf= or ng=, not both")
     try:
         w, l = microns(values["w"]), microns(values["l"])
-        nf, m = whole(values.get("nf", "1")), whole(values.get("m", "1"))
+        nf, m = whole(values.get("nf", values.get("ng", "1"))), whole(values.get("m", "1"))
     except ValueError as error:
         raise NetlistError(f"{where}: cannot read the size '{error}'") from None
     if w <= 0 or l <= 0:
