@@ -119,7 +119,7 @@ def iso_tub(name, kit, rules, values):
         tap_ring, well_ring, deep = tubs.tub(drawing, inside, rules)
         half = rules["tap_width"] // 2
         band = (rules["tub_well_inside"] + rules["tub_well_outside"]) // 2
-        clear = max(band + rules["mixed_gap"] + 2 * half,
+        clear = max(band + rules["tub_tap_gap"] + half,
                     (deep[2] - well_ring[2]) + rules["tub_spacing"] + half + rules["ring_nwell_surround"]
                     - rules["ring_pitch"])
         inner = grown(well_ring, clear)
