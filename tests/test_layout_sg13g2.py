@@ -68,8 +68,8 @@ def test_there_is_no_local_interconnect(table):
 # RINGS AND STRIPS
 
 def test_rings_ties_and_strips_use_only_sg13g2_layers(rules, names):
-    drawn = [rings.double("double", (2000, 1400), rules), rings.single("p", (1200, 800), rules, "p"),
-             rings.single("n", (1200, 800), rules, "n"), ties.well_ties("ties", 1600, rules)]
+    drawn = [rings.double("double", (0, 0, 2000, 1400), rules), rings.single("p", (0, 0, 1200, 800), rules, "p"),
+             rings.single("n", (0, 0, 1200, 800), rules, "n"), ties.well_ties("ties", 1600, rules)]
     strips = Drawing("strips")
     for kind in "np":
         strips.rects += build.strip_rects(kind, 0, 2000, 0, rules)

@@ -242,3 +242,30 @@ def test_magic_writes_the_instances_with_their_ports(drawn):
     assert written.gds.stat().st_size > 0 and "Magic" in written.backend
     ports = [label.text for label in sorted(written.drawing.labels, key=lambda label: label.port) if label.port]
     assert ports == ["D", "G", "S", "VDDH", "VSS"]
+
+
+def test_bare_devices_leave_every_ring_and_tie_to_the_primitive(kit, rules):
+    from tauquench.layout import devices
+    primitive = instances.make("well_tie", kit, rules)
+    circuit = parsed(primitive, kit)
+    _, specs = devices.plan(circuit, kit, bare=True)
+    assert {parameters["guard"] for _, parameters in specs.values()} == {0}
+    _, specs = devices.plan(circuit, kit)
+    assert {parameters["guard"] for _, parameters in specs.values()} == {1}
+
+
+def test_tub_nmos_body_must_be_a_named_tub(kit, rules):
+    from tauquench.layout import devices
+    primitive = instances.make("iso_tub", kit, rules)
+    circuit = parsed(primitive, kit)
+    with pytest.raises(devices.DeviceError, match="must be on VSS, not TUB"):
+        devices.plan(circuit, kit)
+    parts, _ = devices.plan(circuit, kit, tubs=("TUB",))
+    assert [part.nets["b"] for part in parts] == ["TUB"]
+
+
+def test_sg13g2_netlists_give_lengths_in_um_and_fingers_as_ng(rules):
+    kit = kits.load("sg13g2", pdk_root="unused", check_paths=False)
+    sg_rules = build.internal(kit.layout())
+    text = cells.spice(instances.make("hv_array", kit, sg_rules), kit)
+    assert "sg13_hv_nmos w=1u l=0.6u ng=1 m=4" in text

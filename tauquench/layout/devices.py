@@ -79,11 +79,11 @@ def kind_of(role, body, rules):
     return "p" if body == rules["thick_supply"] else "island"
 
 
-def plan(circuit, kit, tubs=()):
+def plan(circuit, kit, tubs=(), bare=False):
     """Parts to draw, and {key: (generator, parameters)} for the distinct Magic cells.
     Thick devices in rows go without a guard ring of their own. Core devices and thick PMOS on a body net
-    other than the thick supply keep the generator's ring. An NMOS body may be a net of tubs, the isolated tubs
-    that the caller draws."""
+    other than the thick supply keep the generator's ring, unless bare, where the caller draws every ring and
+    tie. An NMOS body may be a net of tubs, the isolated tubs that the caller draws."""
     rules = kit.table["layout"]
     overrides = kit.table["magic"].get("parameters", {})
     by_model = {kit.model(role): role for role in ROLES}
@@ -109,7 +109,7 @@ def plan(circuit, kit, tubs=()):
             raise DeviceError(f"{where}: w={device.w:g} does not split into {device.nf} fingers on the grid")
         length = snap(rules, device.l)
         kind = kind_of(role, device.body, rules)
-        guard = 0 if kind in ("n", "p") else 1
+        guard = 0 if kind in ("n", "p") or bare else 1
         pieces = [fingers] * copies
         if device.drain == device.source and kind in ("n", "p"):
             # A MOS capacitor's fingers are in parallel however they are drawn, so it is placed in short pieces.

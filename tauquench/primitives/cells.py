@@ -45,6 +45,7 @@ class Primitive:
     rows: list = None  # [[unit names]], bottom first
     drawer: object = None
     tubs: tuple = ()  # body nets of NMOS in isolated tubs
+    bare: bool = False  # devices drawn without the generator's own ring, tied by the primitive
 
 
 def microns(value):
@@ -57,7 +58,8 @@ def spice(primitive, kit):
     environment.filters["um"] = microns
     template = environment.get_template("primitive.spice.j2")
     return template.render(name=primitive.name, about=primitive.about, kit=kit.name, family=primitive.family,
-                           ports=primitive.ports, devices=primitive.devices)
+                           ports=primitive.ports, devices=primitive.devices,
+                           fingers=kit.table["models"]["fingers"], unit=kit.table["models"]["length_unit"])
 
 
 def model(kit, role):
@@ -77,10 +79,10 @@ def check_size(kit, role, w, l):
 
 # BACK ENDS
 
-def generate(kit, circuit, out, tubs=()):
+def generate(kit, circuit, out, tubs=(), bare=False):
     """The circuit's parts, each with its cell from the kit's Magic device generator."""
     table = kit.layout()
-    parts, specs = devices.plan(circuit, kit, tubs)
+    parts, specs = devices.plan(circuit, kit, tubs, bare)
     printed = magic.run(kit, magic.generate_cells(out, specs, table["namespace"]), out, f"cells_{circuit.name}")
     names = dict(re.findall(r"^TQ_CELL (\S+) (\S+)$", printed, re.M))
     if set(names) != set(specs):
@@ -94,12 +96,13 @@ def generate(kit, circuit, out, tubs=()):
 def pin_rect(part, terminal, rules):
     """A metal1 rectangle on the pin of a placed part, in top cell coordinates."""
     metal1 = rules["layers"]["metal1"]
-    if terminal == "g":
-        bar = part.cell.wiring[-1]
-        return part.to_top(Rect(metal1, bar.x0, bar.y0, bar.x1, bar.y1))
     pin = next((p for p in part.cell.pins if p.terminal == terminal), None)
     if pin is None:
         raise PrimitiveError(f"{part.name} has no {terminal} pin to label")
+    if terminal == "g":
+        # The gate strap ends over the drop's place, which a placed device leaves undrawn.
+        bar = next(r for r in part.cell.wiring if r.x0 <= pin.x0 and pin.x1 <= r.x1 and r.y1 == pin.top)
+        return part.to_top(Rect(metal1, pin.x0, bar.y0, pin.x1, bar.y1))
     return part.to_top(Rect(metal1, pin.x0, pin.top, pin.x1, pin.high))
 
 
@@ -159,7 +162,7 @@ def write(kit, primitive, out, backend="magic"):
     else:
         circuit = netlist.parse(text, str(spice_path), models) if primitive.devices else None
         rules = build.internal(kit.layout())
-        parts = generate(kit, circuit, out, primitive.tubs) if circuit else []
+        parts = generate(kit, circuit, out, primitive.tubs, primitive.bare) if circuit else []
         drawing = draw_placed(primitive, parts, rules)
         magic.run(kit, magic.draw(out, drawing), out, f"layout_{primitive.name}")
     if not gds.is_file():

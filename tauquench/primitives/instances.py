@@ -57,7 +57,7 @@ def guard_ring_single(name, kit, rules, values):
         return drawing, {"D": ("XM1", "d"), "G": ("XM1", "g"), "S": ("XM1", "s")}
 
     return Primitive(name, "rings", "core NMOS in a single p+ ring", ["D", "G", "S", ground], [device],
-                     drawer=drawer)
+                     drawer=drawer, bare=True)
 
 
 def guard_ring_double(name, kit, rules, values):
@@ -104,7 +104,7 @@ def well_tie(name, kit, rules, values):
 
     about = f"substrate and n-well ties of {values['length']:g} um beside a core NMOS and PMOS"
     return Primitive(name, "ties", about, ["DN", "GN", "SN", "DP", "GP", "SP", core, ground], [nmos, pmos],
-                     drawer=drawer)
+                     drawer=drawer, bare=True)
 
 
 def iso_tub(name, kit, rules, values):
