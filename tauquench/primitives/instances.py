@@ -137,21 +137,19 @@ def iso_tub(name, kit, rules, values):
                      tubs=("TUB",))
 
 
+def in_rows(generator):
+    """An instance whose table values are the row generator's own parameters."""
+    return lambda name, kit, rules, values: generator(name, kit, rules, **values)
+
+
+BUILDERS = {"hv_array": in_rows(hv_array), "cross_pair": in_rows(cross_pair), "current_mirror": in_rows(current_mirror),
+            "well_tie": well_tie, "guard_ring_single": guard_ring_single, "guard_ring_double": guard_ring_double,
+            "iso_tub": iso_tub}
+
+
 def make(name, kit, rules, path=TABLE):
     values = parameters(name, kit, path)
-    family = values.pop("family")
-    if name == "hv_array":
-        return hv_array(name, kit, rules, device=values["device"], w=values["w"], l=values["l"],
-                        fingers=values["fingers"], count=values["count"], pattern=values["pattern"],
-                        dummies=values["dummies"])
-    if name == "cross_pair":
-        return cross_pair(name, kit, rules, device=values["device"], w=values["w"], l=values["l"],
-                          fingers=values["fingers"], dummies=values["dummies"])
-    if name == "current_mirror":
-        return current_mirror(name, kit, rules, device=values["device"], w=values["w"], l=values["l"],
-                              ratio=tuple(values["ratio"]), unit=values["unit"], dummies=values["dummies"])
-    builders = {"well_tie": well_tie, "guard_ring_single": guard_ring_single,
-                "guard_ring_double": guard_ring_double, "iso_tub": iso_tub}
-    if name not in builders:
-        raise PrimitiveError(f"no instance builder for {name} ({family})")
-    return builders[name](name, kit, rules, values)
+    values.pop("family")
+    if name not in BUILDERS:
+        raise PrimitiveError(f"no instance builder for {name}")
+    return BUILDERS[name](name, kit, rules, values)

@@ -1,6 +1,6 @@
 # tauquench
 
-tauquench builds high-voltage SPAD pixel cells for time-correlated photon counting from one set of Python sources, for SKY130 and (next) SG13G2. The central cell is `quench_frontend`, an active quench-and-recharge front end on the SPAD anode. An AC-coupled thick-oxide detector, held at the level of a replica biased from IBIAS, trips on the rising anode. A quench stack holds the SPAD below breakdown through a hold-off set by HOLD[1:0], with the anode keeper cut, and a recharge pulse pulls the anode back to VSS and ends once the detector is reconnected. A level shifter hands the photon edge to the core domain on OUT, and OUT falls only after the recharge switch is released.
+tauquench builds high-voltage SPAD pixel cells for time-correlated photon counting from one set of Python sources, for SKY130 and SG13G2. The central cell is `quench_frontend`, an active quench-and-recharge front end on the SPAD anode. An AC-coupled thick-oxide detector, held at the level of a replica biased from IBIAS, trips on the rising anode. A quench stack holds the SPAD below breakdown through a hold-off set by HOLD[1:0], with the anode keeper cut, and a recharge pulse pulls the anode back to VSS and ends once the detector is reconnected. A level shifter hands the photon edge to the core domain on OUT, and OUT falls only after the recharge switch is released.
 
 The design is described in `doc/detector_notes.md`, `doc/hold_notes.md` and the sizing script's printed hand calculation (`python -m tauquench.blocks.quench.sizing --kit sky130`). `doc/design_review.rst` lists the findings of the design review with what covers each.
 
@@ -34,7 +34,7 @@ Both commands create `.venv` and install the package with its test extras on fir
 | ngspice 45 | every simulation (sizing figures, benches, tests) |
 | Magic 8.3 | layout from the generated Tcl, with the kit's device generators; extraction inside signoff |
 | netgen | LVS inside signoff |
-| KLayout | DRC inside signoff; the `klayout` Python module |
+| KLayout | DRC inside signoff; the `klayout` Python module for the ring rule, the klayout.db back end and the test cases |
 | signoff | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | Python 3.11 | Jinja2, numpy, pytest and klayout, all installed from PyPI |
 
@@ -61,7 +61,9 @@ The layout pieces that later cells place are generators in `tauquench/primitives
 
 The instances' values per kit are in `tauquench/primitives/instances.toml`. `python -m tauquench.primitives --kit KIT --out build/KIT/primitives` writes each instance's `.spice` and `.gds` and prints the back end that ran. `signoff/sky130.toml` and `signoff/sg13g2.toml` list them as cells, so `signoff run` checks each one for DRC, LVS with device sizes and extraction. The front end and the primitives share one drawing of the rings and tap strips (`rings.draw`, `ties.strip`).
 
-Magic is the normal back end on both kits. `tauquench/layout/klayout_db.py` writes the same shapes through the kit's GDS layer map for a machine where Magic cannot load the SG13G2 technology (`--backend klayout`). It draws shapes only, so the instances that hold kit devices need Magic.
+Magic is the normal back end on both kits. `tauquench/layout/klayout_db.py` writes the same shapes through the kit's GDS layer map for a machine where Magic cannot load the SG13G2 technology (`--backend klayout`). The tables `[klayout.*]` of each kit map follow Magic's GDS output: contact cuts, grown implants and the thick-oxide marker, labels. `tests/test_klayout_db.py` draws rings, ties, tap strips and the tub with both back ends on both kits and XORs every layer of the two GDS files, and no difference is left on any layer. The back end draws no kit devices, which come from the Magic generators, so the seven signed-off instances, which all hold devices, need Magic, and `--backend klayout` refuses them with that reason.
+
+The array, mirror and pair keep every unit finger in one row with the same orientation, so matched devices see the same neighbours and the dummies at the ends take the row's edge. The pair is common centroid (A B B A), and its two cross connections each get one metal2 track of the same length with four drops and four vias. They lie on neighbouring tracks of one channel, so each drop of one connection is one track pitch longer than its twin in the other. A mirror image of two crossing wires in one channel cannot be drawn, so this is as close as the one-row pair comes; `tests/test_primitives.py` holds the equal tracks, drops and vias.
 
 ### Ring rule
 
