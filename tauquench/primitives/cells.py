@@ -7,7 +7,7 @@ from pathlib import Path
 import jinja2
 
 from tauquench import kits
-from tauquench.layout import build, devices, magic, netlist, placer
+from tauquench.layout import build, devices, klayout_db, magic, netlist, placer
 from tauquench.layout.shapes import Drawing, Instance, Label, Rect
 
 TEMPLATES = Path(__file__).parent / "templates"
@@ -145,7 +145,6 @@ def write(kit, primitive, out, backend="magic"):
     (out / f"{primitive.name}.mag").unlink(missing_ok=True)
     models = {kit.model(role) for role in kits.ROLES}
     if backend == "klayout":
-        from tauquench.layout import klayout_db
         if primitive.devices:
             raise PrimitiveError(f"{primitive.name}: the klayout.db back end draws no kit devices; "
                                  "they come from the kit's Magic generators")
