@@ -7,7 +7,6 @@ import pytest
 from tauquench import kits
 from tauquench.layout import build, devices, magic, netlist, placer, spacing
 from tauquench.layout.shapes import Drawing, Rect, loop
-from tauquench.primitives import rings
 
 CASES = Path(__file__).parent / "cases" / "layout"
 U = 200  # internal units per um
@@ -381,17 +380,6 @@ def test_supply_pins_land_on_a_strip_of_their_row(composed, table):
                 if part.kind in ("n", "p") and pin.terminal in "ds" and part.nets[pin.terminal] == supplies[row.kind]:
                     x = part.x + pin.centre
                     assert any(v.y0 < y < v.y1 and v.x0 - 100 < x < v.x1 + 100 for v in vias for y in own), part.name
-
-
-def test_rings_are_closed_on_every_layer(rules):
-    drawing = Drawing("ring")
-    rings.draw(drawing, (0, 0, 2000, 1400), rules, "n")
-    for layer in ("nwell", "mvnsubdiff", "locali", "metal1"):
-        assert loop(drawing.on(layer)), layer
-    contacts = drawing.on("mvnsubdiffcont")
-    assert len(contacts) == 4 and len(drawing.on("viali")) == 4
-    broken = [r for r in drawing.on("metal1") if not (r.x0 < 0 < r.x1 and r.y0 < 1400 < r.y1 and r.y1 - r.y0 < 100)]
-    assert not loop(broken)
 
 
 def test_composed_rings_are_closed(composed):
