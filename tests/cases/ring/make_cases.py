@@ -225,7 +225,7 @@ def main():
 
     (FOLDER / "README.md").write_text(
         "# Ring rule cases\n\n"
-        f"Written by `{COMMAND}` from the repository root. Do not edit the GDS files by hand.\n"
+        f"Written by `{COMMAND}` from the repository root. Change the script and run it again rather than editing the GDS files.\n"
         "Each GDS library is named after that command. Units are um.\n\n"
         "| File | Drawn | Expected |\n|---|---|---|\n" + "\n".join(rows) + "\n")
 

@@ -1,6 +1,6 @@
 # Ring rule cases
 
-Written by `python tests/cases/ring/make_cases.py` from the repository root. Do not edit the GDS files by hand.
+Written by `python tests/cases/ring/make_cases.py` from the repository root. Change the script and run it again rather than editing the GDS files.
 Each GDS library is named after that command. Units are um.
 
 | File | Drawn | Expected |
