@@ -103,24 +103,42 @@ The armed current counts the pixel's own current from every pin, IBIAS included,
 
 The cathode is biased throughout, and the supplies are ramped one after the other over 10 us and 1 ms in both orders. A photon arrives when the later supply is at 40 % of its final value, and it may not raise OUT above half the final VDDL. The stated ready time is 5 us: a photon 5 us after both supplies are inside their locked ranges, and another 20 ns later, must reach OUT within 1.5 ns. OUT can rise only once VDDH is above about 60 % of its final value (`doc/detector_notes.md`). `startup_ready` is the time after both supplies are in range until `hit` is low and `det_g` stays within 10 mV of its level at the first photon. It was 0 in every case of the run above, because the pixel had settled before the supplies entered their ranges, so this figure does not show how short a ramp the pixel can follow.
 
+## Primitives on both kits
+
+Figures from `signoff run signoff/sky130.toml -j 2` and `signoff run signoff/sg13g2.toml -j 2` at 6b626f6. Every instance passed DRC (the kit's KLayout decks, and Magic's full rules on SKY130), LVS with device sizes, and extraction, and the ring rule (`make rings`) passed every built cell of both kits. The ring fault was caught on both configurations.
+
+| Instance | SKY130 area | SG13G2 area | Thick gates checked by the ring rule |
+|---|---|---|---|
+| `hv_array` | 191.9 um2 | 278.0 um2 | 10 (8 active, 2 dummies) |
+| `cross_pair` | 124.0 um2 | 175.9 um2 | 6 |
+| `current_mirror` | 220.1 um2 | 343.2 um2 | 8 |
+| `well_tie` | 17.8 um2 | 19.3 um2 | none (core devices) |
+| `guard_ring_single` | 11.3 um2 | 10.7 um2 | none (core device) |
+| `guard_ring_double` | 52.5 um2 | 74.1 um2 | 1 |
+| `iso_tub` | 323.6 um2 | 236.0 um2 | 1 |
+
+The SKY130 tub is larger because its deep n-well must stay 4.5 um from the outer ring's n-well (nwell.7), against 2.2 um for the SG13G2 buried layer (NBL.d). SG13G2 has no SPAD front end yet, so its specification rows stand in `signoff/pending`.
+
 ## CI time
 
-Measured on this machine with `signoff run -j 2` at bd47480, so that the figures hold on a two-core CI machine. A bench's time is the sum of its runs, and the whole run took 14 min 4 s.
+Measured on this machine with `signoff run -j 2` at 6b626f6, so that the figures hold on a two-core CI machine. A bench's time is the sum of its runs, read from the file times of its run folders, and the SKY130 run took 12 min 32 s. The build, pytest and ring rule times are from a clean clone of 6b626f6.
 
 | Step | Time |
 |---|---|
 | venv and package install | measured in the CI log (`ci: environment ready in N s`) |
-| `make build` (sizing, schematic, benches, layout) | 17 s |
-| pytest | 50 s (in the `.ci/run` of 860fc25) |
-| signoff: drc, lvs, pex | 10 s |
-| signoff: photon bench, 20 runs of about 13.8 s | 276 s |
-| signoff: mismatch bench, 40 runs of about 3.4 s | 136 s |
-| signoff: start-up bench, 5 runs of about 23.8 s | 119 s |
-| signoff: dark bench, 10 runs of about 12.7 s | 127 s |
-| signoff: static bench, 10 runs of about 2.4 s | 24 s |
-| signoff: hold bench, 15 runs of about 6.5 s | 98 s |
-| signoff: re-arm bench, 10 runs of about 35.4 s | 354 s |
-| signoff: spec, whole | 586 s |
-| signoff: faults (a narrowed recharge switch and a cut well gap, each in a copy) | 257 s |
-| signoff, whole | 14 min 4 s |
+| `make build` (sizing, schematic, benches, front-end layout, primitives of both kits) | 30 s |
+| pytest | 51 s |
+| ring rule on every built cell of both kits | 1 s |
+| SKY130 signoff: drc, lvs, pex of the front end and seven primitives | 16 s |
+| SKY130 signoff: photon bench, 20 runs of about 14.1 s | 281 s |
+| SKY130 signoff: mismatch bench, 40 runs of about 2.2 s | 88 s |
+| SKY130 signoff: start-up bench, 5 runs of about 22.9 s | 114 s |
+| SKY130 signoff: dark bench, 10 runs of about 9.1 s | 91 s |
+| SKY130 signoff: static bench, 10 runs of about 2.3 s | 23 s |
+| SKY130 signoff: hold bench, 15 runs of about 6.9 s | 104 s |
+| SKY130 signoff: re-arm bench, 10 runs of about 39.4 s | 394 s |
+| SKY130 signoff: spec, whole | 556 s |
+| SKY130 signoff: faults (a narrowed recharge switch, a cut well gap and a deleted ring segment, each in a copy) | 194 s |
+| SKY130 signoff, whole | 12 min 32 s |
+| SG13G2 signoff, whole (drc, lvs, pex of seven primitives, the ring fault; no benches yet) | 25 s |
 | total | about 15 min |
