@@ -71,7 +71,7 @@ The array, mirror and pair keep every unit finger in one row with the same orien
 
 ## Results on SKY130
 
-Figures from `signoff run signoff/sky130.toml -j 2` on the extracted layout (Magic extraction inside signoff, wiring capacitance only) at commit bd47480, at the five locked corners and at VEX = 1.0, 2.0 and 3.3 V. The run is the one in the CI time table below. DRC, LVS and extraction of `quench_frontend` are clean, and both planted faults are caught.
+Figures from `signoff run signoff/sky130.toml -j 2` on the extracted layout (Magic extraction inside signoff, wiring capacitance only) at commit 6b626f6, at the five locked corners and at VEX = 1.0, 2.0 and 3.3 V. The run is the one in the CI time table below, and its figures equal those of the run at bd47480, since the front end has not changed since then. DRC, LVS and extraction of `quench_frontend` are clean, and the three planted faults of the configuration are caught.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
