@@ -4,27 +4,11 @@ from pathlib import Path
 
 import pytest
 
-from tauquench import kits
 from tauquench.layout import build, devices, magic, netlist, placer, spacing
-from tauquench.layout.shapes import Drawing, Rect, loop
+from tauquench.layout.shapes import Rect, loop
 
 CASES = Path(__file__).parent / "cases" / "layout"
 U = 200  # internal units per um
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return kits.load("sky130", pdk_root="unused", check_paths=False)
-
-
-@pytest.fixture(scope="module")
-def table(kit):
-    return kit.layout()
-
-
-@pytest.fixture(scope="module")
-def rules(table):
-    return build.internal(table)
 
 
 # FAKE CELLS

@@ -3,7 +3,6 @@ from pathlib import Path
 
 import pytest
 
-from tauquench import kits
 from tauquench.layout import build, devices, netlist, spacing
 from tauquench.layout.shapes import Drawing, Rect, loop
 from tauquench.primitives import rings, ties
@@ -21,18 +20,8 @@ XM3 OUT OUTP VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 
 @pytest.fixture(scope="module")
-def kit():
-    return kits.load("sg13g2", pdk_root="unused", check_paths=False)
-
-
-@pytest.fixture(scope="module")
-def table(kit):
-    return kit.layout()
-
-
-@pytest.fixture(scope="module")
-def rules(table):
-    return build.internal(table)
+def kit_name():
+    return "sg13g2"
 
 
 @pytest.fixture(scope="module")

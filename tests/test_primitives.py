@@ -11,16 +11,6 @@ from tauquench.primitives.mirrors import current_mirror
 from tauquench.primitives.pairs import cross_pair
 
 
-@pytest.fixture(scope="module")
-def kit():
-    return kits.load("sky130", pdk_root="unused", check_paths=False)
-
-
-@pytest.fixture(scope="module")
-def rules(kit):
-    return build.internal(kit.layout())
-
-
 def centroid(order, device):
     places = [index for index, which in enumerate(order) if which == device]
     return sum(places) / len(places)

@@ -1,7 +1,7 @@
 """What every primitive shares: its netlist, its device cells and the two back ends."""
 
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
