@@ -142,6 +142,15 @@ def test_deck_sweeps_every_role_on_one_thread():
     assert control.count("wrdata sweep") == 4
 
 
+@pytest.mark.parametrize("kit_name, size", [("sky130", "w=5.0 l=0.5"), ("sg13g2", "w=5.0u l=0.6u")])
+def test_deck_gives_sizes_in_the_kit_models_length_unit(kit_name, size):
+    kit = kits.load(kit_name, pdk_root="unused", check_paths=False)
+    corner = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27, "params": {"vddh": 3.0}}
+    text, _ = figures.deck(kit, corner)
+    devices = [line for line in text.splitlines() if line.startswith("X0 ")]
+    assert devices and devices[0].endswith(size)
+
+
 @pytest.fixture(scope="module")
 def measured(tmp_path_factory):
     with open(ROOT / "signoff" / "sky130.limits.toml", "rb") as handle:

@@ -39,6 +39,7 @@ def deck(kit, corner: dict) -> tuple[str, list]:
     lines += kit.model_lines(corner["process"])
     lines.append(f".temp {corner['temp']}")
     sweeps = []
+    unit = kit.table["models"]["length_unit"]
     for index, role in enumerate(ROLES):
         device = kit.device(role)
         length = float(device.get("l_min_rated", device["l_min"]))
@@ -46,11 +47,11 @@ def deck(kit, corner: dict) -> tuple[str, list]:
         p_type = role.endswith("pmos")
         gate, drain = f"g{index}", f"d{index}"
         if p_type:
-            lines.append(f"X{index} {drain} {gate} s{index} s{index} {device['model']} w={WIDTH} l={length}")
+            lines.append(f"X{index} {drain} {gate} s{index} s{index} {device['model']} w={WIDTH}{unit} l={length}{unit}")
             lines.append(f"Vs{index} s{index} 0 {supply}")
             lines.append(f"Vd{index} {drain} 0 0")
         else:
-            lines.append(f"X{index} {drain} {gate} 0 0 {device['model']} w={WIDTH} l={length}")
+            lines.append(f"X{index} {drain} {gate} 0 0 {device['model']} w={WIDTH}{unit} l={length}{unit}")
             lines.append(f"Vd{index} {drain} 0 {supply}")
         lines.append(f"Vg{index} {gate} 0 0")
         sweeps.append((index, role, supply, p_type, length))
