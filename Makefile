@@ -2,7 +2,6 @@ VENV = .venv
 PYTHON ?= $(VENV)/bin/python
 KIT ?= sky130
 KITS := sky130 sg13g2
-FRONT_END_KITS := sky130
 JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 
@@ -32,8 +31,7 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
-sky130: build/sky130/layout/quench_frontend.gds build/sky130/benches/photon.sp build/sky130/primitives/built
-sg13g2: build/sg13g2/primitives/built
+$(KITS): %: build/%/layout/quench_frontend.gds build/%/benches/photon.sp build/%/primitives/built
 
 # SIZING AND SCHEMATIC
 build/%/sizes.json: tauquench/blocks/quench/sizing.py tauquench/kits/%.toml tauquench/spad/standin.toml | $(SETUP)

@@ -130,8 +130,9 @@ def context(kit_name: str, sizes: dict) -> dict:
         "rearm_max_step": "10n",
         "t_stop_rearm_late": f"{T_PHOTON_NS + (LATE_DEAD_TIMES + 1) * (longest_stop - T_PHOTON_NS):.10g}n",
         "thick_pmos": kit.model("thick_pmos"),
-        "mirror_w": MIRROR[0],
-        "mirror_l": MIRROR[1],
+        "mirror_w": f"{MIRROR[0]:g}{kit.table['models']['length_unit']}",
+        "mirror_l": f"{MIRROR[1]:g}{kit.table['models']['length_unit']}",
+        "fingers": kit.table["models"]["fingers"],
     }
 
 

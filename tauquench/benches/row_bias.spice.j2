@@ -4,5 +4,5 @@
 Vrowref ROWREF_SUPPLY 0 {{ row_supply }}
 Vrowout ROWOUT_SUPPLY 0 {{ row_supply }}
 Iref rowgate 0 {{ ibias }}
-Xrowmaster rowgate rowgate ROWREF_SUPPLY ROWREF_SUPPLY {{ thick_pmos }} w={{ mirror_w }} l={{ mirror_l }} nf=1
-Xrowout IBIAS rowgate ROWOUT_SUPPLY ROWOUT_SUPPLY {{ thick_pmos }} w={{ mirror_w }} l={{ mirror_l }} nf=1
+Xrowmaster rowgate rowgate ROWREF_SUPPLY ROWREF_SUPPLY {{ thick_pmos }} w={{ mirror_w }} l={{ mirror_l }} {{ fingers }}=1
+Xrowout IBIAS rowgate ROWOUT_SUPPLY ROWOUT_SUPPLY {{ thick_pmos }} w={{ mirror_w }} l={{ mirror_l }} {{ fingers }}=1

@@ -26,6 +26,10 @@ class LayoutError(Exception):
     pass
 
 
+def units_of(table, key):
+    return devices.units(table, table[key])
+
+
 def internal(table):
     """The generator's rules in Magic internal units."""
     def du(key):
@@ -419,6 +423,12 @@ def compose(circuit, parts, table, rows=None, spacer=None, bottom=(), core_below
         rect = Rect("metal2", x0, yc - rules["track"] // 2, x0 + rules["track"], yc + rules["track"] // 2)
         drawing.labels.append(Label(net, rect))
 
+    hint = table.get("thick_mask_hint")
+    if hint:
+        # One marker over the whole ring, because the marker that Magic grows device by device leaves 5 to 10 nm
+        # steps between neighbours of different heights, each a width error of its own.
+        reach = well_half + units_of(table, "thick_mask_reach")
+        drawing.hints[hint] = [(outer[0] - reach, outer[1] - reach, outer[2] + reach, outer[3] + reach)]
     grid = table["grid"]
     size = ((outer[2] - outer[0] + 2 * well_half) * grid, (edge - lower_edge) * grid)
     plan = Plan(drawing, lines + ([top_row] if top_row else []), every, wanted, inner, outer, size, jogs, strips, wells)

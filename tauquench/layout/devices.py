@@ -111,9 +111,14 @@ def plan(circuit, kit, tubs=(), bare=False):
         kind = kind_of(role, device.body, rules)
         guard = 0 if kind in ("n", "p") or bare else 1
         pieces = [fingers] * copies
+        most = None
         if device.drain == device.source and kind in ("n", "p"):
             # A MOS capacitor's fingers are in parallel however they are drawn, so it is placed in short pieces.
             most = rules["capacitor_fingers"]
+        elif device.drain == device.source and kind == "island" and "island_capacitor_fingers" in rules:
+            # An island keeps the generator's ring, which must stay short where its ties are contacted on few sides.
+            most = rules["island_capacitor_fingers"]
+        if most:
             pieces = [size for _ in range(copies) for size in [most] * (fingers // most) + [fingers % most] if size]
         for number, size in enumerate(pieces):
             key = f"{role}_w{finger:g}_l{length:g}_nf{size}_g{guard}"

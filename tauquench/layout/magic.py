@@ -143,6 +143,10 @@ def draw(folder, drawing, gds=True, drc_style=None):
         # GDS is written from a flattened copy, because Magic derives HVI and the implants cell by cell and the
         # pieces it widens in a ringless device leave notches between neighbours.
         lines += ["", f"flatten {name}_flat", f"load {name}_flat", f"cellname delete {name}",
-                  f"cellname rename {name}_flat {name}", "select top cell", "gds compress 0", f"gds write {name}.gds"]
+                  f"cellname rename {name}_flat {name}", "select top cell"]
+        for layer, boxes in drawing.hints.items():
+            values = " ".join(f"{x0} {y0} {x1} {y1}" for x0, y0, x1, y1 in boxes)
+            lines.append(f"property MASKHINTS_{layer} {{{values}}}")
+        lines += ["gds compress 0", f"gds write {name}.gds"]
     lines += ["puts TQ_DONE", "quit -noprompt", ""]
     return "\n".join(lines)

@@ -52,6 +52,7 @@ class Drawing:
     rects: list = field(default_factory=list)
     labels: list = field(default_factory=list)
     instances: list = field(default_factory=list)
+    hints: dict = field(default_factory=dict)  # Magic mask-hint layer: [(x0, y0, x1, y1)], ORed into its GDS layer
 
     def add(self, layer, x0, y0, x1, y1):
         rect = Rect(layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))

@@ -46,7 +46,9 @@ def render(kit_name: str, sizes: dict) -> str:
     )
     devices = {name: SimpleNamespace(**values) for name, values in sizes.items()}
     models = {role: kit.model(role) for role in ROLES}
-    return environment.get_template(TEMPLATE).render(kit=kit_name, sizes=devices, models=models)
+    return environment.get_template(TEMPLATE).render(kit=kit_name, sizes=devices, models=models,
+                                                     unit=kit.table["models"]["length_unit"],
+                                                     fingers=kit.table["models"]["fingers"])
 
 
 def main(argv=None):

@@ -23,10 +23,10 @@ DETECTOR_WIRING = 25e-15  # F on the detector gate, from the first extracted lay
 # DETECTOR AND REFERENCE
 I_BIAS = 0.25e-6  # A into IBIAS, from the row's mirror
 ROW_PIXELS = 4  # pixels that share the row's reference
-DETECTOR = (16.0, 0.5)  # um
+DETECTOR = (16.0, None)  # um; no length means the rated minimum
 REPLICA_RATIO = 1.0  # replica W over detector W at the same length
 STACK = (4.0, 2.0)
-SINK = (1.6, 0.5)  # sets the follower's current as a share of IBIAS
+SINK = (1.6, None)  # sets the follower's current as a share of IBIAS
 COUPLING = (16.0, 4.0)
 
 # SPECIFICATION TARGETS USED BY THE SIZING
@@ -65,7 +65,10 @@ LOGIC = {
     "Mlspa": (0.42, CORE_PMOS_L), "Mlspb": (0.42, 0.5), "Moutn": (1, None),
     "Mokf": (0.42, 1), "Moksf": (0.42, 4), "Mokp": (0.42, 1), "Moksp": (0.42, 4), "Mok": (6, None),
 }
-MAX_FINGER_WIDTH = 8.0  # um; narrower fingers at L = 0.5 um hit a bin of the thick NMOS model that ngspice rejects (Pclm < 0) for 16 to 20 um in 3 or more fingers
+# Widest finger, um. On SKY130 narrower fingers at L = 0.5 um hit a bin of the thick NMOS model that ngspice rejects
+# (Pclm < 0) for 16 to 20 um in 3 or more fingers. On SG13G2 a device in its own ring has ties contacted on two
+# sides only, and LU.d allows 6 um of tie beyond a contact, so its fingers stay short.
+MAX_FINGER_WIDTH = {"sky130": 8.0, "sg13g2": 4.0}
 
 
 def thermal_voltage(celsius: float) -> float:
@@ -88,7 +91,7 @@ class Design:
 
     def put(self, name, w, l):
         w = round(w, 2)
-        nf = max(1, math.ceil(w / MAX_FINGER_WIDTH - 1e-9))
+        nf = max(1, math.ceil(w / MAX_FINGER_WIDTH[self.kit] - 1e-9))
         self.devices[name] = {"w": w, "l": l, "nf": nf}
 
 
@@ -169,14 +172,15 @@ def size(kit_name: str, root: Path | None = None) -> Design:
 
     # DETECTOR
     say("DETECTOR (AC coupled, restored to a replica biased from IBIAS)")
-    w_det, l_det = DETECTOR
+    w_det, l_det = DETECTOR[0], DETECTOR[1] or l_n
+    sink = (SINK[0], SINK[1] or l_n)
     w_cc, l_cc = COUPLING
     design.put("Mdet", w_det, l_det)
     design.put("Mref", w_det * REPLICA_RATIO, l_det)
     design.put("Mstack", *STACK)
-    share = (SINK[0] / SINK[1]) / (w_det * REPLICA_RATIO / l_det)
+    share = (sink[0] / sink[1]) / (w_det * REPLICA_RATIO / l_det)
     follow_l = STACK[1]
-    design.put("Msink", *SINK)
+    design.put("Msink", *sink)
     design.put("Mfollow", max(round(share * STACK[0] / STACK[1] * follow_l, 2), kit.device("thick_nmos")["w_min"]), follow_l)
     design.put("Mcouple", w_cc, l_cc)
     c_couple = dev.gate_cap("thick", w_cc, l_cc)
