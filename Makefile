@@ -12,11 +12,12 @@ NETLIST = build/$(1)/spice/quench_frontend.spice
 LAYOUT = build/$(1)/layout/quench_frontend.gds
 BENCHES = build/$(1)/benches/photon.sp
 KIT_LIST ?= $(KITS)
+PIN_NETLISTS ?= $(foreach kit,$(KITS),$(call NETLIST,$(kit)))
 
 # The default interpreter is the project's own environment, made on first use.
 SETUP = $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 
-.PHONY: all env build signoff test pytest pending rings clean $(KITS)
+.PHONY: all env build signoff test pytest pending rings pins clean $(KITS)
 .SECONDARY:
 
 all: build signoff
@@ -66,6 +67,11 @@ rings: $(KIT_LIST)
 		$(PYTHON) -m tauquench.rules.ring --kit $$kit $$(ls build/$$kit/layout/*.gds 2>/dev/null) build/$$kit/primitives/*.gds || status=1; \
 	done; exit $$status
 
+# PIN LISTS
+# The front end's .subckt pins on every kit, name and order. A netlist that cannot be built fails the target.
+pins: $(PIN_NETLISTS)
+	$(PYTHON) -m tauquench.rules.pins --cell quench_frontend $(PIN_NETLISTS)
+
 # SIGN-OFF
 signoff: $(KIT)
 	signoff run signoff/$(KIT).toml -j $(JOBS)
@@ -80,6 +86,7 @@ pytest: $(SETUP)
 test: build
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory rings
+	$(MAKE) --no-print-directory pins
 	status=0; for kit in $(KITS); do signoff run signoff/$$kit.toml -j $(JOBS) || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

@@ -1,0 +1,4 @@
+* the .ends line lost
+.subckt quench_frontend ANODE OUT HOLD0 HOLD1 IBIAS VDDH VDDL VSS
+XMdet det_d ANODE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 nf=10
+XMoutn OUT ls_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
