@@ -43,8 +43,8 @@ build/%/spice/quench_frontend.spice: build/%/sizes.json tauquench/blocks/quench/
 	$(PYTHON) -m tauquench.blocks.quench.schematic --kit $* --sizes $< --out $@
 
 # BENCHES AND STAND-IN
-build/%/benches/photon.sp: build/%/sizes.json $(wildcard tauquench/benches/*.j2) tauquench/benches/render.py tauquench/spad/standin.spice.j2
-	$(PYTHON) -m tauquench.benches.render --kit $* --sizes $< --out build/$*/benches
+build/%/benches/photon.sp: build/%/sizes.json build/%/spice/quench_frontend.spice $(wildcard tauquench/benches/*.j2) tauquench/benches/render.py tauquench/benches/stress.py tauquench/spad/standin.spice.j2
+	$(PYTHON) -m tauquench.benches.render --kit $* --sizes $< --netlist build/$*/spice/quench_frontend.spice --out build/$*/benches
 
 # LAYOUT
 build/%/layout/quench_frontend.gds: build/%/spice/quench_frontend.spice $(wildcard tauquench/layout/*.py) tauquench/blocks/quench/floorplan.toml

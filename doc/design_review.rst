@@ -34,7 +34,7 @@ Findings R1 to R14
      - The first lock set SG13G2 VDDH above the thick devices' maximum voltage at the ff corners.
      - medium
      - SG13G2 VDDH is 2.7 to 3.3 V in the locked corners, and the kit map holds each kit's maxima.
-     - Not covered yet. The stress bench is not built (``unbuilt:bench:stress``) and comes with the SG13G2 issue.
+     - Own rows ``stress_thick_*`` and ``stress_core_*`` on the photon, hold, re-arm and start-up benches of SKY130 (``doc/stress_notes.md``). The SKY130 core rows are missed (the shifter's inner nodes go beyond the core supply), the start-up thick row is missed by the bench's integration in its 1 ms ramps, and the SG13G2 configuration does not list the stress script yet.
    * - R5
      - The recharge criterion could be read as a level near VSS or a level near VEX, and the second reading lets a slow recharge pass.
      - medium
@@ -104,7 +104,7 @@ Second review of the plan
    * - 2. Thick devices too short for the SG13G2 gate rating
      - The plan gives the 3.3 V gate-source rating only for L of at least 0.6 um (NMOS) and 0.5 um (PMOS), and nothing stopped a shorter device.
      - Both kit maps hold ``l_min_rated`` for the thick devices. The sizing script uses it as the length of every minimum-length thick device and fails on any thick device shorter than it.
-     - ``tests/test_sizing.py``. The stress check, which must fail the same devices, comes with the stress bench and is listed in ``signoff/pending``.
+     - ``tests/test_sizing.py``, and the row ``stress_thick_length``, which counts the extracted thick devices shorter than ``l_min_rated``.
    * - 3. No row holds the delay under mismatch
      - The only Monte Carlo row read ``shifter.switched``, which is 1 however late OUT rises.
      - A mismatch bench fires one photon and prints ``t_out_ns`` and ``detected`` for each sample.
@@ -137,5 +137,5 @@ Review of the work items
      - Every instance with a thick device (array, pair, mirror, double ring, tub) is drawn inside a double ring from the ring generator, which the front end uses too. The rule starts from the thick gates and accepts a tub's inner ring inside the double ring.
      - ``make rings`` on every built cell of both kits in CI, ``tests/test_ring_rule.py``, and the fault ``ring_segment_deleted`` of both configurations, caught by the rule.
    * - No issue built the stress check, and the SG13G2 rating equals VDDH at ff.
-     - Not done yet. The stress bench comes with the SG13G2 front end.
-     - ``unbuilt:bench:stress`` in ``signoff/pending``.
+     - The stress check judges every time point of the photon, hold, re-arm and start-up runs against the continuous maximum, because the SG13G2 documents state no allowance for transients (``doc/stress_notes.md``).
+     - Rows ``stress_*`` in ``signoff/sky130.toml`` and ``tests/test_stress.py``. The SG13G2 rows come with its configuration.

@@ -1,5 +1,5 @@
 * hold bench, {{ kit }} quench_frontend: one photon at the longest hold, then a photon late in that hold
-{% import "timing.spice.j2" as timing %}
+{% import "timing.spice.j2" as timing %}{% import "stress.spice.j2" as stress %}
 .param tphoton={{ t_photon }}
 .param tlate=1
 
@@ -24,7 +24,8 @@ Vtrig TRIG 0 pwl(0 0 {tphoton} 0 {tphoton+10p} 1 {tphoton+60p} 1 {tphoton+70p} 0
 {{ timing.grid("grid2", "tlate", photon_window) }}
 
 * DEVICE UNDER TEST
-Xdut ANODE OUT HOLD0 HOLD1 IBIAS VDDH VDDL 0 quench_frontend
+{% set dut = "ANODE OUT HOLD0 HOLD1 IBIAS VDDH VDDL 0" %}{% set pairs = stress_pairs(dut) -%}
+Xdut {{ dut }} quench_frontend
 Xspad CATHODE ANODE TRIG spad_standin
 Cload OUT 0 {{ out_load }}
 
@@ -33,9 +34,11 @@ Vprobe_vddh probe_vddh 0 {vddh}
 
 .control
 set num_threads=1
+{{ stress.lists(pairs) }}
 
 * FIRST PHOTON ALONE
 tran {{ step }} {{ t_stop_longest }} 0 {{ max_step }}
+{{ stress.sweep(pairs, "first") }}
 let hv_mid = 0.5*v(probe_vddh)[0]
 let hv_low = 0.1*v(probe_vddh)[0]
 let t_release = 0
@@ -67,6 +70,7 @@ if t_release gt 0 and t_hold gt t_release and t_rch_on gt t_hold
   alterparam tlate = $late_at
   reset
   tran {{ step }} {{ t_stop_longest }} 0 {{ max_step }}
+{{ stress.sweep(pairs, "late") }}
   let hv_mid = 0.5*v(probe_vddh)[0]
   let t_hold = 0
   meas tran t_hold when v(xdut.hold_end)=hv_mid rise=1 from={{ t_photon }}

@@ -1,5 +1,5 @@
 * photon bench, {{ kit }} quench_frontend: one photon at each hold setting, and at the shortest a second photon 1 ns after OUT falls
-{% import "timing.spice.j2" as timing %}
+{% import "timing.spice.j2" as timing %}{% import "stress.spice.j2" as stress %}
 .param hold0=0 hold1=0 t2=1
 .param tphoton={{ t_photon }}
 
@@ -19,7 +19,8 @@ Vtrig TRIG 0 pwl(0 0 {tphoton} 0 {tphoton+10p} 1 {tphoton+60p} 1 {tphoton+70p} 0
 {{ timing.grid("grid2", "t2", photon_window) }}
 
 * DEVICE UNDER TEST
-Xdut ANODE OUT HOLD0 HOLD1 IBIAS VDDH VDDL 0 quench_frontend
+{% set dut = "ANODE OUT HOLD0 HOLD1 IBIAS VDDH VDDL 0" %}{% set pairs = stress_pairs(dut) -%}
+Xdut {{ dut }} quench_frontend
 Xspad CATHODE ANODE TRIG spad_standin
 Cload OUT 0 {{ out_load }}
 
@@ -30,6 +31,7 @@ Vprobe_vex probe_vex 0 {vex}
 
 .control
 set num_threads=1
+{{ stress.lists(pairs) }}
 {% for setting in settings %}
 * HOLD SETTING {{ setting.code }}
 alterparam hold0 = {{ setting.hold0 }}
@@ -37,6 +39,7 @@ alterparam hold1 = {{ setting.hold1 }}
 alterparam t2 = 1
 reset
 tran {{ step }} {{ setting.t_stop }} 0 {{ max_step }}
+{{ stress.sweep(pairs, "hold" ~ setting.code) }}
 let vdd_level = v(probe_vdd)[0]
 let vddh_level = v(probe_vddh)[0]
 let vex_level = v(probe_vex)[0]
@@ -98,6 +101,7 @@ set second_at = "$&t_second"
 alterparam t2 = $second_at
 reset
 tran {{ step }} {{ setting.t_stop_second }} 0 {{ max_step }}
+{{ stress.sweep(pairs, "second") }}
 let vdd_level = v(probe_vdd)[0]
 let out_mid = 0.5*vdd_level
 let t_second = $second_at

@@ -1,5 +1,5 @@
 * rearm bench, {{ kit }} quench_frontend: a photon at points of the recharge pulse, between its end and OUT falling, and just after OUT falls, then one later photon
-{% import "timing.spice.j2" as timing %}
+{% import "timing.spice.j2" as timing %}{% import "stress.spice.j2" as stress %}
 .param tphoton={{ t_photon }}
 .param tprobe=1 tlate=1
 
@@ -25,7 +25,8 @@ Vtrig TRIG 0 pwl(0 0 {tphoton} 0 {tphoton+10p} 1 {tphoton+60p} 1 {tphoton+70p} 0
 {{ timing.grid("grid3", "tlate", photon_window) }}
 
 * DEVICE UNDER TEST
-Xdut ANODE OUT HOLD0 HOLD1 IBIAS VDDH VDDL 0 quench_frontend
+{% set dut = "ANODE OUT HOLD0 HOLD1 IBIAS VDDH VDDL 0" %}{% set pairs = stress_pairs(dut) -%}
+Xdut {{ dut }} quench_frontend
 Xspad CATHODE ANODE TRIG spad_standin
 Cload OUT 0 {{ out_load }}
 
@@ -35,10 +36,12 @@ Vprobe_vddh probe_vddh 0 {vddh}
 
 .control
 set num_threads=1
+{{ stress.lists(pairs) }}
 
 * FIRST PHOTON ALONE, FOR THE TIMES OF THE RECHARGE PULSE AND OF OUT FALLING
 * Vectors stay with their run, so the probe times pass on as strings, which keep six digits.
 tran {{ step }} {{ t_stop_longest }} 0 {{ rearm_max_step }}
+{{ stress.sweep(pairs, "first") }}
 let out_mid = 0.5*v(probe_vdd)[0]
 let hv_mid = 0.5*v(probe_vddh)[0]
 let t_rch_on = 0
@@ -68,6 +71,7 @@ if (t_rch_on gt 0) & (t_rch_off gt t_rch_on) & (t_fall gt t_rch_off)
   alterparam tlate = $late{{ loop.index }}_at
   reset
   tran {{ step }} {{ t_stop_rearm_late }} 0 {{ rearm_max_step }}
+{{ stress.sweep(pairs, "probe" ~ loop.index) }}
   let out_mid = 0.5*v(probe_vdd)[0]
   let t_look = $probe{{ loop.index }}_at + {{ edge_window }}
   let t_late_look = $late{{ loop.index }}_at + {{ edge_window }}

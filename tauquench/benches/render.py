@@ -8,9 +8,11 @@ from pathlib import Path
 import jinja2
 
 from tauquench import kits, spad
+from tauquench.benches import stress
 
 HERE = Path(__file__).parent
 BENCHES = ("photon", "static", "mismatch", "dark", "startup", "hold", "rearm")
+CELL = "quench_frontend"
 HOLD_CODES = (("00", 0, 0, "t_dead_ns"), ("01", 1, 0, "t_dead_h1_ns"), ("10", 0, 1, "t_dead_h2_ns"),
               ("11", 1, 1, "t_dead_h3_ns"))
 T_PHOTON_NS = 2000.0  # after the detector's restore has settled from power-up
@@ -58,7 +60,7 @@ def positive(sizes: dict, key: str, what: str) -> float:
     return check_positive(value, what)
 
 
-def context(kit_name: str, sizes: dict) -> dict:
+def context(kit_name: str, sizes: dict, cell: stress.Cell | None = None) -> dict:
     kit = kits.load(kit_name, check_paths=False)
     parameters = spad.parameters()
     try:
@@ -133,28 +135,38 @@ def context(kit_name: str, sizes: dict) -> dict:
         "mirror_w": f"{MIRROR[0]:g}{kit.table['models']['length_unit']}",
         "mirror_l": f"{MIRROR[1]:g}{kit.table['models']['length_unit']}",
         "fingers": kit.table["models"]["fingers"],
+        "stress_pairs": lambda nodes: stress.deck_pairs(cell, nodes.split()) if cell else None,
     }
 
 
-def render(kit_name: str, sizes: dict, bench: str) -> str:
+def render(kit_name: str, sizes: dict, bench: str, netlist: str | None = None) -> str:
+    """One deck. With the cell's netlist, the photon, hold, rearm and startup decks also sweep its stress pairs."""
     if bench not in BENCHES:
         raise BenchError(f"unknown bench '{bench}'")
+    cell = None
+    if netlist is not None:
+        try:
+            cell = stress.read_cell(netlist, CELL, kits.load(kit_name, check_paths=False))
+        except (stress.StressError, kits.KitError) as error:
+            raise BenchError(f"stress pairs: {error}") from None
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(HERE), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
-    return environment.get_template(f"{bench}.spice.j2").render(**context(kit_name, sizes))
+    return environment.get_template(f"{bench}.spice.j2").render(**context(kit_name, sizes, cell))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--kit", required=True)
     parser.add_argument("--sizes", required=True)
+    parser.add_argument("--netlist", required=True, help="schematic netlist of the cell, for the stress pairs")
     parser.add_argument("--out", required=True, help="folder for the decks")
     args = parser.parse_args(argv)
     sizes = json.loads(Path(args.sizes).read_text())
+    netlist = Path(args.netlist).read_text()
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for bench in BENCHES:
-        (out / f"{bench}.sp").write_text(render(args.kit, sizes, bench))
+        (out / f"{bench}.sp").write_text(render(args.kit, sizes, bench, netlist))
     spad.render(out.parent / "spice" / "spad_standin.spice")
 
 

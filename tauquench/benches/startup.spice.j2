@@ -1,5 +1,5 @@
 * startup bench, {{ kit }} quench_frontend: supplies ramped in both orders, a photon during the ramp, then photons after the stated ready time
-{% import "timing.spice.j2" as timing %}
+{% import "timing.spice.j2" as timing %}{% import "stress.spice.j2" as stress %}
 .param tramp={{ ramps[0][0] }} order=0
 * The first supply ramps over [0, tramp] and the second over [tramp, 2 tramp]. Order 0 ramps VDDH first.
 .param th0={order*tramp+1e-9} tl0={(1-order)*tramp+1e-9}
@@ -22,7 +22,8 @@ Vtrig TRIG 0 pwl(0 0 {tlate} 0 {tlate+10p} 1 {tlate+60p} 1 {tlate+70p} 0 {tfirst
 {{ timing.grid("grid3", "tnext", photon_window) }}
 
 * DEVICE UNDER TEST
-Xdut ANODE OUT 0 0 IBIAS VDDH VDDL 0 quench_frontend
+{% set dut = "ANODE OUT 0 0 IBIAS VDDH VDDL 0" %}{% set pairs = stress_pairs(dut) -%}
+Xdut {{ dut }} quench_frontend
 Xspad CATHODE ANODE TRIG spad_standin
 Cload OUT 0 {{ out_load }}
 
@@ -35,12 +36,14 @@ Vprobe_tnext probe_tnext 0 {tnext}
 
 .control
 set num_threads=1
+{{ stress.lists(pairs) }}
 {% for ramp, order, max_step, stop in ramps %}
 * RAMPS OF {{ ramp }}, {{ "VDDL" if order else "VDDH" }} FIRST
 alterparam tramp = {{ ramp }}
 alterparam order = {{ order }}
 reset
 tran {{ step }} {{ stop }} 0 {{ max_step }}
+{{ stress.sweep(pairs, "ramp" ~ ramp ~ ("_vddl" if order else "_vddh") ~ "_first") }}
 let vdd_level = v(probe_vdd)[0]
 let vddh_level = v(probe_vddh)[0]
 let t_in = v(probe_tin)[0]
