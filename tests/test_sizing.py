@@ -34,7 +34,7 @@ def test_every_template_device_has_a_size(design):
     for name, values in design.devices.items():
         assert values["w"] > 0 and values["l"] > 0, name
         assert isinstance(values["nf"], int) and values["nf"] >= 1, name
-        assert values["w"] / values["nf"] <= sizing.MAX_FINGER_WIDTH + 1e-9, name
+        assert values["w"] / values["nf"] <= sizing.MAX_FINGER_WIDTH[design.kit] + 1e-9, name
 
 
 def test_roles_come_from_the_template():
