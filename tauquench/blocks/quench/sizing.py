@@ -61,7 +61,7 @@ LOGIC = {
     "Mrbn1": (3, None), "Mrbn2": (3, None), "Mrbn3": (3, None),
     "Mpwp": (1, None), "Mpwn": (0.42, 4), "Mpwcap": (4, 2),
     "Mpw2p": (1, None), "Mpw2n": (0.5, None), "Mpw3p": (2, None), "Mpw3n": (1, None),
-    "Mrdp": (1, None), "Mrdn": (0.42, None), "Mrdcap": (4, 2), "Mrelp": (1, None), "Mreln": (1, None),
+    "Mrdp": (1, None), "Mrdn": (0.42, None), "Mrdcap": (8, 2), "Mrelp": (1, None), "Mreln": (1, None),
     "Mlsu": (1, None), "Mlsu2": (1, None), "Mlspa": (0.42, CORE_PMOS_L), "Mlspb": (0.42, 0.5), "Moutn": (1, None),
     "Mokf": (0.42, 1), "Moksf": (0.42, 4), "Mokp": (0.42, 1), "Moksp": (0.42, 4), "Mok": (6, None),
 }

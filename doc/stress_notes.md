@@ -6,7 +6,7 @@ signoff does not judge the voltage across a device, so the project does. For eve
 
 - When the decks are rendered, `tauquench/benches/stress.py` reads the schematic netlist and lists every pair of different nets across which some device has Vgs, Vgd or Vds (149 pairs on SKY130). A port is read at the bench node it is tied to, so HOLD0 and HOLD1 are ground in the start-up bench, and an inner net is read as `xdut.NET`, which is how signoff names the extracted nets.
 - After each `tran` the deck takes the highest and the lowest difference of every pair over all time points and the time of the largest magnitude, and appends one line per pair to `stress_pairs.txt` in its run folder. That is about 35 kB for the photon bench and 80 kB for the eleven runs of the re-arm bench. The loop does not touch any vector the bench measures, and the printed figures of all four benches at ff_cold are exactly those of the decks without it.
-- The bench's `post` script (`python3 -m tauquench.benches.stress`) reads that file with the cell netlist that signoff puts in the run folder. The extracted devices keep their own numbers and their own drain and source, and each is looked up by its three terminal pairs. ngspice keeps variable values in lower case, so nets are compared in lower case.
+- The bench's `post` script (`.venv/bin/python -m tauquench.benches.stress`) reads that file with the cell netlist that signoff puts in the run folder. The extracted devices keep their own numbers and their own drain and source, and each is looked up by its three terminal pairs. ngspice keeps variable values in lower case, so nets are compared in lower case.
 - For the worst device of each class the script prints the extracted device, the schematic device with the same model, gate and channel nets, the terminal pair, the run and the time, for example `X10 (XMlspb) ... |Vds| 2.1171 V between drain VDDL and source ls_b, run hold11 at 2000.450 ns`. `stress_report.txt` in the run folder lists every device, nearest its rating first.
 - A run that cannot be read fails. A missing pairs file, a line or number that cannot be read, a run with fewer pairs than the deck announced, a device pair that the deck did not sweep, a netlist without the cell or without kit devices, a model that is not in the kit map and a length that cannot be read all make the script print no figure and exit with 1, and signoff then voids that run.
 
