@@ -34,7 +34,7 @@ Findings R1 to R14
      - The first lock set SG13G2 VDDH above the thick devices' maximum voltage at the ff corners.
      - medium
      - SG13G2 VDDH is 2.7 to 3.3 V in the locked corners, and the kit map holds each kit's maxima.
-     - Own rows ``stress_thick_*`` and ``stress_core_*`` on the photon, hold, re-arm and start-up benches of SKY130 (``doc/stress_notes.md``). The SKY130 core rows are missed (the shifter's inner nodes go beyond the core supply), the start-up thick row is missed by the bench's integration in its 1 ms ramps, and the SG13G2 configuration does not list the stress script yet.
+     - Own rows ``stress_thick_*`` and ``stress_core_*`` on the photon, hold, re-arm and start-up benches of both kits (``doc/stress_notes.md``). At their first landing the core rows are missed on both kits (the shifter's inner nodes go beyond the core supply), the SKY130 start-up thick row is missed by the bench's integration in its 1 ms ramps, and on SG13G2 the thick rows are missed by switching edges on a 3.3 V VDDH; each stands in ``signoff/pending`` with its figure.
    * - R5
      - The recharge criterion could be read as a level near VSS or a level near VEX, and the second reading lets a slow recharge pass.
      - medium
@@ -83,8 +83,9 @@ Findings R1 to R14
    * - R14
      - On SG13G2 the thick cascode and enable with their gates on VDDL conduct too little at the slow cold corner.
      - medium
-     - None yet, because SG13G2 is not built (``unbuilt:block:quench_frontend_sg13g2``). The SG13G2 issue sizes the shared topology at its slow corner. On SKY130 the cascode gate is still on VDDL.
-     - Not covered yet. The SG13G2 photon, re-arm and start-up benches come with the SG13G2 issue.
+     - The detector cascode's gate is on VDDH on both kits. A follower pair (``Mlsu``, ``Mlsu2``) resets the shifter once the pixel is re-armed, because with the cascode on VDDH a photon during a late VDDL ramp is detected, and the release delay's capacitor is 8/2. The SG13G2 cell is sized by the same script at its rated lengths, with 4 um fingers and the coupling capacitor in one-finger pieces for LU.d.
+     - SG13G2 rows ``delay`` (1.759 ns at ss_hot before the change, met after it), ``dead_time``, ``recharge``, ``static_current`` and the own rows of the photon, static, mismatch, dark, hold and re-arm benches, met at every corner after extraction. The SG13G2 start-up rows stand in ``signoff/pending`` (the bench does not converge at every corner, and OUT rises in the ramps with VDDL first). SKY130 was signed off again with every row met today still met.
+
 
 Second review of the plan
 -------------------------
@@ -138,4 +139,4 @@ Review of the work items
      - ``make rings`` on every built cell of both kits in CI, ``tests/test_ring_rule.py``, and the fault ``ring_segment_deleted`` of both configurations, caught by the rule.
    * - No issue built the stress check, and the SG13G2 rating equals VDDH at ff.
      - The stress check judges every time point of the photon, hold, re-arm and start-up runs against the continuous maximum, because the SG13G2 documents state no allowance for transients (``doc/stress_notes.md``).
-     - Rows ``stress_*`` in ``signoff/sky130.toml`` and ``tests/test_stress.py``. The SG13G2 rows come with its configuration.
+     - Rows ``stress_*`` in both configurations and ``tests/test_stress.py``; the misses of the first landing stand in ``signoff/pending``.

@@ -2,7 +2,7 @@
 
 tauquench builds high-voltage SPAD pixel cells for time-correlated photon counting from one set of Python sources, for SKY130 and SG13G2. The central cell is `quench_frontend`, an active quench-and-recharge front end on the SPAD anode. An AC-coupled thick-oxide detector, held at the level of a replica biased from IBIAS, trips on the rising anode. A quench stack holds the SPAD below breakdown through a hold-off set by HOLD[1:0], with the anode keeper cut, and a recharge pulse pulls the anode back to VSS and ends once the detector is reconnected. A level shifter hands the photon edge to the core domain on OUT, and OUT falls only after the recharge switch is released.
 
-The design is described in `doc/detector_notes.md`, `doc/hold_notes.md` and the sizing script's printed hand calculation (`python -m tauquench.blocks.quench.sizing --kit sky130`). `doc/design_review.rst` lists the findings of the design review with what covers each.
+The design is described in `doc/detector_notes.md`, `doc/hold_notes.md`, `doc/stress_notes.md` and the sizing script's printed hand calculation (`python -m tauquench.blocks.quench.sizing --kit sky130` or `--kit sg13g2`). Both kits share the topology and the script; the SG13G2 cell is sized at its rated lengths (0.6 um thick NMOS, 0.5 um thick PMOS) with fingers of at most 4 um. `doc/design_review.rst` lists the findings of the design review with what covers each.
 
 ## Ports
 
@@ -14,8 +14,8 @@ The pin list and its order are the same on both kits.
 | OUT | output | VDDL | high from detection until the pixel can detect again; the rising edge marks the photon, and the dead time ends when it falls; at most 50 fF of load |
 | HOLD0, HOLD1 | input | VDDH | static hold-off setting; 00 is the shortest, and the settings are in the ratio 1 : 2 : 4 : 8 |
 | IBIAS | input | VDDH | bias current of 0.25 uA into the pin, from one output of the row's thick PMOS mirror (the 1x4 row shares one reference); 0.2 to 0.3 uA was probed at ss_hot only, on the cell of the detector issue (scratch runs, `doc/detector_notes.md`) |
-| VDDH | supply | | thick-oxide supply, 3.0 to 3.6 V on SKY130 |
-| VDDL | supply | | core supply, 1.62 to 1.98 V on SKY130 |
+| VDDH | supply | | thick-oxide supply, 3.0 to 3.6 V on SKY130, 2.7 to 3.3 V on SG13G2 |
+| VDDL | supply | | core supply, 1.62 to 1.98 V on SKY130, 1.08 to 1.32 V on SG13G2 |
 | VSS | ground | | the only ground; it also ties the substrate |
 
 ## Set-up
@@ -46,6 +46,8 @@ kit map (`tauquench/kits/`) → sizing script (`tauquench/blocks/quench/sizing.p
 
 Open items of the specification and the parts not built yet are listed in `signoff/pending`, which CI prints.
 
+`make pins` compares the `.subckt` pin lists of the two kits' front ends, name and order (`tauquench/rules/pins.py`), and `make test` runs it after the ring rule. The photon, hold, re-arm and start-up benches of both configurations also run the stress check (`tauquench/benches/stress.py`), which prints each device class's largest terminal voltage and the count of thick devices below the rated length.
+
 ### Primitives
 
 The layout pieces that later cells place are generators in `tauquench/primitives/`, one family per file. Each is a function of its parameters that returns the devices for the netlist and either rows of unit fingers for the placer (which draws the double ring, tap strips and channels) or a drawing of its own around placed kit devices. The netlist comes from one Jinja2 template (`templates/primitive.spice.j2`), and the devices from the kit's Magic device generators.
@@ -69,35 +71,44 @@ The array, mirror and pair keep every unit finger in one row with the same orien
 
 `python -m tauquench.rules.ring --kit KIT FILE.gds ...` reads built GDS with KLayout and fails every thick-oxide gate that is not inside a closed p+ ring tied to VSS and a closed n+ ring in n-well tied to VDDH. It names the gap, the missing ring or the device, in um. `make rings` runs it on every built cell of both kits, and `make test` runs it in CI. The fault `ring_segment_deleted` deletes one side of every ring in the generator and is caught by it on both kits.
 
-## Results on SKY130
+## Results
 
-Figures from `signoff run signoff/sky130.toml -j 2` on the extracted layout (Magic extraction inside signoff, wiring capacitance only) at commit 6b626f6, at the five locked corners and at VEX = 1.0, 2.0 and 3.3 V. The run is the one in the CI time table below, and its figures equal those of the run at bd47480, since the front end has not changed since then. DRC, LVS and extraction of `quench_frontend` are clean, and the three planted faults of the configuration are caught.
+Figures from `signoff run signoff/sky130.toml -j 4` and `signoff run signoff/sg13g2.toml -j 4` on the extracted layouts (Magic extraction inside signoff, wiring capacitance only) of f6a38b2, at the five locked corners of each kit and at VEX = 1.0, 2.0 and 3.3 V (0.4 V as well where a bench runs it). The worst figure of each row is given with where it fell. DRC, LVS and extraction of `quench_frontend` and the seven primitives are clean on both kits, the pin lists of the two front ends agree, and every planted fault of both configurations is caught.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| delay | 1.5 ns | 1.243 ns | ss_hot, VEX = 1.0 V | met |
-| dead_time | 20 ns | 16.77 ns | ss_hot, VEX = 1.0 V | met |
-| recharge | 5 ns | 3.80 ns | ss_hot, VEX = 3.3 V | met |
-| static_current | 2 uA | 1.16 uA | ff_hot | met |
-| delay_mismatch (own) | 1.5 ns, 40 samples | 0.934 ns | ss_cold, VEX = 1.0 V | met |
-| detect_mismatch (own) | detected | every sample | ss_cold, VEX = 1.0 V | met |
-| dark_delay (own) | 1.5 ns after 1 ms dark | 1.242 ns | ss_hot, VEX = 1.0 V | met |
-| startup_out_low (own) | 0.5 VDDL | 0.447 VDDL | ff_cold | met |
-| startup_first_delay (own) | 1.5 ns | 1.242 ns | ss_hot | met |
-| startup_next_delay (own) | 1.5 ns | 1.231 ns | ss_hot | met |
-| startup_ready (own) | 50 us | 0 us | every corner | met |
-| hold_anode_droop (own) | 20 mV | 6.8 mV | tt, VEX = 3.3 V | met |
-| hold_late_charge (own) | 0.05 of the first photon's charge | 0.0025 | ss_cold, VEX = 3.3 V | met |
-| rearm_edges (own) | every probe right | every probe right | | met |
-| rearm_gap_edges (own) | halfway probe right | right | | met |
-| rearm_delay (own) | 1.5 ns | 1.238 ns | ss_hot, VEX = 1.0 V | met |
-| second_photon (own) | edge seen | seen in every run | | met |
-| quench_holds (own) | 100 uA | 1.3 pA | ff_cold | met |
-| break_before_make (own) | 0.05 ns | 0.39 ns (least) | ff_cold, VEX = 1.0 V | met |
-| static_det_high (own) | 0.9 VDDH | 0.98 VDDH (least) | ff_hot | met |
-| area (stretch) | 400 um2 | 3381 um2 | | missed |
+| Row | Limit | SKY130 | | SG13G2 | |
+|---|---|---|---|---|---|
+| delay | 1.5 ns | 1.183 ns (ss_hot, VEX 1.0) | met | 1.268 ns (ss_hot, VEX 1.0) | met |
+| dead_time | 20 ns | 16.802 ns (ss_hot, VEX 1.0) | met | 17.218 ns (ss_hot, VEX 1.0) | met |
+| recharge | 5 ns | 3.948 ns (ss_hot, VEX 3.3) | met | 3.605 ns (ss_hot, VEX 3.3) | met |
+| static_current | 2 uA | 1.71288 uA (ff_hot, VEX 1.0) | met | 1.04111 uA (ff_cold, VEX 1.0) | met |
+| delay_mismatch (own) | 1.5 ns, 40 samples | 0.882 ns (ss_cold, VEX 1.0) | met | 0.885 ns (ss_cold, VEX 1.0) | met |
+| detect_mismatch (own) | detected | 1 (ss_cold, VEX 1.0) | met | 1 (ss_cold, VEX 1.0) | met |
+| dark_delay (own) | 1.5 ns after 1 ms dark | 1.18175 ns (ss_hot, VEX 1.0) | met | 1.26548 ns (ss_hot, VEX 1.0) | met |
+| startup_out_low (own) | 0.5 VDDL | 0.420547 (ff_hot, VEX 1.0) | met | no value (start-up bench does not converge) | error |
+| startup_first_delay (own) | 1.5 ns | 1.18175 ns (ss_hot, VEX 1.0) | met | no value (start-up bench does not converge) | error |
+| startup_next_delay (own) | 1.5 ns | 1.17214 ns (ss_hot, VEX 1.0) | met | no value (start-up bench does not converge) | error |
+| startup_ready (own) | 50 us | 0 us (tt, VEX 1.0) | met | no value (start-up bench does not converge) | error |
+| hold_anode_droop (own) | 20 mV | 11.2495 mV (tt, VEX 1.0) | met | 5.7745 mV (ss_cold, VEX 1.0) | met |
+| hold_late_charge (own) | 0.05 | 0.00237965 (tt, VEX 3.3) | met | 0.00259868 (ss_hot, VEX 2.0) | met |
+| rearm_edges (own) | every probe right | 1 (tt, VEX 1.0) | met | 1 (tt, VEX 1.0) | met |
+| rearm_gap_edges (own) | halfway probe right | 1 (tt, VEX 1.0) | met | 1 (tt, VEX 1.0) | met |
+| rearm_delay (own) | 1.5 ns | 1.17284 ns (ss_hot, VEX 1.0) | met | 1.27321 ns (ss_hot, VEX 1.0) | met |
+| second_photon (own) | edge seen | 1 (tt, VEX 1.0) | met | 1 (tt, VEX 1.0) | met |
+| quench_holds (own) | 100 uA | 1.25705e-06 uA (ff_cold, VEX 1.0) | met | 1.06925e-06 uA (ff_cold, VEX 1.0) | met |
+| break_before_make (own) | at least 0.05 ns | 0.432 ns (ff_cold, VEX 3.3) | met | 0.443 ns (ff_cold, VEX 1.0) | met |
+| static_det_high (own) | at least 0.9 VDDH | 0.964087 (ff_hot, VEX 1.0) | met | 0.978909 (ss_hot, VEX 1.0) | met |
+| stress_thick_photon (own) | kit's thick rating | 3.9491 V (ff_cold, VEX 1.0) | met | 3.5492 V (ff_cold, VEX 0.4) | missed |
+| stress_thick_hold (own) | kit's thick rating | 3.9382 V (ff_cold, VEX 1.0) | met | 3.5659 V (ff_cold, VEX 2.0) | missed |
+| stress_thick_rearm (own) | kit's thick rating | 3.9502 V (ff_cold, VEX 1.0) | met | 3.5737 V (ff_cold, VEX 3.3) | missed |
+| stress_thick_startup (own) | kit's thick rating | 10.1505 V (ff_hot, VEX 1.0) | missed | no value (start-up bench does not converge) | error |
+| stress_core_photon (own) | kit's core rating | 2.2135 V (ff_cold, VEX 3.3) | missed | 1.5717 V (ff_hot, VEX 3.3) | missed |
+| stress_core_hold (own) | kit's core rating | 2.2128 V (ff_cold, VEX 3.3) | missed | 1.5717 V (ff_hot, VEX 3.3) | missed |
+| stress_core_rearm (own) | kit's core rating | 2.2128 V (ff_cold, VEX 3.3) | missed | 1.5726 V (ff_hot, VEX 3.3) | missed |
+| stress_core_startup (own) | kit's core rating | 2.1396 V (ff_cold, VEX 1.0) | missed | no value (start-up bench does not converge) | error |
+| stress_thick_length (own) | 0 short thick devices | 0 (tt, VEX 1.0) | met | 0 (tt, VEX 1.0) | met |
+| area (stretch) | 400 um2 | 3021 um2 | missed | 3609 um2 | missed |
 
-The armed current counts the pixel's own current from every pin, IBIAS included, and a quarter of the row reference's 0.25 uA. The jitter and shifter Monte Carlo rows have no bench yet and stay pending. At VEX = 0.4 V (stretch rows) the delay reaches 13.2 ns at ff_hot. The hold and re-arm benches and their limits are described in `doc/hold_notes.md`.
+The armed current counts the pixel's own current from every pin, IBIAS included, and a quarter of the row reference's 0.25 uA. It rose from 1.16 uA on SKY130 when the detector's cascode moved to VDDH for R14 (`doc/detector_notes.md`). The stress rows hold each device to its kit's rating: 5.5 V thick and 1.98 V core on SKY130, 3.3 V and 1.32 V on SG13G2 (`doc/stress_notes.md`). The missed rows, the SG13G2 start-up rows that gave no value, and the jitter and shifter Monte Carlo rows, which have no bench yet, stand in `signoff/pending` with their figures. At VEX = 0.4 V (stretch rows) the delay reaches 7.0 ns at ss_hot on SKY130 and 4.9 ns at ff_hot on SG13G2. The hold and re-arm benches and their limits are described in `doc/hold_notes.md`.
 
 ## Start-up
 

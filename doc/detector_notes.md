@@ -8,7 +8,7 @@ The row supplies a current into IBIAS (0.25 uA from one output of a thick PMOS m
 
 - A follower (`Mfollow`, 0.42/2, drain on VDDH) matched to the stacked diode drives `det_g`, and a sink (`Msink`, 1.6/0.5) matched to the replica pulls it down with a tenth of the reference current. The follower pulls `det_g` up hard from below, and the sink pulls it down with about 25 nA, so a photon's step is hardly restored away while it is being detected.
 - The coupling node follows ANODE while the pixel is armed and is grounded once `hitq` rises. `det_g` therefore returns to its rest level right after the detection, and the anode's hold and recharge never reach it. The ground switch is driven through a second inverter, so it turns on after the pass switch is off.
-- The cascode between the detector and DET has its gate on VDDL. It holds `det_d` near the replica's drain level and is never switched, because the enable that the first cell used rose too slowly through thick PMOS at VDDL = 1.62 V.
+- The cascode between the detector and DET has its gate on VDDH and is never switched, because the enable that the first cell used rose too slowly through thick PMOS at VDDL = 1.62 V. Until the SG13G2 issue its gate sat on VDDL, which held `det_d` near the replica's drain level. On SG13G2 a gate at VDDL = 1.08 V left the cascode with about 0.1 V of overdrive at ss_hot (R14), and the extracted delay was 1.759 ns there (sign-off run at 8a0d7b2). With the gate on VDDH, `det_d` sits near VDDH less a threshold, the detector's drain-induced barrier lowering raises its armed current, and the SKY130 armed current went from 1.16 to 1.71 uA at ff_hot (sign-off runs at bd47480 and f6a38b2).
 - No node of the detector floats, so the delay does not depend on how long the pixel was dark.
 
 The sizing script prints the operating point at every corner. At ss_cold it gives 0.769 V for `vref`. The test `test_detector_rest_hand_figure_against_ngspice` runs the replica alone in ngspice and finds 0.792 V, and it fails when the two differ by more than 60 mV. On the extracted cell `det_g` rests 8 mV above `vref` at ss_cold and 40 mV above it at ss_hot (scratch ngspice runs of `signoff extract` netlists), because the follower sees a larger drain voltage than the stacked diode.
@@ -18,6 +18,8 @@ The sizing script prints the operating point at every corner. At ss_cold it give
 OUT may rise only through `Mok`, which is in series with the set side of the shifter. Its gate `hvok` is high once VDDH exceeds VDDL − Vtn + |Vtp|, which is about 60 % of the final VDDH at every corner, because the thresholds of the two device types move together. A photon early in a VDDH ramp with VDDL already up then gives no OUT edge. The cross-coupled pair's VDDL-side PMOS are unequal (0.42/0.25 against 0.42/0.5), so while VDDH is absent the pair settles with OUT low. Both sinks of the gate mirror the replica and draw a few nA.
 
 The pixel arms as soon as its logic works, and a photon in the second half of a ramp may still be detected. A photon in a VDDL ramp that comes last gives an OUT pulse no higher than VDDL at that moment. The start-up bench puts its ramp photon at 40 % of the later ramp, and the README states that point.
+
+With the cascode on VDDH the detector works before VDDL is up. A photon at 40 % of a late VDDL ramp was then detected while VDDL was below the core PMOS threshold, the core pair could not be reset, and OUT followed VDDL up to 0.54 of its final value at ss_cold (SKY130 sign-off run at 62d6813). A follower pair of thick NMOS (`Mlsu`, `Mlsu2`, gates on `det` and `rel`) now pulls `ls_a` to VDDL once the pixel is re-armed, whatever VDDL is. The start-up row then read 0.42 at ff_hot (run at f6a38b2). The follower pair moved OUT's fall earlier at ff_hot, and the halfway re-arm probe met the detection race there, so the release delay's capacitor went from 4/2 to 8/2.
 
 ## What we tried
 

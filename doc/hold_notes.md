@@ -69,7 +69,8 @@ Scratch ngspice runs of `signoff extract` netlists at HOLD 00 and VEX = 1.0 and 
 | Latch reset directly by `gnd_en`, fast path removed | 0.9 to 1.7 ns (sign-off run at f8bfc16) | adopted |
 | Shifter reset gated by `rch_b` alone | a photon at the end of the pulse gave a short OUT low pulse and an edge at ff_hot, VEX = 1.0 V (re-arm runs of the `signoff run -j 2` at 77904d6), and the halfway probe failed at four corners (`signoff sim` at 860fc25) | the gap, 0.8 ns at ff_hot, was shorter than the detection delay there |
 | Release delay of a 0.42/2 NMOS on a 4/2 capacitor | dead time 19.4 ns at ss_hot, VEX = 1.0 V | too long at the hot corners |
-| Release delay of a 0.42/0.5 NMOS on a 4/2 capacitor | every re-arm probe right (`signoff sim` of the re-arm bench) | adopted |
+| Release delay of a 0.42/0.5 NMOS on a 4/2 capacitor | every re-arm probe right (`signoff sim` of the re-arm bench) | adopted until the follower pair of the SG13G2 issue |
+| The same on an 8/2 capacitor, with the follower pair | every re-arm probe right at every corner on both kits, dead time 16.80 ns at ss_hot (sign-off runs at f6a38b2) | adopted |
 
 ## Hold timer spread
 

@@ -51,7 +51,7 @@ The two agree to 0.01 mV. A factor of 2 would show at once, and so would a swapp
 
 ## SKY130 results
 
-Worst figures over the VEX points of each bench and corner, from `signoff sim signoff/sky130.toml BENCH --corner C -j 2` on the decks of this change. The device is the schematic name with the extracted one in brackets, and the pair is named in the extracted device's orientation, which may swap drain and source against the schematic.
+Worst figures over the VEX points of each bench and corner, from `signoff sim signoff/sky130.toml BENCH --corner C -j 2` at 62d6813, the cell before the shifter's follower pair and the 8/2 release capacitor. The device is the schematic name with the extracted one in brackets, and the pair is named in the extracted device's orientation, which may swap drain and source against the schematic.
 
 | Bench | Corner | Thick | Where | Core | Where |
 |---|---|---|---|---|---|
@@ -80,19 +80,21 @@ No thick device is below its rated length. The core rows are missed at tt, ff_co
 
 The thick figures are VDDH plus up to 0.43 V at switching edges (`set_x` and `rch` in the recharge set and latch, `pass_en`, `qb_x` at power-up), well inside 5.5 V, except in the start-up runs with 1 ms ramps. There the bench steps up to 500 ns with trapezoidal integration while the cell toggles at a VDDH of about 1 V, and stack nodes that nothing holds jump to several volts in one step and then ring with alternating sign. In a rerun of the tt ramp `qb_x` jumps from 0.14 V to 8.95 V in one 80 ns step at 295 us, while VDDH is 0.97 V. The same runs with `.options method=gear` give 2.27 V for `qb_x` at tt and 3.57 V instead of 8.08 V for `hold_end` to `set_x` at ff_hot, and a 10 ns maximum step gives 2.28 V at tt. The start-up thick row is therefore missed at tt and ff_hot by the bench's integration, not by the cell. A finer step or Gear integration in the 1 ms runs would remove it, but it would also move the start-up bench's own figures, so we have left the bench as it is.
 
-## SG13G2
+## Sign-off runs at f6a38b2
 
-`signoff/sg13g2.toml` does not list the stress script yet. Its four benches need `post = "python3 -m tauquench.benches.stress --kit sg13g2 --cell quench_frontend --schematic build/sg13g2/spice/quench_frontend.spice"` and the same nine rows with maxima of 3.3 V and 1.32 V. A local copy of that configuration ran the photon bench at every corner on the extracted SG13G2 front end, and nothing in the script needed a change for the kit.
+Both configurations list the check on the photon, hold, re-arm and start-up benches. The worst figures of `signoff run` at f6a38b2 (extracted, every corner) are below, with the device that the post script named.
 
-| Corner | Thick | Where | Core | Where |
-|---|---|---|---|---|
-| tt | 3.4339 V | `Moksp` Vds (VSS to `hvok`), VEX 3.3, hold00 | 1.7520 V | `Mlspa` Vgd (`ls_b` to VDDL), VEX 3.3, second |
-| ss_cold | 3.3408 V | `Mkeepsw` Vgs (`pass_en` to ANODE), VEX 3.3, hold00 at power-up | 1.6621 V | `Mlspa` Vgd, VEX 3.3, second |
-| ss_hot | 3.2807 V | `Mrch` Vgs (`rch` to ANODE), VEX 3.3, second | 1.5974 V | `Mlspa` Vgd, VEX 3.3, second |
-| ff_cold | 3.7768 V | `Moksp` Vds, VEX 3.3, hold00 | 1.8829 V | `Mlspa` Vgs (`ls_b` to `ls_a`), VEX 0.4, hold10 |
-| ff_hot | 3.7817 V | `Moksp` Vds, VEX 3.3, hold00 | 1.8372 V | `Mlspa` Vgs, VEX 0.4, second |
+| Kit | Row | Worst | Where |
+|---|---|---|---|
+| SKY130 | `stress_thick_photon`, `_hold`, `_rearm` | 3.9502 V, met | `Msetn1` Vds and neighbours at switching edges, ff_cold |
+| SKY130 | `stress_thick_startup` | 10.1505 V, missed | `Msetn2` Vds, 1 ms ramps with VDDH first, ff_hot, the integration artefact above |
+| SKY130 | `stress_core_*` | 2.2135 V, missed | `Mlspb` Vds (VDDL to `ls_b`), ff_cold, VEX 3.3 V |
+| SKY130 | `stress_thick_length` | 0, met | |
+| SG13G2 | `stress_thick_photon`, `_hold`, `_rearm` | 3.5737 V, missed | `Mrln1` Vds (`rch` to `rl_x`), re-arm probe, ff_cold, VEX 3.3 V |
+| SG13G2 | `stress_core_*` | 1.5726 V, missed | `Mlspa` Vgd (`ls_b` to VDDL), re-arm probe, ff_hot, VEX 3.3 V |
+| SG13G2 | `stress_*_startup` | no value | the start-up bench does not converge at tt, ss_cold and ff_hot |
 
-On SG13G2 the thick rows would be missed at every corner but ss_hot and the core rows at every corner, so R4 is not closed by the supply range alone. ANODE itself reaches 3.24 to 3.25 V in operation at VEX = 3.3 V, as planned, but 3.34 V (ss_cold) and 3.36 V (ff_cold) during the 20 ns power-up ramp.
+The follower pair holds `ls_a` at VDDL once the pixel is re-armed, which lowered the SKY130 core figure from 2.45 V to 2.21 V, but `ls_a` and `ls_b` still leave the core supply around the end of a hold. On SG13G2 the thick figures are switching edges that overshoot a 3.3 V VDDH at ff, so the supply itself leaves no room for them. Each miss stands in `signoff/pending` with its figure.
 
 ## What the check leaves out
 
