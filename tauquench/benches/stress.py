@@ -9,6 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from tauquench import kits
+from tauquench.layout import netlist
 from tauquench.layout.netlist import microns
 
 PAIRS_FILE = "stress_pairs.txt"  # written by the deck into its run folder
@@ -58,19 +59,11 @@ class Peak:
 # NETLIST
 
 def cards(text: str) -> list:
-    """(line number, words) with continuations joined and comments dropped."""
-    found = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = re.split(r"\s[;$]", raw)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not found:
-                raise StressError(f"line {number}: continuation with nothing to continue")
-            found[-1][1].extend(line[1:].split())
-        else:
-            found.append((number, line.split()))
-    return found
+    """(line number, words) with continuations joined and comments dropped, by the layout's reader."""
+    try:
+        return [(first, card.split()) for first, _, card in netlist.cards(text)]
+    except netlist.NetlistError as error:
+        raise StressError(str(error)) from None
 
 
 def read_cell(text: str, cell: str, kit: kits.Kit, source: str = "netlist") -> Cell:

@@ -62,27 +62,28 @@ def whole(text):
     return int(value)
 
 
-def _cards(text):
-    """(line number, card) with continuations joined and comments dropped."""
-    cards = []
+def cards(text):
+    """(first line, last line, card) with continuations joined and comments dropped."""
+    found = []
     for number, raw in enumerate(text.splitlines(), 1):
         line = re.split(r"\s[;$]", raw)[0].strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):
-            if not cards:
+            if not found:
                 raise NetlistError(f"line {number}: continuation with nothing to continue")
-            cards[-1] = (cards[-1][0], cards[-1][1] + " " + line[1:].strip())
+            first, _, card = found[-1]
+            found[-1] = (first, number, card + " " + line[1:].strip())
         else:
-            cards.append((number, line))
-    return cards
+            found.append((number, number, line))
+    return found
 
 
 def parse(text, source="netlist", models=None):
     """One flat .subckt of four-terminal MOS devices (d g s b model w= l= [nf=] [m=]). The SG13G2 models call the
     finger count ng."""
     circuits, current = [], None
-    for number, card in _cards(text):
+    for number, _, card in cards(text):
         where = f"{source}, line {number}"
         words = card.split()
         keyword = words[0].lower()

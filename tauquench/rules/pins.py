@@ -5,6 +5,8 @@ import re
 import sys
 from pathlib import Path
 
+from tauquench.layout import netlist
+
 PIN = re.compile(r"[A-Za-z0-9_][A-Za-z0-9_.:/#!<>\[\]]*")
 PARAMETER = re.compile(r"[A-Za-z_]\w*=\S+")
 
@@ -16,19 +18,11 @@ class PinError(Exception):
 # READING
 
 def cards(text):
-    """(where, card) with continuations joined and comments dropped, as the layout's reader does."""
-    found = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = re.split(r"\s[;$]", raw)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not found:
-                raise PinError(f"line {number}: continuation with nothing to continue")
-            first, _, card = found[-1]
-            found[-1] = (first, number, card + " " + line[1:].strip())
-        else:
-            found.append((number, number, line))
+    """(where, card) with continuations joined and comments dropped, by the layout's reader."""
+    try:
+        found = netlist.cards(text)
+    except netlist.NetlistError as error:
+        raise PinError(str(error)) from None
     return [(f"line {first}" if first == last else f"lines {first} to {last}", card) for first, last, card in found]
 
 
