@@ -132,24 +132,22 @@ The SKY130 tub is larger because its deep n-well must stay 4.5 um from the outer
 
 ## CI time
 
-Measured on this machine with `signoff run -j 2` at 6b626f6, so that the figures hold on a two-core CI machine. A bench's time is the sum of its runs, read from the file times of its run folders, and the SKY130 run took 12 min 32 s. The build, pytest and ring rule times are from a clean clone of 6b626f6.
+Measured on this machine with `signoff run -j 2` on each configuration at 0d3eead, the two runs side by side, so that the figures hold on a two-core CI machine. A bench's time is the sum of its runs, read from the file times of its run folders. The build, pytest, ring rule and pin check times are from a clean clone of 6b626f6 and grow little with this change. The whole comes to about 48 minutes on two cores, within the 60-minute budget; the SG13G2 benches take longest, because the PSP models run about three times slower than the SKY130 ones.
 
-| Step | Time |
-|---|---|
-| venv and package install | measured in the CI log (`ci: environment ready in N s`) |
-| `make build` (sizing, schematic, benches, front-end layout, primitives of both kits) | 30 s |
-| pytest | 51 s |
-| ring rule on every built cell of both kits | 1 s |
-| SKY130 signoff: drc, lvs, pex of the front end and seven primitives | 16 s |
-| SKY130 signoff: photon bench, 20 runs of about 14.1 s | 281 s |
-| SKY130 signoff: mismatch bench, 40 runs of about 2.2 s | 88 s |
-| SKY130 signoff: start-up bench, 5 runs of about 22.9 s | 114 s |
-| SKY130 signoff: dark bench, 10 runs of about 9.1 s | 91 s |
-| SKY130 signoff: static bench, 10 runs of about 2.3 s | 23 s |
-| SKY130 signoff: hold bench, 15 runs of about 6.9 s | 104 s |
-| SKY130 signoff: re-arm bench, 10 runs of about 39.4 s | 394 s |
-| SKY130 signoff: spec, whole | 556 s |
-| SKY130 signoff: faults (a narrowed recharge switch, a cut well gap and a deleted ring segment, each in a copy) | 194 s |
-| SKY130 signoff, whole | 12 min 32 s |
-| SG13G2 signoff, whole (drc, lvs, pex of seven primitives, the ring fault; no benches yet) | 25 s |
-| total | about 15 min |
+| Step | SKY130 | SG13G2 |
+|---|---|---|
+| venv and package install | measured in the CI log (`ci: environment ready in N s`) | |
+| `make build` (sizing, schematic, benches, front-end layout, primitives of both kits) | 30 s for both | |
+| pytest | 51 s | |
+| ring rule and pin check | 1 s | |
+| signoff: drc, lvs, pex of the front end and seven primitives | 11 s | 15 s |
+| signoff: photon bench, 20 runs | 241 s (12.1 s each) | 646 s (32.3 s each) |
+| signoff: mismatch bench, 40 runs | 95 s (2.4 s each) | 273 s (6.8 s each) |
+| signoff: start-up bench, 5 runs | 111 s (22.2 s each) | 186 s (37.1 s each, 3 stop early) |
+| signoff: dark bench, 10 runs | 85 s (8.5 s each) | 223 s (22.3 s each) |
+| signoff: static bench, 10 runs | 18 s (1.8 s each) | 44 s (4.4 s each) |
+| signoff: hold bench, 15 runs | 84 s (5.6 s each) | 318 s (21.2 s each) |
+| signoff: re-arm bench, 10 runs | 422 s (42.2 s each) | 1074 s (107.4 s each) |
+| signoff: spec, whole | 533 s | 1390 s |
+| signoff: faults (recharge switch narrowed, well gap cut, ring segment deleted, each in a copy) | 218 s | 554 s |
+| signoff, whole | 12 min 32 s | 32 min 24 s |
