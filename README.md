@@ -112,7 +112,7 @@ The armed current counts the pixel's own current from every pin, IBIAS included,
 
 ## Start-up
 
-The cathode is biased throughout, and the supplies are ramped one after the other over 10 us and 1 ms in both orders. A photon arrives when the later supply is at 40 % of its final value, and it may not raise OUT above half the final VDDL. The stated ready time is 5 us: a photon 5 us after both supplies are inside their locked ranges, and another 20 ns later, must reach OUT within 1.5 ns. OUT can rise only once VDDH is above about 60 % of its final value (`doc/detector_notes.md`). `startup_ready` is the time after both supplies are in range until `hit` is low and `det_g` stays within 10 mV of its level at the first photon. It was 0 in every case of the run above, because the pixel had settled before the supplies entered their ranges, so this figure does not show how short a ramp the pixel can follow.
+The cathode is biased throughout, and the supplies are ramped one after the other over 10 us and 1 ms in both orders. A photon arrives when the later supply is at 40 % of its final value, and it may not raise OUT above half the final VDDL. The stated ready time is 5 us: a photon 5 us after both supplies are inside their locked ranges, and another 20 ns later, must reach OUT within 1.5 ns. OUT can rise only once VDDH is above about 60 % of its final value (`doc/detector_notes.md`). `startup_ready` is the time after both supplies are in range until `hit` is low and `det_g` stays within 10 mV of its level at the first photon. It was 0 in every case of the run above, because the pixel had settled before the supplies entered their ranges, so this figure does not show how short a ramp the pixel can follow. On SG13G2 the start-up bench stops with a time-step error at the row mirror's gate in 3 of its 5 runs, and where it finishes, OUT rises to the full VDDL in the ramps with VDDL first, because the supply-good gate's threshold does not hold on that kit; both stand in `signoff/pending`.
 
 ## Primitives on both kits
 
