@@ -32,15 +32,12 @@ def units_of(table, key):
 
 def internal(table):
     """The generator's rules in Magic internal units."""
-    def du(key):
-        return devices.units(table, table[key])
-
     keys = ("metal1_space", "metal1_stub", "via1_size", "via1_extension", "metal2_space", "track_width", "via2_size",
             "via2_extension", "metal3_space", "column_width", "gate_bar", "device_gap", "mixed_gap", "shared_gap",
             "well_gap", "channel_clearance", "ring_clearance", "ring_pitch", "core_gap", "tap_width",
             "contact_size", "ring_metal1", "ring_nwell_surround", "well_surround", "strip_metal1")
     tub = ("tub_tap_gap", "tub_well_inside", "tub_well_outside", "tub_spacing")
-    rules = {key: du(key) for key in keys + tuple(key for key in tub if key in table)}
+    rules = {key: units_of(table, key) for key in keys + tuple(key for key in tub if key in table)}
     rules.update(track=rules["track_width"], m2space=rules["metal2_space"], via1=rules["via1_size"],
                  via1_ext=rules["via1_extension"], via2=rules["via2_size"], via2_ext=rules["via2_extension"],
                  column=rules["column_width"], m3space=rules["metal3_space"])
