@@ -140,3 +140,9 @@ Review of the work items
    * - No issue built the stress check, and the SG13G2 rating equals VDDH at ff.
      - The stress check judges every time point of the photon, hold, re-arm and start-up runs against the continuous maximum, because the SG13G2 documents state no allowance for transients (``doc/stress_notes.md``).
      - Rows ``stress_*`` in both configurations and ``tests/test_stress.py``; the misses of the first landing stand in ``signoff/pending``.
+   * - The CI budget left about 12 minutes above the measured 48, and a count-rate bench would need far more on SG13G2.
+     - The benches take longer steps where nothing is measured, cut the photon windows that no figure reads, and sweep the stress probes in numpy (``doc/bench_cost.md``). The benches that existed at 06bc869 now take 59 % of their run time there, not the half that was asked for.
+     - The README's time table, measured side by side with 06bc869, and ``tauquench.benches.profile``.
+   * - Sequencing probes in one run needs the cell to return to the same state between them.
+     - We fired the photon bench's hold settings in one run and compared them with the separate runs: the last came 4 ps late, because the supply-good gate's ``okref`` still settles after 2 us (R16), and 1 to 2 ps early with 1 us between photons (R17). The benches still run each photon from zero.
+     - ``doc/bench_cost.md``; sequencing waits for the repairs of R16 and R17.

@@ -155,6 +155,22 @@ def test_static_counts_a_quarter_of_the_row_reference(decks):
     assert "abs(i_rowref)/4" in line
 
 
+def offsets(window) -> list:
+    return [float(text.removesuffix("+far")[:-1]) for text in window]
+
+
+def test_short_and_far_windows_make_the_photon_window(sizes):
+    context = render.context("sky130", sizes)
+    short, far = offsets(context["short_window"]), offsets(context["far_window"])
+    assert all(text.endswith("+far") for text in context["far_window"])
+    assert sorted(short + far) == offsets(render.window())
+    assert [offset for offset in short if 1900 <= offset <= 2500] == [1900, 1950, 2000, 2500]
+    stop = float(context["settings"][0]["t_stop"][:-1]) - render.T_PHOTON_NS
+    assert max(short) < stop * 1000 <= max(short) + 500
+    assert min(offset for offset in far if offset > 4000) == max(short) + 500
+    assert offsets(context["long_window"]) == sorted(short + [o for o in far if o >= max(short)])
+
+
 def test_photon_window_is_fine_through_the_edge():
     offsets = [float(text[:-1]) for text in render.window()]
     assert offsets == sorted(offsets) and len(set(offsets)) == len(offsets)

@@ -5,6 +5,7 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from tauquench import kits
@@ -222,11 +223,64 @@ X3 A B VSS VSS sg13_hv_nmos w=1u l=0.6u
     assert result.figures() == {"stress_thick_v": 3.0, "stress_core_v": 3.0, "stress_short_thick": 1}
 
 
+# LARGEST MAGNITUDE OF A PAIR
+
+def raw(names: list, rows: list, flags: str = "real", points: int | None = None, count: int | None = None) -> bytes:
+    """A binary raw file as ngspice's write command makes it, with the header's counts open to change."""
+    header = ["Title: * stress", "Date: Mon Dec 21 09:51:08  2026", "Plotname: Transient Analysis",
+              f"Flags: {flags}", f"No. Variables: {len(names) if count is None else count}",
+              f"No. Points: {len(rows) if points is None else points}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    return ("\n".join(header) + "\nBinary:\n").encode() + np.array(rows, dtype="<f8").tobytes()
+
+
+def extremes(folder: Path, rows: list) -> tuple:
+    """High, low and time of the largest |V| of the one pair a b over rows of time, V(a) and V(b)."""
+    (folder / stress.PAIRS_FILE).write_text("pairs 1\na b v(a) v(b)\nrun only stress_waves_only.raw\n")
+    (folder / "stress_waves_only.raw").write_bytes(raw(["time", "v(a)", "v(b)"], rows))
+    return stress.read_pairs(folder)["only"][("a", "b")]
+
+
+@pytest.mark.parametrize("rows,expected", [
+    ([(0, 0, 0), (1e-9, 2, 0), (2e-9, 1, 0), (3e-9, 2, 0), (4e-9, 0, 0)], (2, 0, 3e-9)),
+    ([(0, 0, 0), (1e-9, 2.5, 0), (2e-9, 2, 0)], (2.5, 0, 1e-9)),
+    ([(0, 0, 0), (1e-9, 2, 0), (2e-9, 2.5, 0)], (2.5, 0, 2e-9)),
+    ([(0, 0, 0), (1e-9, 1, 0), (2e-9, 0, 2)], (1, -2, 2e-9)),
+    ([(0, 0, 0), (1e-9, 0, 2), (2e-9, 1, 0)], (1, -2, 1e-9)),
+    ([(0, 0, 0), (1e-9, 2, 0), (2e-9, 0, 1)], (2, -1, 1e-9)),
+    ([(0, 0, 0), (1e-9, 2, 0), (2e-9, 0, 2)], (2, -2, 2e-9)),
+    ([(0, 0, 0), (1e-9, 0, 2), (2e-9, 2, 0)], (2, -2, 2e-9)),
+    ([(0, 1, 1), (1e-9, 1, 1)], (0, 0, 1e-9)),
+], ids=["equal_maxima", "larger_first", "larger_second", "negative_larger_second", "negative_larger_first",
+        "positive_larger", "equal_negative_second", "equal_positive_second", "flat"])
+def test_time_of_the_largest_magnitude_is_its_last(tmp_path, rows, expected):
+    assert extremes(tmp_path, rows) == pytest.approx(expected, abs=1e-15)
+
+
+def test_ground_probe_and_one_vector_for_several_pairs(tmp_path):
+    (tmp_path / stress.PAIRS_FILE).write_text(
+        "pairs 3\nA VSS v(A) 0\nB VSS v(B) 0\nA B v(A) v(B)\nrun r1 stress_waves_r1.raw\nrun r2 stress_waves_r2.raw\n")
+    (tmp_path / "stress_waves_r1.raw").write_bytes(raw(["time", "v(A)", "v(B)"], [(0, 1.5, -0.5), (1e-9, 0.5, 2.0)]))
+    (tmp_path / "stress_waves_r2.raw").write_bytes(raw(["time", "v(B)", "v(A)"], [(0, 0.0, 0.0), (1e-9, -1.0, 3.0)]))
+    runs = stress.read_pairs(tmp_path)
+    assert list(runs) == ["r1", "r2"]
+    assert runs["r1"] == {("a", "vss"): (1.5, 0.5, 0.0), ("b", "vss"): (2.0, -0.5, 1e-9),
+                          ("a", "b"): (2.0, -1.5, 0.0)}
+    assert runs["r2"] == {("a", "vss"): (3.0, 0.0, 1e-9), ("b", "vss"): (0.0, -1.0, 1e-9),
+                          ("a", "b"): (4.0, 0.0, 1e-9)}
+
+
 # RUNS THAT MUST FAIL
 
-def write_run(folder: Path, netlist: str, pairs: str) -> None:
+WAVES = "stress_waves_hold00.raw"
+
+
+def write_run(folder: Path, netlist: str, table: str | None, waves: bytes | None) -> None:
     (folder / "cells.spice").write_text(netlist)
-    (folder / stress.PAIRS_FILE).write_text(pairs)
+    if table is not None:
+        (folder / stress.PAIRS_FILE).write_text(table)
+    if waves is not None:
+        (folder / WAVES).write_bytes(waves)
 
 
 GOOD_CELL = f""".subckt quench_frontend A B VSS
@@ -235,35 +289,55 @@ Cw0 A VSS 1f
 X1 VSS A B VSS {CORE} w=1 l=0.15
 .ends
 """
-GOOD_PAIRS = "pairs 3\nhold00 b vss 2.0 -0.1 5e-07\nhold00 b a 1.0 -1.5 6e-07\nhold00 a vss 3.0 0.0 7e-07\n"
+GOOD_TABLE = f"pairs 3\nB VSS v(B) 0\nB A v(B) v(A)\nA VSS v(A) 0\nrun hold00 {WAVES}\n"
+NAMES = ["time", "v(B)", "v(A)"]
+ROWS = [(0.0, 0.0, 0.0), (5e-7, 2.0, 1.0), (6e-7, -0.1, 1.4), (7e-7, 0.5, 3.0)]
+GOOD_WAVES = raw(NAMES, ROWS)
+SECOND = "run second stress_waves_second.raw\n"
 
 
 def test_good_run_for_the_failures_below(tmp_path, capsys):
-    write_run(tmp_path, GOOD_CELL, GOOD_PAIRS)
+    write_run(tmp_path, GOOD_CELL, GOOD_TABLE, GOOD_WAVES)
+    assert stress.read_pairs(tmp_path) == {"hold00": {("b", "vss"): (2.0, -0.1, 5e-07), ("b", "a"): (1.0, -2.5, 7e-07),
+                                                      ("a", "vss"): (3.0, 0.0, 7e-07)}}
     status, figures, _ = post(tmp_path, capsys)
     assert status == 0
     assert figures == {"stress_thick_v": 3.0, "stress_core_v": 3.0, "stress_short_thick": 0}
 
 
-@pytest.mark.parametrize("pairs,message", [
-    (None, "no stress_pairs.txt"),
-    ("", "first line is not 'pairs N'"),
-    ("pairs 3\n", "wrote no run"),
-    (GOOD_PAIRS.replace("2.0 -0.1", "2.0 abc"), "cannot read the numbers"),
-    (GOOD_PAIRS.replace("2.0 -0.1", "nan -0.1"), "are not a range"),
-    (GOOD_PAIRS.replace("3.0 0.0", "3.0 -inf"), "are not a range"),
-    (GOOD_PAIRS.replace("-0.1 5e-07", "-0.1"), "expected run, two nets and three numbers"),
-    (GOOD_PAIRS.rsplit("hold00", 1)[0], "runs without all 3 pairs: hold00 \\(2\\)"),
-    (GOOD_PAIRS + "second b vss 2.0 -0.1 5e-07\n", "runs without all 3 pairs: second \\(1\\)"),
-    (GOOD_PAIRS.replace("b a", "b x"), "has no pair"),
-], ids=["missing", "empty", "no_run", "garbled", "nan", "infinite", "short_line", "truncated", "partial_run",
-        "other_netlist"])
-def test_missing_or_garbled_pairs_fail(tmp_path, capsys, pairs, message):
-    write_run(tmp_path, GOOD_CELL, GOOD_PAIRS)
-    if pairs is None:
-        (tmp_path / stress.PAIRS_FILE).unlink()
-    else:
-        (tmp_path / stress.PAIRS_FILE).write_text(pairs)
+@pytest.mark.parametrize("table,waves,message", [
+    (None, GOOD_WAVES, "no stress_pairs.txt"),
+    ("", GOOD_WAVES, "first line is not 'pairs N'"),
+    (GOOD_TABLE.replace("pairs 3", "pairs three"), GOOD_WAVES, "first line is not 'pairs N'"),
+    (GOOD_TABLE.replace("pairs 3", "pairs 0"), GOOD_WAVES, "first line is not 'pairs N'"),
+    (GOOD_TABLE.split("run")[0], GOOD_WAVES, "wrote no run"),
+    (GOOD_TABLE.replace("B A v(B) v(A)", "B A v(B)"), GOOD_WAVES, "line 3: expected two nets and two probes"),
+    (GOOD_TABLE.replace("pairs 3", "pairs 4"), GOOD_WAVES, "line 5: expected two nets and two probes, got 'run"),
+    ("pairs 3\nB VSS v(B) 0\n", GOOD_WAVES, "1 pairs where the first line announces 3"),
+    (GOOD_TABLE.replace("A VSS v(A) 0", "b vss v(B) 0"), GOOD_WAVES, "line 4: pair b vss is listed twice"),
+    (GOOD_TABLE.replace(f"run hold00 {WAVES}", "run hold00"), GOOD_WAVES, "line 5: expected 'run NAME FILE'"),
+    (GOOD_TABLE + "hold01 stress_waves_hold01.txt\n", GOOD_WAVES, "line 6: expected 'run NAME FILE'"),
+    (GOOD_TABLE + f"run hold00 {WAVES}\n", GOOD_WAVES, "line 6: run hold00 is named twice"),
+    (GOOD_TABLE, None, f"no {WAVES} in .*: run hold00 wrote no waveforms"),
+    (GOOD_TABLE + SECOND, GOOD_WAVES, "no stress_waves_second.raw in .*: run second wrote no waveforms"),
+    (GOOD_TABLE, b"time v(B) v(A)\n0 0 0\n", "not a binary raw file"),
+    (GOOD_TABLE, b"", "not a binary raw file"),
+    (GOOD_TABLE, raw(["v(C)", "v(B)", "v(A)"], ROWS), "expected 3 real vectors from time"),
+    (GOOD_TABLE, raw(NAMES, ROWS, flags="complex"), "expected 3 real vectors from time"),
+    (GOOD_TABLE, raw(NAMES, [], points=0), "0 bytes of values for 3 vectors of 0 points"),
+    (GOOD_TABLE, raw(NAMES, ROWS).replace(b"No. Points: 4", b"No. Points: x"), "no variable and point counts"),
+    (GOOD_TABLE, raw(NAMES, ROWS)[:-8], "88 bytes of values for 3 vectors of 4 points"),
+    (GOOD_TABLE, raw(NAMES, ROWS, count=4), "expected 4 real vectors from time, got time v\\(b\\) v\\(a\\)"),
+    (GOOD_TABLE, raw(["time", "v(B)", "v(C)"], ROWS), "no column v\\(a\\), so the run has not all 3 pairs"),
+    (GOOD_TABLE, raw(NAMES, [*ROWS[:2], (6e-7, float("nan"), 1.4), ROWS[3]]), "values that are not finite"),
+    (GOOD_TABLE, raw(NAMES, [*ROWS[:3], (7e-7, 0.5, float("-inf"))]), "values that are not finite"),
+    (GOOD_TABLE.replace("B A v(B) v(A)", "B X v(B) v(A)"), GOOD_WAVES, "has no pair b a"),
+], ids=["missing", "empty", "garbled_header", "no_pairs", "no_run", "short_pair", "pairs_past_the_header",
+        "truncated_pairs", "pair_twice", "short_run", "run_without_tag", "run_twice", "missing_waves",
+        "second_run_missing", "text_waves", "empty_waves", "no_time", "complex", "no_time_point", "garbled_count",
+        "short_body", "unnamed_vector", "run_without_all_pairs", "nan", "infinite", "other_netlist"])
+def test_missing_or_garbled_pairs_fail(tmp_path, capsys, table, waves, message):
+    write_run(tmp_path, GOOD_CELL, table, waves)
     status, figures, text = post(tmp_path, capsys)
     assert status == 1
     assert figures == {}
@@ -279,7 +353,7 @@ def test_missing_or_garbled_pairs_fail(tmp_path, capsys, pairs, message):
     (GOOD_CELL.replace("X0 A B VSS VSS", "X0 A B VSS"), "X0 has 3 terminals, expected 4"),
 ], ids=["no_devices", "no_cell", "unknown_model", "garbled_length", "wrong_unit", "three_terminals"])
 def test_unreadable_netlist_fails(tmp_path, capsys, netlist, message):
-    write_run(tmp_path, netlist, GOOD_PAIRS)
+    write_run(tmp_path, netlist, GOOD_TABLE, GOOD_WAVES)
     status, figures, text = post(tmp_path, capsys)
     assert status == 1
     assert figures == {}
@@ -287,7 +361,8 @@ def test_unreadable_netlist_fails(tmp_path, capsys, netlist, message):
 
 
 def test_missing_netlist_fails(tmp_path, capsys):
-    (tmp_path / stress.PAIRS_FILE).write_text(GOOD_PAIRS)
+    (tmp_path / stress.PAIRS_FILE).write_text(GOOD_TABLE)
+    (tmp_path / WAVES).write_bytes(GOOD_WAVES)
     status, figures, text = post(tmp_path, capsys)
     assert status == 1 and figures == {}
     assert "no netlist" in text
@@ -301,24 +376,32 @@ def test_no_run_folder_fails(monkeypatch, capsys):
 
 # DECKS AND ROWS
 
-def test_every_stress_deck_sweeps_after_each_run(sizes):
+def test_every_stress_deck_writes_its_probes_after_each_run(sizes):
     netlist = (ROOT / "build/sky130/spice/quench_frontend.spice")
     if not netlist.is_file():
         pytest.skip("the SKY130 schematic is not built")
     for bench in ("photon", "hold", "rearm", "startup"):
         deck = render.render("sky130", sizes, bench, netlist.read_text())
         runs = re.findall(r"^ *tran ", deck, flags=re.MULTILINE)
-        sweeps = re.findall(r"^\* stress pairs of run (\S+)$", deck, flags=re.MULTILINE)
+        sweeps = re.findall(r"^\* stress probes of run (\S+)$", deck, flags=re.MULTILINE)
         assert len(sweeps) == len(runs) and len(set(sweeps)) == len(sweeps), bench
+        assert re.findall(r'^echo "run (\S+) stress_waves_\1.raw" >> stress_pairs.txt$', deck,
+                          flags=re.MULTILINE) == sweeps, bench
+
         count = int(re.search(r'^echo "pairs (\d+)" > stress_pairs.txt$', deck, flags=re.MULTILINE)[1])
-        for name in ("stress_net_a", "stress_net_b", "stress_probe_a", "stress_probe_b"):
-            line = re.search(rf"^set {name} = \( (.*) \)$", deck, flags=re.MULTILINE)[1]
-            assert len(line.split()) == count, (bench, name)
-        assert ('"v(HOLD0)"' in deck) == (bench != "startup"), bench
+        rows = re.findall(r'^echo "(\S+) (\S+) (\S+) (\S+)" >> stress_pairs.txt$', deck, flags=re.MULTILINE)
+        assert len(rows) == count and len({row[:2] for row in rows}) == count, bench
+        probes = {probe for row in rows for probe in row[2:]} - {"0"}
+        written = re.findall(r"^write stress_waves_(\S+).raw (.*)$", deck, flags=re.MULTILINE)
+        assert [run for run, _ in written] == sweeps, bench
+        for _, vectors in written:
+            assert sorted(vectors.split()) == sorted(probes), bench
+        assert ("v(HOLD0)" in probes) == (bench != "startup"), bench
 
 
 def test_deck_without_a_netlist_has_no_stress_block(sizes):
-    assert "stress" not in render.render("sky130", sizes, "photon")
+    deck = render.render("sky130", sizes, "photon")
+    assert "STRESS PAIRS" not in deck and stress.PAIRS_FILE not in deck and "write stress" not in deck
 
 
 def test_stress_rows_hold_the_kit_map_ratings():

@@ -11,10 +11,10 @@ Vtrig TRIG 0 pwl(0 0 {tphoton} 0 {tphoton+10p} 1 {tphoton+60p} 1 {tphoton+70p} 0
 {% with row_supply="pwl(0 0 20n {vddh})" %}{% include "row_bias.spice.j2" %}{% endwith %}
 
 * TIME GRID
-* The step may grow to {{ dark_max_step }} through the dark interval, and the breakpoints around each
-* photon keep it short there.
-{{ timing.grid("grid1", "tphoton", photon_window) }}
-{{ timing.grid("grid2", "tdark", photon_window) }}
+* The step may grow to {{ dark_max_step }} through the dark interval, and breakpoints every 50 ps
+* through 2 ns after each photon and every 0.5 ns to {{ short_end }} keep it short there.
+{{ timing.grid("grid1", "tphoton", short_window) }}
+{{ timing.grid("grid2", "tdark", short_window) }}
 
 * DEVICE UNDER TEST
 Xdut ANODE OUT 0 0 IBIAS VDDH VDDL 0 quench_frontend

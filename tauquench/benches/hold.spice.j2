@@ -16,12 +16,17 @@ Vhold1 HOLD1 0 pwl(0 0 100n 0 101n {vddh})
 * the SPAD has more than Rs*I_release of excess bias. At the self-quenched level the excess bias is
 * exactly Rs*I_release, the control rests at 2 V inside the switch's 1 V to 3 V band, and the late
 * photon fires only once the anode has fallen about 1.6 mV below that level. The step is at most
-* {{ max_step }}, with breakpoints every 50 ps through 4 ns after each photon.
+* {{ max_step }}, with breakpoints every 50 ps through 2 ns after each photon and every 0.5 ns to
+* 100 ns.
 Vtrig TRIG 0 pwl(0 0 {tphoton} 0 {tphoton+10p} 1 {tphoton+60p} 1 {tphoton+70p} 0 {tlate} 0 {tlate+10p} 1 {tlate+60p} 1 {tlate+70p} 0)
 
 * TIME GRID
-{{ timing.grid("grid1", "tphoton", photon_window) }}
-{{ timing.grid("grid2", "tlate", photon_window) }}
+* Breakpoints every 2 ns through the supply ramps and every 1 ns through the HOLD step keep the
+* step short there, because longer steps let undriven stack nodes jump, and the stress
+* check reads every point.
+{{ timing.grid("grid0", "0", power_up_window) }}
+{{ timing.grid("grid1", "tphoton", long_window) }}
+{{ timing.grid("grid2", "tlate", long_window) }}
 
 * DEVICE UNDER TEST
 {% set dut = "ANODE OUT HOLD0 HOLD1 IBIAS VDDH VDDL 0" %}{% set pairs = stress_pairs(dut) -%}

@@ -10,7 +10,7 @@ Vtrig TRIG 0 pwl(0 0 {tphoton} 0 {tphoton+10p} 1 {tphoton+60p} 1 {tphoton+70p} 0
 {% with row_supply="pwl(0 0 20n {vddh})" %}{% include "row_bias.spice.j2" %}{% endwith %}
 
 * TIME GRID
-{{ timing.grid("grid1", "tphoton", photon_window) }}
+{{ timing.grid("grid1", "tphoton", short_window) }}
 
 * DEVICE UNDER TEST
 Xdut ANODE OUT 0 0 IBIAS VDDH VDDL 0 quench_frontend

@@ -15,6 +15,10 @@ Vtrig TRIG 0 pwl(0 0 {tphoton} 0 {tphoton+10p} 1 {tphoton+60p} 1 {tphoton+70p} 0
 * TIME GRID
 * The step is long while the pixel settles. Breakpoints through each photon window and the hold
 * that follows it keep the step short where the figures are measured.
+* Breakpoints every 2 ns through the supply ramps and every 1 ns through the HOLD step keep the
+* step short there too, because longer steps let undriven stack nodes jump, and the stress
+* check reads every point.
+{{ timing.grid("grid0", "0", power_up_window) }}
 {{ timing.grid("grid1", "tphoton", photon_window) }}
 {{ timing.grid("grid2", "t2", photon_window) }}
 

@@ -7,6 +7,10 @@
 * HOLD 00 at VEX below 2 V and HOLD 11 above, so that the short hold meets the low excess bias and
 * the long hold the high one.
 .param hold_on={vex > 2 ? 1 : 0}
+* With HOLD 00 nothing is measured later than {{ short_end }} after a photon but the edges of the
+* next one, so the breakpoints past 2 ns that the fine grid adds and the coarse ones past {{ short_end }}
+* move 1 s out.
+.param far={vex > 2 ? 0 : 1}
 Vvddh VDDH 0 pwl(0 0 20n {vddh})
 Vvddl VDDL 0 pwl(0 0 20n {vdd})
 Vcathode CATHODE 0 {{ cathode }}
@@ -20,9 +24,15 @@ Vtrig TRIG 0 pwl(0 0 {tphoton} 0 {tphoton+10p} 1 {tphoton+60p} 1 {tphoton+70p} 0
 * TIME GRID
 * The step may grow to {{ rearm_max_step }} between photons. Breakpoints every 50 ps through 4 ns
 * and every 0.5 ns through 100 ns after each photon keep it short over the edges and the re-arm.
-{{ timing.grid("grid1", "tphoton", photon_window) }}
-{{ timing.grid("grid2", "tprobe", photon_window) }}
-{{ timing.grid("grid3", "tlate", photon_window) }}
+* A probe's run ends 1 ns after the window of its late photon, since nothing later is measured.
+* Breakpoints every 2 ns through the supply ramps and every 1 ns through the HOLD step keep the
+* step short there too, because longer steps let undriven stack nodes jump, and the stress
+* check reads every point.
+{{ timing.grid("grid0", "0", power_up_window) }}
+{%- for name in ("tphoton", "tprobe", "tlate") %}
+{{ timing.grid("grid" ~ loop.index, name, short_window) }}
+{{ timing.grid("gridfar" ~ loop.index, name, far_window) }}
+{%- endfor %}
 
 * DEVICE UNDER TEST
 {% set dut = "ANODE OUT HOLD0 HOLD1 IBIAS VDDH VDDL 0" %}{% set pairs = stress_pairs(dut) -%}
@@ -58,8 +68,10 @@ if (t_rch_on gt 0) & (t_rch_off gt t_rch_on) & (t_fall gt t_rch_off)
 {%- for point in rearm_points %}
   let t_probe = {{ point.expression }}
   let t_late = t_probe + {{ late_dead_times }}*dead
+  let t_end = t_late + {{ edge_window }} + 1n
   set probe{{ loop.index }}_at = "$&t_probe"
   set late{{ loop.index }}_at = "$&t_late"
+  set end{{ loop.index }}_at = "$&t_end"
 {%- endfor %}
   set rearm_ok = "1"
   set gap_ok = "1"
@@ -70,7 +82,7 @@ if (t_rch_on gt 0) & (t_rch_off gt t_rch_on) & (t_fall gt t_rch_off)
   alterparam tprobe = $probe{{ loop.index }}_at
   alterparam tlate = $late{{ loop.index }}_at
   reset
-  tran {{ step }} {{ t_stop_rearm_late }} 0 {{ rearm_max_step }}
+  tran {{ step }} $end{{ loop.index }}_at 0 {{ rearm_max_step }}
 {{ stress.sweep(pairs, "probe" ~ loop.index) }}
   let out_mid = 0.5*v(probe_vdd)[0]
   let t_look = $probe{{ loop.index }}_at + {{ edge_window }}

@@ -18,6 +18,10 @@ HOLD_CODES = (("00", 0, 0, "t_dead_ns"), ("01", 1, 0, "t_dead_h1_ns"), ("10", 0,
 T_PHOTON_NS = 2000.0  # after the detector's restore has settled from power-up
 GRID_FINE = (-0.1, 4.0, 0.05)  # ns: from, to and pitch of the breakpoints around a photon
 GRID_COARSE = (4.0, 100.0, 0.5)
+# At VEX of 1.0 V and more OUT rises within 1.5 ns, so benches that run there need the fine grid only
+# to 2 ns, and with HOLD 00 nothing that they measure lies past the shortest setting's run.
+GRID_FINE_SHORT = (-0.1, 2.0, 0.05)
+GRID_POWER_UP = ((2.0, 50.0, 2.0), (99.0, 111.0, 1.0))  # ns from zero: supply ramps and the HOLD step
 DARK_US = 1000.0
 READY_US = 5.0  # stated ready time after both supplies are in range
 STARTUP_RAMPS = ((10.0, 0, "100n"), (10.0, 1, "100n"), (1000.0, 0, "500n"), (1000.0, 1, "500n"))  # us, order, step
@@ -37,10 +41,10 @@ class BenchError(Exception):
     pass
 
 
-def window() -> list[str]:
+def window(spans=(GRID_FINE, GRID_COARSE)) -> list[str]:
     """Breakpoint offsets from a photon, fine through the edge and coarser through the hold."""
     offsets = []
-    for start, stop, pitch in (GRID_FINE, GRID_COARSE):
+    for start, stop, pitch in spans:
         count = round((stop - start) / pitch)
         offsets += [start + k * pitch for k in range(count)]
     return [f"{offset * 1000:+.0f}p" for offset in offsets]
@@ -84,6 +88,11 @@ def context(kit_name: str, sizes: dict, cell: stress.Cell | None = None) -> dict
         })
     vbd = parameters["vbd"]
     longest_stop = max(stops)
+    cut = math.ceil((stops[0] - T_PHOTON_NS) / GRID_COARSE[2]) * GRID_COARSE[2]
+    short_window = window((GRID_FINE_SHORT, (GRID_FINE_SHORT[1], cut, GRID_COARSE[2])))
+    fine_only = [offset for offset in window(((GRID_FINE_SHORT[1], GRID_FINE[1], GRID_FINE[2]),))
+                 if offset not in short_window]
+    far_window = [f"{offset}+far" for offset in fine_only + window(((cut, GRID_COARSE[1], GRID_COARSE[2]),))]
     rearm_points = [{"label": f"{share:.0%} of the way through the recharge pulse",
                      "expression": f"t_rch_on + {share:g}*pulse", "group": "rearm"} for share in PULSE_SHARES]
     rearm_points += [{"label": f"{after:g} ns after OUT falls", "expression": f"t_fall + {after:g}n", "group": "rearm"}
@@ -97,15 +106,20 @@ def context(kit_name: str, sizes: dict, cell: stress.Cell | None = None) -> dict
         "t_stop_mismatch": f"{T_PHOTON_NS + 10:.10g}n",
         "second_window": "4n",
         "step": "10p",
-        "max_step": "1n",
+        "max_step": "20n",
         "photon_window": window(),
+        "short_window": short_window,
+        "short_end": f"{cut:g} ns",
+        "long_window": short_window + window(((cut, GRID_COARSE[1], GRID_COARSE[2]),)),
+        "far_window": far_window,
+        "power_up_window": window(GRID_POWER_UP),
         "out_load": f"{out_load:g}f",
         "vbd": f"{vbd:g}",
         "cathode": f"{{{vbd:g}+vex}}",
         "t_armed": "10u",
         "t_window": "9u",
         "t_settled": "1u",
-        "static_max_step": "5n",
+        "static_max_step": "100n",
         "ibias": f"{ibias:g}u",
         "dark_label": f"{DARK_US / 1000:g} ms",
         "t_first_look": f"{T_PHOTON_NS + 10:.10g}n",
@@ -113,7 +127,7 @@ def context(kit_name: str, sizes: dict, cell: stress.Cell | None = None) -> dict
         "t_before_dark": f"{T_PHOTON_NS + DARK_US * 1000 - 1:.10g}n",
         "t_dark_photon": f"{T_PHOTON_NS + DARK_US * 1000:.10g}n",
         "t_stop_dark": f"{T_PHOTON_NS + DARK_US * 1000 + 10:.10g}n",
-        "dark_max_step": "100n",
+        "dark_max_step": "500n",
         "ramps": [(f"{ramp:g}u", order, step, f"{2 * ramp + READY_US + 0.1:.10g}u")
                   for ramp, order, step in STARTUP_RAMPS],
         "ramp_photon_fraction": RAMP_PHOTON,
@@ -129,8 +143,7 @@ def context(kit_name: str, sizes: dict, cell: stress.Cell | None = None) -> dict
         "rearm_points": rearm_points,
         "late_dead_times": LATE_DEAD_TIMES,
         "edge_window": "10n",
-        "rearm_max_step": "10n",
-        "t_stop_rearm_late": f"{T_PHOTON_NS + (LATE_DEAD_TIMES + 1) * (longest_stop - T_PHOTON_NS):.10g}n",
+        "rearm_max_step": "20n",
         "thick_pmos": kit.model("thick_pmos"),
         "mirror_w": f"{MIRROR[0]:g}{kit.table['models']['length_unit']}",
         "mirror_l": f"{MIRROR[1]:g}{kit.table['models']['length_unit']}",

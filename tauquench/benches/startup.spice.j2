@@ -17,9 +17,12 @@ Vtrig TRIG 0 pwl(0 0 {tlate} 0 {tlate+10p} 1 {tlate+60p} 1 {tlate+70p} 0 {tfirst
 {% with row_supply="pwl(0 0 {th0} 0 {th0+tramp} {vddh})" %}{% include "row_bias.spice.j2" %}{% endwith %}
 
 * TIME GRID
+* The ramp photon's OUT pulse peaks late, so its breakpoints run every 50 ps through 4 ns and every
+* 0.5 ns through 100 ns. Those of the photons after the ramps run every 50 ps through 2 ns and
+* every 0.5 ns to {{ short_end }}, the run of the shortest hold.
 {{ timing.grid("grid1", "tlate", photon_window) }}
-{{ timing.grid("grid2", "tfirst", photon_window) }}
-{{ timing.grid("grid3", "tnext", photon_window) }}
+{{ timing.grid("grid2", "tfirst", short_window) }}
+{{ timing.grid("grid3", "tnext", short_window) }}
 
 * DEVICE UNDER TEST
 {% set dut = "ANODE OUT 0 0 IBIAS VDDH VDDL 0" %}{% set pairs = stress_pairs(dut) -%}

@@ -1,20 +1,24 @@
 """Largest voltage across each device of a bench run, held to the kit map's ratings."""
 
 import argparse
-import math
 import os
-import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
+
+import numpy as np
 
 from tauquench import kits
 from tauquench.layout import netlist
 from tauquench.layout.netlist import microns
 
 PAIRS_FILE = "stress_pairs.txt"  # written by the deck into its run folder
+WAVES_FILE = "stress_waves_{}.raw"  # one per run, beside the pairs file
 REPORT_FILE = "stress_report.txt"
 HEADER = "pairs"
+RUN_TAG = "run"  # first word of the line that names a run and its waveform file
+GROUND = "0"  # the probe of a port tied to ground, which is no vector
+SCALE = "time"
 CLASSES = {"thick_nmos": "thick", "thick_pmos": "thick", "core_nmos": "core", "core_pmos": "core"}
 TERMINALS = {"drain": 0, "gate": 1, "source": 2}
 KINDS = (("vgs", "gate", "source"), ("vgd", "gate", "drain"), ("vds", "drain", "source"))
@@ -142,17 +146,31 @@ def probe(net: str, ports: list, nodes: list, instance: str = "xdut") -> str:
 
 @dataclass
 class DeckPairs:
-    """The pair lists that a deck sweeps after each run."""
+    """The pairs that a deck lists once and whose probes it writes after each run."""
     net_a: list
     net_b: list
     probe_a: list
     probe_b: list
     file: str = PAIRS_FILE
     header: str = HEADER
+    run_tag: str = RUN_TAG
 
     @property
     def count(self) -> int:
         return len(self.net_a)
+
+    @property
+    def rows(self) -> list:
+        return list(zip(self.net_a, self.net_b, self.probe_a, self.probe_b))
+
+    @property
+    def vectors(self) -> list:
+        """Every probe other than ground, once."""
+        return list(dict.fromkeys(probe for probe in self.probe_a + self.probe_b if probe != GROUND))
+
+    @staticmethod
+    def waves(run: str) -> str:
+        return WAVES_FILE.format(run)
 
 
 def deck_pairs(cell: Cell, nodes: list, instance: str = "xdut") -> DeckPairs:
@@ -164,37 +182,109 @@ def deck_pairs(cell: Cell, nodes: list, instance: str = "xdut") -> DeckPairs:
                      [probe(b, cell.ports, nodes, instance) for _, b in found])
 
 
-# PAIR EXTREMES WRITTEN BY THE DECK
+# PAIR EXTREMES FROM THE DECK'S WAVEFORMS
 
-def read_pairs(text: str, source: str = PAIRS_FILE) -> dict:
-    """{run: {(net_a, net_b): (high, low, time of the largest |V|)}} from the deck's file, nets in lower case."""
+def read_text(path: Path) -> str:
+    try:
+        return path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise StressError(f"cannot read {path}: {error}") from None
+
+
+def read_table(text: str, source: str = PAIRS_FILE) -> tuple:
+    """The pairs (net_a, net_b, probe_a, probe_b) in lower case and {run: waveform file} that the deck lists."""
     lines = text.splitlines()
     header = lines[0].split() if lines else []
     if len(header) != 2 or header[0] != HEADER or not header[1].isdigit() or int(header[1]) < 1:
         raise StressError(f"{source}: the first line is not '{HEADER} N'")
     count = int(header[1])
+
+    pairs, seen = [], set()
+    for number, line in enumerate(lines[1:count + 1], 2):
+        words = line.lower().split()
+        if len(words) != 4:
+            raise StressError(f"{source}, line {number}: expected two nets and two probes, got '{line}'")
+        if tuple(words[:2]) in seen:
+            raise StressError(f"{source}, line {number}: pair {words[0]} {words[1]} is listed twice")
+        seen.add(tuple(words[:2]))
+        pairs.append(tuple(words))
+    if len(pairs) != count:
+        raise StressError(f"{source}: {len(pairs)} pairs where the first line announces {count}")
+
     runs = {}
-    for number, line in enumerate(lines[1:], 2):
+    for number, line in enumerate(lines[count + 1:], count + 2):
         words = line.split()
-        if len(words) != 6:
-            raise StressError(f"{source}, line {number}: expected run, two nets and three numbers, got '{line}'")
-        run, net_a, net_b = words[0], words[1].lower(), words[2].lower()
-        try:
-            high, low, time = (float(word) for word in words[3:])
-        except ValueError:
-            raise StressError(f"{source}, line {number}: cannot read the numbers of '{line}'") from None
-        if not all(math.isfinite(value) for value in (high, low, time)) or low > high:
-            raise StressError(f"{source}, line {number}: the numbers of '{line}' are not a range")
-        table = runs.setdefault(run, {})
-        if (net_a, net_b) in table:
-            raise StressError(f"{source}, line {number}: run {run} gives {net_a} {net_b} twice")
-        table[(net_a, net_b)] = (high, low, time)
+        if len(words) != 3 or words[0] != RUN_TAG:
+            raise StressError(f"{source}, line {number}: expected '{RUN_TAG} NAME FILE', got '{line}'")
+        if words[1] in runs:
+            raise StressError(f"{source}, line {number}: run {words[1]} is named twice")
+        runs[words[1]] = words[2]
     if not runs:
         raise StressError(f"{source}: the deck wrote no run")
-    short = [f"{run} ({len(table)})" for run, table in runs.items() if len(table) != count]
-    if short:
-        raise StressError(f"{source}: runs without all {count} pairs: {', '.join(short)}")
-    return runs
+    return pairs, runs
+
+
+def read_waves(path: Path) -> tuple:
+    """{lower-case vector name: index} and the values (one column each) of a binary raw file written by ngspice."""
+    try:
+        data = path.read_bytes()
+    except OSError as error:
+        raise StressError(f"cannot read {path}: {error}") from None
+    head, marker, body = data.partition(b"Binary:\n")
+    if not marker:
+        raise StressError(f"{path}: not a binary raw file")
+    fields, names = {}, []
+    lines = head.decode("ascii", errors="replace").splitlines()
+    for number, line in enumerate(lines):
+        key, _, value = line.partition(":")
+        if key == "Variables":
+            names = [words.split()[1].lower() for words in lines[number + 1:] if len(words.split()) >= 2]
+            break
+        fields[key] = value.strip()
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise StressError(f"{path}: the header gives no variable and point counts") from None
+    if fields.get("Flags") != "real" or len(names) != count or not names or names[0] != SCALE:
+        raise StressError(f"{path}: expected {count} real vectors from {SCALE}, got {' '.join(names) or 'none'}")
+    if points < 1 or len(body) != 8 * count * points:
+        raise StressError(f"{path}: {len(body)} bytes of values for {count} vectors of {points} points")
+    values = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not np.isfinite(values).all():
+        raise StressError(f"{path}: values that are not finite")
+    return {name: index for index, name in enumerate(names)}, values
+
+
+def extremes(pairs: list, columns: dict, values: np.ndarray, source: str) -> dict:
+    """{(net_a, net_b): (high, low, last time of the largest |V|)} of one run."""
+    columns = {**columns, GROUND: values.shape[1]}
+    missing = sorted({probe for _, _, *probes in pairs for probe in probes} - columns.keys())
+    if missing:
+        raise StressError(f"{source}: no column {', '.join(missing)}, so the run has not all {len(pairs)} pairs")
+
+    waves = np.vstack((values.T, np.zeros(len(values))))  # one row per column, ground last
+    difference = (waves[[columns[probe_a] for _, _, probe_a, _ in pairs]]
+                  - waves[[columns[probe_b] for _, _, _, probe_b in pairs]])
+    size = np.abs(difference)
+    at = np.where(size == size.max(axis=1, keepdims=True), waves[columns[SCALE]], -np.inf).max(axis=1)
+    return {(net_a, net_b): (float(high), float(low), float(when))
+            for (net_a, net_b, _, _), high, low, when in zip(pairs, difference.max(axis=1),
+                                                              difference.min(axis=1), at)}
+
+
+def read_pairs(folder: Path) -> dict:
+    """{run: {(net_a, net_b): (high, low, time of the largest |V|)}} from the deck's files, nets in lower case."""
+    table = folder / PAIRS_FILE
+    if not table.is_file():
+        raise StressError(f"no {PAIRS_FILE} in {folder}: the deck listed no stress pairs")
+    pairs, runs = read_table(read_text(table), str(table))
+    found = {}
+    for run, file in runs.items():
+        path = folder / file
+        if not path.is_file():
+            raise StressError(f"no {file} in {folder}: run {run} wrote no waveforms")
+        found[run] = extremes(pairs, *read_waves(path), str(path))
+    return found
 
 
 # FIGURES
@@ -312,13 +402,11 @@ def run(folder: Path, netlist: Path, kit_name: str, cell_name: str, schematic: P
     for path in (netlist, schematic):
         if path is not None and not path.is_file():
             raise StressError(f"no netlist {path}")
-    pairs_path = folder / PAIRS_FILE
-    if not pairs_path.is_file():
-        raise StressError(f"no {PAIRS_FILE} in {folder}: the deck wrote no pair extremes")
+    runs = read_pairs(folder)
     cell = read_cell(netlist.read_text(), cell_name, kit, str(netlist))
     if schematic is not None:
         name_from(cell, read_cell(schematic.read_text(), cell_name, kit, str(schematic)))
-    result = evaluate(cell, read_pairs(pairs_path.read_text(), str(pairs_path)), kit)
+    result = evaluate(cell, runs, kit)
     (folder / REPORT_FILE).write_text(report(result))
     return result
 

@@ -73,37 +73,37 @@ The array, mirror and pair keep every unit finger in one row with the same orien
 
 ## Results
 
-Figures from `signoff run signoff/sky130.toml -j 4` and `signoff run signoff/sg13g2.toml -j 4` on the extracted layouts (Magic extraction inside signoff, wiring capacitance only) of f6a38b2, at the five locked corners of each kit and at VEX = 1.0, 2.0 and 3.3 V (0.4 V as well where a bench runs it). The worst figure of each row is given with where it fell. DRC, LVS and extraction of `quench_frontend` and the seven primitives are clean on both kits, the pin lists of the two front ends agree, and every planted fault of both configurations is caught.
+Figures from `signoff run signoff/sky130.toml -j 2` and `signoff run signoff/sg13g2.toml -j 2` on the extracted layouts (Magic extraction inside signoff, wiring capacitance only) of this tree, at the five locked corners of each kit and at VEX = 1.0, 2.0 and 3.3 V (0.4 V as well where a bench runs it). Where a figure differs from the run of 06bc869 before the sign-off cost work, that value follows in brackets; `doc/bench_cost.md` compares every value of every run. The worst figure of each row is given with where it fell. DRC, LVS and extraction of `quench_frontend` and the seven primitives are clean on both kits, the pin lists of the two front ends agree, and every planted fault of both configurations is caught.
 
 | Row | Limit | SKY130 | | SG13G2 | |
 |---|---|---|---|---|---|
 | delay | 1.5 ns | 1.183 ns (ss_hot, VEX 1.0) | met | 1.268 ns (ss_hot, VEX 1.0) | met |
 | dead_time | 20 ns | 16.802 ns (ss_hot, VEX 1.0) | met | 17.218 ns (ss_hot, VEX 1.0) | met |
 | recharge | 5 ns | 3.948 ns (ss_hot, VEX 3.3) | met | 3.605 ns (ss_hot, VEX 3.3) | met |
-| static_current | 2 uA | 1.71288 uA (ff_hot, VEX 1.0) | met | 1.04111 uA (ff_cold, VEX 1.0) | met |
+| static_current | 2 uA | 1.71275 uA (ff_hot, VEX 1.0) [1.71288] | met | 1.04111 uA (ff_cold, VEX 1.0) | met |
 | delay_mismatch (own) | 1.5 ns, 40 samples | 0.882 ns (ss_cold, VEX 1.0) | met | 0.885 ns (ss_cold, VEX 1.0) | met |
 | detect_mismatch (own) | detected | 1 (ss_cold, VEX 1.0) | met | 1 (ss_cold, VEX 1.0) | met |
 | dark_delay (own) | 1.5 ns after 1 ms dark | 1.18175 ns (ss_hot, VEX 1.0) | met | 1.26548 ns (ss_hot, VEX 1.0) | met |
 | startup_out_low (own) | 0.5 VDDL | 0.420547 (ff_hot, VEX 1.0) | met | no value (start-up bench does not converge) | error |
 | startup_first_delay (own) | 1.5 ns | 1.18175 ns (ss_hot, VEX 1.0) | met | no value (start-up bench does not converge) | error |
-| startup_next_delay (own) | 1.5 ns | 1.17214 ns (ss_hot, VEX 1.0) | met | no value (start-up bench does not converge) | error |
+| startup_next_delay (own) | 1.5 ns | 1.17217 ns (ss_hot, VEX 1.0) [1.17214] | met | no value (start-up bench does not converge) | error |
 | startup_ready (own) | 50 us | 0 us (tt, VEX 1.0) | met | no value (start-up bench does not converge) | error |
 | hold_anode_droop (own) | 20 mV | 11.2495 mV (tt, VEX 1.0) | met | 5.7745 mV (ss_cold, VEX 1.0) | met |
-| hold_late_charge (own) | 0.05 | 0.00237965 (tt, VEX 3.3) | met | 0.00259868 (ss_hot, VEX 2.0) | met |
+| hold_late_charge (own) | 0.05 | 0.00237979 (tt, VEX 3.3) [0.00237965] | met | 0.00259865 (ss_hot, VEX 2.0) [0.00259868] | met |
 | rearm_edges (own) | every probe right | 1 (tt, VEX 1.0) | met | 1 (tt, VEX 1.0) | met |
 | rearm_gap_edges (own) | halfway probe right | 1 (tt, VEX 1.0) | met | 1 (tt, VEX 1.0) | met |
-| rearm_delay (own) | 1.5 ns | 1.17284 ns (ss_hot, VEX 1.0) | met | 1.27321 ns (ss_hot, VEX 1.0) | met |
+| rearm_delay (own) | 1.5 ns | 1.1728 ns (ss_hot, VEX 1.0) [1.17284] | met | 1.27318 ns (ss_hot, VEX 1.0) [1.27321] | met |
 | second_photon (own) | edge seen | 1 (tt, VEX 1.0) | met | 1 (tt, VEX 1.0) | met |
 | quench_holds (own) | 100 uA | 1.25705e-06 uA (ff_cold, VEX 1.0) | met | 1.06925e-06 uA (ff_cold, VEX 1.0) | met |
 | break_before_make (own) | at least 0.05 ns | 0.432 ns (ff_cold, VEX 3.3) | met | 0.443 ns (ff_cold, VEX 1.0) | met |
-| static_det_high (own) | at least 0.9 VDDH | 0.964087 (ff_hot, VEX 1.0) | met | 0.978909 (ss_hot, VEX 1.0) | met |
-| stress_thick_photon (own) | kit's thick rating | 3.9491 V (ff_cold, VEX 1.0) | met | 3.5492 V (ff_cold, VEX 0.4) | missed |
-| stress_thick_hold (own) | kit's thick rating | 3.9382 V (ff_cold, VEX 1.0) | met | 3.5659 V (ff_cold, VEX 2.0) | missed |
-| stress_thick_rearm (own) | kit's thick rating | 3.9502 V (ff_cold, VEX 1.0) | met | 3.5737 V (ff_cold, VEX 3.3) | missed |
+| static_det_high (own) | at least 0.9 VDDH | 0.964077 (ff_hot, VEX 3.3) [0.964087, VEX 1.0] | met | 0.978902 (ss_hot, VEX 1.0) [0.978909] | met |
+| stress_thick_photon (own) | kit's thick rating | 3.9491 V (ff_cold, VEX 1.0) | met | 3.5493 V (ff_cold, VEX 0.4) [3.5492] | missed |
+| stress_thick_hold (own) | kit's thick rating | 3.9382 V (ff_cold, VEX 1.0) | met | 3.5649 V (ff_cold, VEX 1.0) [3.5659, VEX 2.0] | missed |
+| stress_thick_rearm (own) | kit's thick rating | 3.9509 V (ff_cold, VEX 1.0) [3.9502] | met | 3.5779 V (ff_cold, VEX 3.3) [3.5737] | missed |
 | stress_thick_startup (own) | kit's thick rating | 10.1505 V (ff_hot, VEX 1.0) | missed | no value (start-up bench does not converge) | error |
 | stress_core_photon (own) | kit's core rating | 2.2135 V (ff_cold, VEX 3.3) | missed | 1.5717 V (ff_hot, VEX 3.3) | missed |
 | stress_core_hold (own) | kit's core rating | 2.2128 V (ff_cold, VEX 3.3) | missed | 1.5717 V (ff_hot, VEX 3.3) | missed |
-| stress_core_rearm (own) | kit's core rating | 2.2128 V (ff_cold, VEX 3.3) | missed | 1.5726 V (ff_hot, VEX 3.3) | missed |
+| stress_core_rearm (own) | kit's core rating | 2.2128 V (ff_cold, VEX 3.3) | missed | 1.5723 V (ff_hot, VEX 3.3) [1.5726] | missed |
 | stress_core_startup (own) | kit's core rating | 2.1396 V (ff_cold, VEX 1.0) | missed | no value (start-up bench does not converge) | error |
 | stress_thick_length (own) | 0 short thick devices | 0 (tt, VEX 1.0) | met | 0 (tt, VEX 1.0) | met |
 | area (stretch) | 400 um2 | 3021 um2 | missed | 3609 um2 | missed |
@@ -132,22 +132,21 @@ The SKY130 tub is larger because its deep n-well must stay 4.5 um from the outer
 
 ## CI time
 
-Measured on this machine with `signoff run -j 2` on each configuration at 0d3eead, the two runs side by side, so that the figures hold on a two-core CI machine. A bench's time is the sum of its runs, read from the file times of its run folders. The build, pytest, ring rule and pin check times are from a clean clone of 6b626f6 and grow little with this change. The whole comes to about 48 minutes on two cores, within the 60-minute budget; the SG13G2 benches take longest, because the PSP models run about three times slower than the SKY130 ones.
+Measured on one machine of 8 cores in one session: `signoff run -j 2` on each configuration, for 06bc869 and for this tree, all four runs side by side, while a design study ran beside them (load average about 9.5). A bench's time is the sum of its runs, read from the file times of its run folders (`python -m tauquench.benches.profile times build/signoff/KIT/spec`); spec and faults are the wall times that signoff prints. The load makes every figure about twice the 0d3eead table's, so only the ratios carry over; `doc/bench_cost.md` says where the time goes and what changed.
 
-| Step | SKY130 | SG13G2 |
-|---|---|---|
-| venv and package install | measured in the CI log (`ci: environment ready in N s`) | |
-| `make build` (sizing, schematic, benches, front-end layout, primitives of both kits) | 30 s for both | |
-| pytest | 51 s | |
-| ring rule and pin check | 1 s | |
-| signoff: drc, lvs, pex of the front end and seven primitives | 11 s | 15 s |
-| signoff: photon bench, 20 runs | 241 s (12.1 s each) | 646 s (32.3 s each) |
-| signoff: mismatch bench, 40 runs | 95 s (2.4 s each) | 273 s (6.8 s each) |
-| signoff: start-up bench, 5 runs | 111 s (22.2 s each) | 186 s (37.1 s each, 3 stop early) |
-| signoff: dark bench, 10 runs | 85 s (8.5 s each) | 223 s (22.3 s each) |
-| signoff: static bench, 10 runs | 18 s (1.8 s each) | 44 s (4.4 s each) |
-| signoff: hold bench, 15 runs | 84 s (5.6 s each) | 318 s (21.2 s each) |
-| signoff: re-arm bench, 10 runs | 422 s (42.2 s each) | 1074 s (107.4 s each) |
-| signoff: spec, whole | 533 s | 1390 s |
-| signoff: faults (recharge switch narrowed, well gap cut, ring segment deleted, each in a copy) | 218 s | 554 s |
-| signoff, whole | 12 min 32 s | 32 min 24 s |
+| Step | SKY130, 06bc869 | SKY130, now | SG13G2, 06bc869 | SG13G2, now |
+|---|---|---|---|---|
+| photon bench, 20 runs | 801 s | 475 s | 2366 s | 1272 s |
+| mismatch bench, 40 runs | 319 s | 117 s | 652 s | 308 s |
+| start-up bench, 5 runs | 335 s | 207 s | 665 s | 530 s |
+| dark bench, 10 runs | 356 s | 58 s | 528 s | 194 s |
+| static bench, 10 runs | 43 s | 22 s | 105 s | 32 s |
+| hold bench, 15 runs | 261 s | 170 s | 769 s | 452 s |
+| re-arm bench, 10 runs | 1084 s | 795 s | 2869 s | 1913 s |
+| benches, sum of run times | 3199 s | 1844 s (58 %) | 7954 s | 4701 s (59 %) |
+| spec, wall time at -j 2 | 1626 s | 972 s (60 %) | 4019 s | 2439 s (61 %) |
+| faults, wall time at -j 2 | 556 s | 396 s (71 %) | 1284 s | 815 s (63 %) |
+
+Both kits together, the benches that existed at 06bc869 now take 59 % of their run time (6545 s against 11153 s), and the faults 66 % of their wall time (1211 s against 1840 s). Both miss the target of half. The re-arm bench is the largest part left: its HOLD 11 runs (VEX = 3.3 V) keep every breakpoint, because their hold and re-arm fill the whole 100 ns window, and every probe still runs from zero. Running the probes and hold settings one after another in one transient would save a settling and a `reset` each, but the cell does not yet return to the same state between photons (`doc/bench_cost.md`), so that waits for the restore of R17 and the power-on design of R16.
+
+Scaled by these ratios, the 0d3eead table's 48 minutes at two cores become about 30 minutes for the same steps (build, pytest, ring rule and pin check, about 1.5 minutes, unchanged). That is at the 30 minutes that leave room for a machine twice as slow, with nothing to spare for the benches still to come.

@@ -40,7 +40,7 @@ The pass switch of 8 um kicked the anode up by about 20 mV when it reconnected a
 
 ## Bench stepping
 
-The benches now fire the first photon 2 us after power-up, once the restore has settled, and let the step grow to 1 ns (100 ns and 500 ns in the dark and start-up benches) outside the photon windows. Breakpoints every 50 ps from 0.1 ns before a photon to 4 ns after it, and every 0.5 ns to 100 ns, keep the step short there. In scratch runs of the photon deck on the schematic at ss_cold, VEX = 1.0 V, this gave 0.7782 ns from photon to OUT, against 0.7785 ns with a 20 ps maximum step everywhere and 0.7835 ns with the 50 ps step of the earlier benches. ngspice drops breakpoints closer than 5e-5 of the maximum step, so the 50 ps grid needs a maximum step of 1 us or less.
+The benches now fire the first photon 2 us after power-up, once the restore has settled, and let the step grow outside the photon windows, to 1 ns in the runs quoted here (20 ns since the sign-off cost work, `doc/bench_cost.md`). Breakpoints every 50 ps from 0.1 ns before a photon to 4 ns after it, and every 0.5 ns to 100 ns, keep the step short there. In scratch runs of the photon deck on the schematic at ss_cold, VEX = 1.0 V, this gave 0.7782 ns from photon to OUT, against 0.7785 ns with a 20 ps maximum step everywhere and 0.7835 ns with the 50 ps step of the earlier benches. ngspice drops breakpoints closer than 5e-5 of the maximum step, so the 50 ps grid needs a maximum step below 1 us, and the dark bench takes 500 ns.
 
 ## Known weaknesses
 

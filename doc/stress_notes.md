@@ -5,10 +5,10 @@ signoff does not judge the voltage across a device, so the project does. For eve
 ## How it is measured
 
 - When the decks are rendered, `tauquench/benches/stress.py` reads the schematic netlist and lists every pair of different nets across which some device has Vgs, Vgd or Vds (149 pairs on SKY130). A port is read at the bench node it is tied to, so HOLD0 and HOLD1 are ground in the start-up bench, and an inner net is read as `xdut.NET`, which is how signoff names the extracted nets.
-- After each `tran` the deck takes the highest and the lowest difference of every pair over all time points and the time of the largest magnitude, and appends one line per pair to `stress_pairs.txt` in its run folder. That is about 35 kB for the photon bench and 80 kB for the eleven runs of the re-arm bench. The loop does not touch any vector the bench measures, and the printed figures of all four benches at ff_cold are exactly those of the decks without it.
-- The bench's `post` script (`.venv/bin/python -m tauquench.benches.stress`) reads that file with the cell netlist that signoff puts in the run folder. The extracted devices keep their own numbers and their own drain and source, and each is looked up by its three terminal pairs. ngspice keeps variable values in lower case, so nets are compared in lower case.
+- The deck lists the pairs once in `stress_pairs.txt` in its run folder. After each `tran` it writes every probe of those pairs (47 vectors on SKY130) to a binary raw file, `stress_waves_RUN.raw`, and names that file in the list. A photon run writes about 1 MB per `tran`. The write touches no vector that the bench measures.
+- The bench's `post` script (`.venv/bin/python -m tauquench.benches.stress`) takes the highest and the lowest difference of every pair over all time points, and the last time of the largest magnitude, from those files with numpy, and reads them with the cell netlist that signoff puts in the run folder. Until the sign-off cost work the deck did this in an interpreted ngspice loop, which took about 0.4 s per `tran` on SKY130 and 1.4 s on SG13G2 (`doc/bench_cost.md`). On the SKY130 photon run at tt, VEX = 1.0 V (base sign-off folder at 06bc869) the two ways gave the same figures and worst devices; the loop printed six digits, so its time of the worst core device read 2013.080 ns against 2013.082 ns. The extracted devices keep their own numbers and their own drain and source, and each is looked up by its three terminal pairs. ngspice keeps variable values in lower case, so nets are compared in lower case.
 - For the worst device of each class the script prints the extracted device, the schematic device with the same model, gate and channel nets, the terminal pair, the run and the time, for example `X10 (XMlspb) ... |Vds| 2.1171 V between drain VDDL and source ls_b, run hold11 at 2000.450 ns`. `stress_report.txt` in the run folder lists every device, nearest its rating first.
-- A run that cannot be read fails. A missing pairs file, a line or number that cannot be read, a run with fewer pairs than the deck announced, a device pair that the deck did not sweep, a netlist without the cell or without kit devices, a model that is not in the kit map and a length that cannot be read all make the script print no figure and exit with 1, and signoff then voids that run.
+- A run that cannot be read fails. A missing pairs list, a line that cannot be read, a missing or unreadable raw file, a file without a probe of some pair, a value that is not finite, a device pair that the deck did not list, a netlist without the cell or without kit devices, a model that is not in the kit map and a length that cannot be read all make the script print no figure and exit with 1, and signoff then voids that run.
 
 ## Figures and rows
 
@@ -39,7 +39,7 @@ The kit states nothing about transients, so every time point of every run is jud
 
 ## Second reading
 
-We compared the worst core figure of one run with a direct ngspice probe. The probe is a copy of the photon deck at ff_hot, VEX = 3.3 V, that runs only the HOLD 00 pass and measures the node voltages with `meas` instead of the stress loop. It must run beside the `.spiceinit` that signoff writes (`ngbehavior=hsa`), because without it the same deck moves by about 0.5 mV. The device is `Mlspb` (X15 in the extracted cell, drain VDDL, gate `ls_a`, source `ls_b`).
+We compared the worst core figure of one run with a direct ngspice probe. The probe is a copy of the photon deck at ff_hot, VEX = 3.3 V, that runs only the HOLD 00 pass and measures the node voltages with `meas` instead of the stress sweep of that time. It must run beside the `.spiceinit` that signoff writes (`ngbehavior=hsa`), because without it the same deck moves by about 0.5 mV. The device is `Mlspb` (X15 in the extracted cell, drain VDDL, gate `ls_a`, source `ls_b`).
 
 | Pair | `stress_pairs.txt`, run hold00 | ngspice `meas` |
 |---|---|---|
