@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review raised findings R1 to R9 on the plan and R10 to R14 on the landed SKY130 cell. The first table below gives each finding with the severity the review gave it, what we changed in the cell, and the row, test or run that keeps it. Where the cover comes with a later issue, the table says so and names the item that stays open in ``signoff/pending``. The second table holds the cases of the second review of the plan, each with what was run and what it showed, and the row or test that now keeps it.
+The design review raised findings R1 to R9 on the plan, R10 to R14 on the landed SKY130 cell and R15 to R20 on the cell of both kits at 06bc869. The first two tables below give each finding with the severity the review gave it, what we changed in the cell, and the row, test or run that keeps it. Where the cover comes with a later issue, the table says so and names the item that stays open in ``signoff/pending``. The third table holds the cases of the second review of the plan, each with what was run and what it showed, and the row or test that now keeps it.
 
 Findings R1 to R14
 ------------------
@@ -86,6 +86,49 @@ Findings R1 to R14
      - The detector cascode's gate is on VDDH on both kits. A follower pair (``Mlsu``, ``Mlsu2``) resets the shifter once the pixel is re-armed, because with the cascode on VDDH a photon during a late VDDL ramp is detected, and the release delay's capacitor is 8/2. The SG13G2 cell is sized by the same script at its rated lengths, with 4 um fingers and the coupling capacitor in one-finger pieces for LU.d.
      - SG13G2 rows ``delay`` (1.759 ns at ss_hot before the change, met after it), ``dead_time``, ``recharge``, ``static_current`` and the own rows of the photon, static, mismatch, dark, hold and re-arm benches, met at every corner after extraction. The SG13G2 start-up rows stand in ``signoff/pending`` (the bench does not converge at every corner, and OUT rises in the ramps with VDDL first). SKY130 was signed off again with every row met today still met.
 
+
+Findings R15 to R20
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 32 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - The static bench at ff_hot with 40 mismatch samples: 6 samples above 2 uA on the extracted SKY130 cell, worst 2.40 uA.
+     - high
+     - The benches' row mirror is a wide-swing cascoded thick PMOS mirror of 4/8 devices, so IBIAS gets 0.250 uA at every corner of both kits (the plain 2/2 mirror gave 0.307 uA at ff_hot). The detector still rests above ``vref`` and carries more than IBIAS, and the sizing script's hand figure of the armed current (0.650 uA with the row's two branches) is still 1.8 times below ngspice (1.198 uA at tt on SKY130); both wait for the detector rework of R17.
+     - Own row ``static_mismatch`` (40 samples at ff_hot, VEX = 1.0 V) on both kits; ``tests/test_benches.py`` holds the mirror's connections. No test holds the hand figure yet.
+   * - R16
+     - With the photon bench's 20 ns ramp and no photon, OUT goes to the full VDDL for 5 to 8 ns after the supplies are up.
+     - high
+     - The power-on design of issue 19.
+     - The start-up rows with 20 ns and 100 ns ramps, from issue 19; ``sky130:spec:startup*`` and ``sg13g2:spec:startup*`` stay in ``signoff/pending`` until then.
+   * - R17
+     - A train of photons each soon after re-arm walks ``det_g`` up and shortens the delay; random arrivals spread it by 14 to 20 ps rms.
+     - high
+     - Not fixed yet. The count-rate bench measures it on both kits.
+     - Own rows ``rate_walk``, ``rate_spread`` and ``rate_armed`` of the ``rate`` bench; the first two stand in ``signoff/pending`` with their figures.
+   * - R18
+     - HOLD switched from 00 to 11 during a hold-off gives a hold shorter than either setting's.
+     - low
+     - Issue 19: deselected timer capacitor nodes held at VSS, or HOLD sampled while armed.
+     - Row ``hold_change`` of the hold bench, from issue 19.
+   * - R19
+     - The stress misses have other causes than ``signoff/pending`` stated: the ``ls_b`` dip after each photon, floating latch stack nodes, the pass switch's gate following the anode, and a step artefact in the 1 ms start-up runs.
+     - medium
+     - Issue 21.
+     - The stress rows of both kits, from issue 21; ``signoff/pending`` keeps them open until then.
+   * - R20
+     - On SG13G2, 3 of 5 start-up runs stop with a time-step error, and the supply-good gate opens at 34 to 37 % of VDDH.
+     - high
+     - The power-on design of issue 19, shared with R16.
+     - The SG13G2 start-up rows, from issue 19.
 
 Second review of the plan
 -------------------------

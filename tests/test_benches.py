@@ -34,7 +34,7 @@ def settings(photon):
 # RENDERING
 
 def test_every_bench_renders(decks):
-    assert set(decks) == {"photon", "static", "mismatch", "dark", "startup", "hold", "rearm"}
+    assert set(decks) == {"photon", "static", "mismatch", "dark", "startup", "hold", "rearm", "rate"}
     for bench, text in decks.items():
         assert text.startswith(f"* {bench} bench, sky130 quench_frontend"), bench
         assert "{{" not in text and "{%" not in text, bench
@@ -70,6 +70,45 @@ def test_out_load_in_every_deck(decks):
         dut = next(line.split() for line in text.splitlines() if line.startswith("Xdut"))
         assert loads == [["Cload", dut[2], "0", OUT_LOAD]], bench
         assert dut[-1] == "quench_frontend", bench
+
+
+# RATE BENCH
+
+def pwl_times(deck, source, period, random):
+    """The times of a PWL source of the rate deck, with its expressions evaluated."""
+    line = next(line for line in deck.splitlines() if line.startswith(f"{source} "))
+    words = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    scale = {"n": "e-9", "p": "e-12"}
+    values = []
+    for word in words[2::2]:
+        expression = re.sub(r"(\d)([np])\b", lambda match: match[1] + scale[match[2]], word.strip("{}"))
+        values.append(eval(expression, {"tphoton": 2e-6, "period": period, "random": random}))
+    return values
+
+
+@pytest.mark.parametrize("period", [11e-9, 19.87e-9, 40e-9])
+@pytest.mark.parametrize("random", [0, 1])
+def test_rate_grid_rises_through_every_photon(decks, period, random):
+    grid = pwl_times(decks["rate"], "Vgrid", period, random)
+    photons = pwl_times(decks["rate"], "Vtrig", period, random)[::4]
+    assert all(later > earlier for earlier, later in zip(grid, grid[1:]))
+    assert len(photons) == max(render.RATE_COUNTS.values())
+    for photon in photons:
+        assert min(abs(time - (photon - 100e-12)) for time in grid) < 1e-18
+
+
+def test_rate_photons_on_ten_picoseconds(decks):
+    for random in (0, 1):
+        for time in pwl_times(decks["rate"], "Vtrig", 15.37e-9, random)[::4]:
+            assert abs(time / 10e-12 - round(time / 10e-12)) < 1e-6
+
+
+def test_rate_runs_count_their_photons(decks):
+    rate = decks["rate"]
+    for run, count in render.RATE_COUNTS.items():
+        assert rate.count(f"let count = {count}") == 2, run
+    assert rate.count('echo "rate_walk_ps = ') == 1 and rate.count('echo "rate_spread_ps = ') == 1
+    assert rate.count('echo "rate_armed = ') == 2
 
 
 # SIZES THAT CANNOT DRIVE THE BENCHES
@@ -144,9 +183,13 @@ def test_every_deck_feeds_ibias_from_the_row_mirror(decks):
     for bench, text in decks.items():
         dut = next(line.split() for line in text.splitlines() if line.startswith("Xdut"))
         assert dut[5] == "IBIAS", bench
-        mirror = [line.split() for line in text.splitlines() if line.startswith("Xrowout")]
-        assert mirror and mirror[0][1] == "IBIAS", bench
-        assert "Iref rowgate 0 0.25u" in text, bench
+        mirror = {line.split()[0]: line.split()[1:5] for line in text.splitlines() if line.startswith("Xrow")}
+        assert mirror["Xrowoutcasc"] == ["IBIAS", "rowcasc", "rowmid", "rowmid"], bench
+        assert mirror["Xrowout"] == ["rowmid", "rowgate", "ROWOUT_SUPPLY", "ROWOUT_SUPPLY"], bench
+        assert mirror["Xrowmaster"][:3] == ["rowmaster", "rowgate", "ROWREF_SUPPLY"], bench
+        assert mirror["Xrowmastercasc"][:3] == ["rowgate", "rowcasc", "rowmaster"], bench
+        assert mirror["Xrowbias"][:2] == ["rowcasc", "rowcasc"], bench
+        assert "Iref rowgate 0 0.25u" in text and "Irefcasc rowcasc 0 0.25u" in text, bench
 
 
 def test_static_counts_a_quarter_of_the_row_reference(decks):

@@ -6,12 +6,13 @@ import math
 from pathlib import Path
 
 import jinja2
+import numpy as np
 
 from tauquench import kits, spad
 from tauquench.benches import stress
 
 HERE = Path(__file__).parent
-BENCHES = ("photon", "static", "mismatch", "dark", "startup", "hold", "rearm")
+BENCHES = ("photon", "static", "mismatch", "dark", "startup", "hold", "rearm", "rate")
 CELL = "quench_frontend"
 HOLD_CODES = (("00", 0, 0, "t_dead_ns"), ("01", 1, 0, "t_dead_h1_ns"), ("10", 0, 1, "t_dead_h2_ns"),
               ("11", 1, 1, "t_dead_h3_ns"))
@@ -34,7 +35,15 @@ LATE_SHARE = 0.9  # late photon of the hold bench, as a share of the hold
 PULSE_SHARES = (0.0, 0.25, 0.5, 0.75, 1.0)  # re-arm probes across the recharge pulse
 AFTER_FALL_NS = (0.1, 0.5, 1.0, 2.0)  # re-arm probes after OUT falls
 LATE_DEAD_TIMES = 3  # re-arm bench: a last photon this many dead times after each probe
-MIRROR = (2, 2)  # um, thick PMOS of the row's mirror
+MIRROR = (4, 8)  # um, thick PMOS of the row's mirror, large for a small mismatch
+CASCODE_BIAS = (0.5, 20)  # um, narrow diode that sets the mirror's cascode gates
+RATE_COUNTS = {"train": 12, "random": 16}  # photons of the rate bench's two runs
+RATE_GAP_NS = 1.0  # photon after the previous dead time ends
+RATE_WAIT_NS = 10.0  # mean of the random run's exponential waits on top of the gap
+RATE_SEED = 1
+RATE_FINE = (-0.1, 2.0, 0.05)  # ns from each photon
+RATE_COARSE = 20  # breakpoints from the fine grid's end to 0.2 ns before the next photon
+RATE_LOOK_NS = 5.0  # window for the OUT edge after each photon
 
 
 class BenchError(Exception):
@@ -48,6 +57,25 @@ def window(spans=(GRID_FINE, GRID_COARSE)) -> list[str]:
         count = round((stop - start) / pitch)
         offsets += [start + k * pitch for k in range(count)]
     return [f"{offset * 1000:+.0f}p" for offset in offsets]
+
+
+def rate_times() -> dict:
+    """Photon times and breakpoints of the rate bench, as expressions of the measured period.
+
+    Every time is a whole number of 10 ps, so that six digits of a time passed on as a string keep it."""
+    count = max(RATE_COUNTS.values())
+    waits = np.round(np.random.default_rng(RATE_SEED).exponential(RATE_WAIT_NS, count - 1), 2)
+    total = np.concatenate([[0.0], np.cumsum(waits)])
+    photons = [f"tphoton+{k}*period+random*{total[k]:.2f}n" for k in range(count)]
+    start, stop, pitch = RATE_FINE
+    fine = [start + k * pitch for k in range(round((stop - start) / pitch))]
+    grid = []
+    for k, photon in enumerate(photons):
+        grid += [f"{photon}{offset * 1000:+.0f}p" for offset in fine]
+        if k + 1 < count:
+            span = f"(period+random*{waits[k]:.2f}n-{stop + 0.2:g}n)"
+            grid += [f"{photon}+{stop:g}n+{j}*{span}/{RATE_COARSE}" for j in range(RATE_COARSE)]
+    return {"rate_photons": photons, "rate_grid": grid, "rate_waits": [f"{value:.2f}n" for value in total[1:]]}
 
 
 def check_positive(value, what: str) -> float:
@@ -147,8 +175,17 @@ def context(kit_name: str, sizes: dict, cell: stress.Cell | None = None) -> dict
         "thick_pmos": kit.model("thick_pmos"),
         "mirror_w": f"{MIRROR[0]:g}{kit.table['models']['length_unit']}",
         "mirror_l": f"{MIRROR[1]:g}{kit.table['models']['length_unit']}",
+        "bias_w": f"{CASCODE_BIAS[0]:g}{kit.table['models']['length_unit']}",
+        "bias_l": f"{CASCODE_BIAS[1]:g}{kit.table['models']['length_unit']}",
         "fingers": kit.table["models"]["fingers"],
         "stress_pairs": lambda nodes: stress.deck_pairs(cell, nodes.split()) if cell else None,
+        "rate_counts": RATE_COUNTS,
+        "rate_gap": f"{RATE_GAP_NS:g}n",
+        "rate_look": f"{RATE_LOOK_NS:g}n",
+        "rate_coarse": RATE_COARSE,
+        "rate_single_stop": settings[0]["t_stop"],
+        "rate_period_guess": f"{DEAD_MARGIN_NS:g}n",
+        **rate_times(),
     }
 
 

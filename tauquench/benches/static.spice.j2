@@ -35,7 +35,7 @@ meas tran i_rowref avg i(Vrowref) from={{ t_window }} to={{ t_armed }}
 meas tran out_peak max v(OUT) from={{ t_settled }} to={{ t_armed }}
 meas tran out_end find v(OUT) at={{ t_armed }}
 meas tran det_low min v(xdut.det) from={{ t_settled }} to={{ t_armed }}
-* The row's master branch serves {{ row_pixels }} pixels, so a pixel counts that share of it.
+* The row's master branch and its cascode bias serve {{ row_pixels }} pixels, so a pixel counts that share of them.
 let i_armed_ua = (abs(i_vddh) + abs(i_vddl) + abs(i_hold0) + abs(i_hold1) + abs(i_anode) + abs(i_rowout) + abs(i_rowref)/{{ row_pixels }})*1e6
 let out_peak_frac = out_peak/vdd_level
 let out_end_frac = out_end/vdd_level

@@ -23,6 +23,7 @@ DETECTOR_WIRING = 25e-15  # F on the detector gate, from the first extracted lay
 # DETECTOR AND REFERENCE
 I_BIAS = 0.25e-6  # A into IBIAS, from the row's mirror
 ROW_PIXELS = 4  # pixels that share the row's reference
+ROW_BRANCHES = 2  # the row's master branch and its mirror's cascode bias, each at IBIAS
 DETECTOR = (16.0, None)  # um; no length means the rated minimum
 REPLICA_RATIO = 1.0  # replica W over detector W at the same length
 STACK = (4.0, 2.0)
@@ -198,7 +199,7 @@ def size(kit_name: str, root: Path | None = None) -> Design:
     i_sink = share * I_BIAS
     say(f"  armed detector current IBIAS / {REPLICA_RATIO:g} = {i_det * 1e9:.0f} nA;"
         f" VEX = 1.0 V: the anode plateau {plateau:.2f} V lifts the gate by {step:.2f} V")
-    armed = I_BIAS + i_det + i_sink + I_BIAS / ROW_PIXELS
+    armed = I_BIAS + i_det + i_sink + ROW_BRANCHES * I_BIAS / ROW_PIXELS
     for corner in corners:
         vth = dev.vth("thick_nmos", corner)
         slope = SUBTHRESHOLD_N * thermal_voltage(corners[corner]["temp"])
@@ -211,7 +212,7 @@ def size(kit_name: str, root: Path | None = None) -> Design:
         design.figures[f"detector_overdrive_v_{corner}"] = round(overdrive, 3)
     say(f"  armed bias current: IBIAS {I_BIAS * 1e6:g} uA + detector {i_det * 1e6:.3f} uA + follower"
         f" {i_sink * 1e6:.4f} uA + the row reference's"
-        f" {I_BIAS * 1e6:g} uA / {ROW_PIXELS} = {armed * 1e6:.3f} uA, before leakage")
+        f" {ROW_BRANCHES} x {I_BIAS * 1e6:g} uA / {ROW_PIXELS} = {armed * 1e6:.3f} uA, before leakage")
     design.figures["ibias_ua"] = I_BIAS * 1e6
     design.figures["row_pixels"] = ROW_PIXELS
     design.figures["armed_bias_ua"] = round(armed * 1e6, 4)

@@ -73,42 +73,46 @@ The array, mirror and pair keep every unit finger in one row with the same orien
 
 ## Results
 
-Figures from `signoff run signoff/sky130.toml -j 2` and `signoff run signoff/sg13g2.toml -j 2` on the extracted layouts (Magic extraction inside signoff, wiring capacitance only) of this tree, at the five locked corners of each kit and at VEX = 1.0, 2.0 and 3.3 V (0.4 V as well where a bench runs it). Where a figure differs from the run of 06bc869 before the sign-off cost work, that value follows in brackets; `doc/bench_cost.md` compares every value of every run. The worst figure of each row is given with where it fell. DRC, LVS and extraction of `quench_frontend` and the seven primitives are clean on both kits, the pin lists of the two front ends agree, and every planted fault of both configurations is caught.
+Figures from `signoff run signoff/sky130.toml -j 2` and `signoff run signoff/sg13g2.toml -j 2` on the extracted layouts (Magic extraction inside signoff, wiring capacitance only) of this tree, at the five locked corners of each kit and at VEX = 1.0, 2.0 and 3.3 V (0.4 V as well where a bench runs it). The benches feed IBIAS from a cascoded row mirror since the count-rate work (R15); brackets give the value of the run before it (the sign-off cost work, cb35ae7), where it differs. Against 06bc869 that run reproduced every figure within 1 ps or 0.1 % but those that `doc/bench_cost.md` explains. The worst figure of each row is given with where it fell. DRC, LVS and extraction of `quench_frontend` and the seven primitives are clean on both kits, the pin lists of the two front ends agree, and every planted fault of both configurations is caught.
 
 | Row | Limit | SKY130 | | SG13G2 | |
 |---|---|---|---|---|---|
-| delay | 1.5 ns | 1.183 ns (ss_hot, VEX 1.0) | met | 1.268 ns (ss_hot, VEX 1.0) | met |
-| dead_time | 20 ns | 16.802 ns (ss_hot, VEX 1.0) | met | 17.218 ns (ss_hot, VEX 1.0) | met |
-| recharge | 5 ns | 3.948 ns (ss_hot, VEX 3.3) | met | 3.605 ns (ss_hot, VEX 3.3) | met |
-| static_current | 2 uA | 1.71275 uA (ff_hot, VEX 1.0) [1.71288] | met | 1.04111 uA (ff_cold, VEX 1.0) | met |
-| delay_mismatch (own) | 1.5 ns, 40 samples | 0.882 ns (ss_cold, VEX 1.0) | met | 0.885 ns (ss_cold, VEX 1.0) | met |
-| detect_mismatch (own) | detected | 1 (ss_cold, VEX 1.0) | met | 1 (ss_cold, VEX 1.0) | met |
-| dark_delay (own) | 1.5 ns after 1 ms dark | 1.18175 ns (ss_hot, VEX 1.0) | met | 1.26548 ns (ss_hot, VEX 1.0) | met |
-| startup_out_low (own) | 0.5 VDDL | 0.420547 (ff_hot, VEX 1.0) | met | no value (start-up bench does not converge) | error |
-| startup_first_delay (own) | 1.5 ns | 1.18175 ns (ss_hot, VEX 1.0) | met | no value (start-up bench does not converge) | error |
-| startup_next_delay (own) | 1.5 ns | 1.17217 ns (ss_hot, VEX 1.0) [1.17214] | met | no value (start-up bench does not converge) | error |
+| delay | 1.5 ns | 1.186 ns (ss_hot, VEX 1.0) [1.183] | met | 1.269 ns (ss_hot, VEX 1.0) [1.268] | met |
+| dead_time | 20 ns | 16.81 ns (ss_hot, VEX 1.0) [16.802] | met | 17.217 ns (ss_hot, VEX 1.0) [17.218] | met |
+| recharge | 5 ns | 3.946 ns (ss_hot, VEX 3.3) [3.948] | met | 3.596 ns (ss_hot, VEX 3.3) [3.605] | met |
+| static_current | 2 uA | 1.52703 uA (ff_cold, VEX 1.0) [1.71275] | met | 1.09631 uA (ff_cold, VEX 1.0) [1.04111] | met |
+| delay_mismatch (own) | 1.5 ns, 40 samples | 1.215 ns (ss_hot, VEX 1.0, sample 11) [0.882] | met | 1.293 ns (ss_hot, VEX 1.0, sample 13) [0.885] | met |
+| detect_mismatch (own) | detected | 1 (ss_cold, VEX 1.0, sample 1) | met | 1 (ss_cold, VEX 1.0, sample 1) | met |
+| rate_walk (own) | 5 ps over the train | 80.7164 ps (ff_hot, VEX 1.0) | missed | 9.4827 ps (ff_cold, VEX 1.0) | missed |
+| rate_spread (own) | 5 ps rms | 30.9207 ps (ff_hot, VEX 1.0) | missed | 3.85412 ps (ss_hot, VEX 1.0) | met |
+| rate_armed (own) | every photon armed | 1 (tt, VEX 1.0) | met | 1 (tt, VEX 1.0) | met |
+| static_mismatch (own) | 2 uA, 40 samples | 1.85609 uA (ff_hot, VEX 1.0, sample 19) | met | 1.32068 uA in 39 samples (ff_hot, VEX 1.0); sample 1 stops with a time-step error in the supply ramp | error |
+| dark_delay (own) | 1.5 ns after 1 ms dark | 1.18663 ns (ss_hot, VEX 1.0) [1.18175] | met | 1.26582 ns (ss_hot, VEX 1.0) [1.26548] | met |
+| startup_out_low (own) | 0.5 VDDL | 0.420143 (ff_hot, VEX 1.0) [0.420547] | met | no value (start-up bench does not converge) | error |
+| startup_first_delay (own) | 1.5 ns | 1.18662 ns (ss_hot, VEX 1.0) [1.18175] | met | no value (start-up bench does not converge) | error |
+| startup_next_delay (own) | 1.5 ns | 1.17649 ns (ss_hot, VEX 1.0) [1.17217] | met | no value (start-up bench does not converge) | error |
 | startup_ready (own) | 50 us | 0 us (tt, VEX 1.0) | met | no value (start-up bench does not converge) | error |
-| hold_anode_droop (own) | 20 mV | 11.2495 mV (tt, VEX 1.0) | met | 5.7745 mV (ss_cold, VEX 1.0) | met |
-| hold_late_charge (own) | 0.05 | 0.00237979 (tt, VEX 3.3) [0.00237965] | met | 0.00259865 (ss_hot, VEX 2.0) [0.00259868] | met |
+| hold_anode_droop (own) | 20 mV | 11.4556 mV (tt, VEX 1.0) [11.2495] | met | 5.7771 mV (ss_cold, VEX 1.0) [5.7745] | met |
+| hold_late_charge (own) | 0.05 | 0.0023823 (tt, VEX 3.3) [0.00237979] | met | 0.00259799 (ss_hot, VEX 2.0) [0.00259865] | met |
 | rearm_edges (own) | every probe right | 1 (tt, VEX 1.0) | met | 1 (tt, VEX 1.0) | met |
 | rearm_gap_edges (own) | halfway probe right | 1 (tt, VEX 1.0) | met | 1 (tt, VEX 1.0) | met |
-| rearm_delay (own) | 1.5 ns | 1.1728 ns (ss_hot, VEX 1.0) [1.17284] | met | 1.27318 ns (ss_hot, VEX 1.0) [1.27321] | met |
+| rearm_delay (own) | 1.5 ns | 1.17638 ns (ss_hot, VEX 1.0) [1.1728] | met | 1.27401 ns (ss_hot, VEX 1.0) [1.27318] | met |
 | second_photon (own) | edge seen | 1 (tt, VEX 1.0) | met | 1 (tt, VEX 1.0) | met |
-| quench_holds (own) | 100 uA | 1.25705e-06 uA (ff_cold, VEX 1.0) | met | 1.06925e-06 uA (ff_cold, VEX 1.0) | met |
-| break_before_make (own) | at least 0.05 ns | 0.432 ns (ff_cold, VEX 3.3) | met | 0.443 ns (ff_cold, VEX 1.0) | met |
-| static_det_high (own) | at least 0.9 VDDH | 0.964077 (ff_hot, VEX 3.3) [0.964087, VEX 1.0] | met | 0.978902 (ss_hot, VEX 1.0) [0.978909] | met |
-| stress_thick_photon (own) | kit's thick rating | 3.9491 V (ff_cold, VEX 1.0) | met | 3.5493 V (ff_cold, VEX 0.4) [3.5492] | missed |
-| stress_thick_hold (own) | kit's thick rating | 3.9382 V (ff_cold, VEX 1.0) | met | 3.5649 V (ff_cold, VEX 1.0) [3.5659, VEX 2.0] | missed |
-| stress_thick_rearm (own) | kit's thick rating | 3.9509 V (ff_cold, VEX 1.0) [3.9502] | met | 3.5779 V (ff_cold, VEX 3.3) [3.5737] | missed |
-| stress_thick_startup (own) | kit's thick rating | 10.1505 V (ff_hot, VEX 1.0) | missed | no value (start-up bench does not converge) | error |
+| quench_holds (own) | 100 uA | 1.25636e-06 uA (ff_cold, VEX 1.0) [1.25705e-06] | met | 1.06917e-06 uA (ff_cold, VEX 1.0) [1.06925e-06] | met |
+| break_before_make (own) | at least 0.05 ns | 0.431 ns (ff_cold, VEX 3.3) [0.432] | met | 0.443 ns (ff_cold, VEX 1.0) | met |
+| static_det_high (own) | at least 0.9 VDDH | 0.968382 (ss_hot, VEX 3.3) [0.964077] | met | 0.979001 (ss_hot, VEX 1.0) [0.978902] | met |
+| stress_thick_photon (own) | kit's thick rating | 3.9489 V (ff_cold, VEX 1.0) [3.9491] | met | 3.5464 V (ff_cold, VEX 3.3) [3.5493] | missed |
+| stress_thick_hold (own) | kit's thick rating | 3.9369 V (ff_cold, VEX 1.0) [3.9382] | met | 3.5649 V (ff_cold, VEX 1.0) | missed |
+| stress_thick_rearm (own) | kit's thick rating | 3.9507 V (ff_cold, VEX 1.0) [3.9509] | met | 3.5763 V (ff_cold, VEX 3.3) [3.5779] | missed |
+| stress_thick_startup (own) | kit's thick rating | 9.3113 V (ff_cold, VEX 1.0) [10.1505] | missed | no value (start-up bench does not converge) | error |
 | stress_core_photon (own) | kit's core rating | 2.2135 V (ff_cold, VEX 3.3) | missed | 1.5717 V (ff_hot, VEX 3.3) | missed |
-| stress_core_hold (own) | kit's core rating | 2.2128 V (ff_cold, VEX 3.3) | missed | 1.5717 V (ff_hot, VEX 3.3) | missed |
-| stress_core_rearm (own) | kit's core rating | 2.2128 V (ff_cold, VEX 3.3) | missed | 1.5723 V (ff_hot, VEX 3.3) [1.5726] | missed |
+| stress_core_hold (own) | kit's core rating | 2.2129 V (ff_cold, VEX 3.3) [2.2128] | missed | 1.5717 V (ff_hot, VEX 3.3) | missed |
+| stress_core_rearm (own) | kit's core rating | 2.2129 V (ff_cold, VEX 3.3) [2.2128] | missed | 1.5726 V (ff_hot, VEX 3.3) [1.5723] | missed |
 | stress_core_startup (own) | kit's core rating | 2.1396 V (ff_cold, VEX 1.0) | missed | no value (start-up bench does not converge) | error |
 | stress_thick_length (own) | 0 short thick devices | 0 (tt, VEX 1.0) | met | 0 (tt, VEX 1.0) | met |
 | area (stretch) | 400 um2 | 3021 um2 | missed | 3609 um2 | missed |
 
-The armed current counts the pixel's own current from every pin, IBIAS included, and a quarter of the row reference's 0.25 uA. It rose from 1.16 uA on SKY130 when the detector's cascode moved to VDDH for R14 (`doc/detector_notes.md`). The stress rows hold each device to its kit's rating: 5.5 V thick and 1.98 V core on SKY130, 3.3 V and 1.32 V on SG13G2 (`doc/stress_notes.md`). The missed rows, the SG13G2 start-up rows that gave no value, and the jitter and shifter Monte Carlo rows, which have no bench yet, stand in `signoff/pending` with their figures. At VEX = 0.4 V (stretch rows) the delay reaches 7.0 ns at ss_hot on SKY130 and 4.9 ns at ff_hot on SG13G2. The hold and re-arm benches and their limits are described in `doc/hold_notes.md`.
+The armed current counts the pixel's own current from every pin, IBIAS included, and a quarter of the row's two reference branches of 0.25 uA each (the master and the cascode bias of its mirror). It rose from 1.16 uA on SKY130 when the detector's cascode moved to VDDH for R14, and fell from 1.71 uA to 1.49 uA at ff_hot when the row mirror was cascoded, because the plain mirror gave 0.307 uA into IBIAS there (`doc/detector_notes.md`). The count-rate rows measure the delay's walk with the count rate, which the one-way restore of R17 causes; they miss on SKY130 at VEX = 1.0 V and the walk misses on SG13G2 too, and both stand in `signoff/pending` until a restore in both directions is built. The stress rows hold each device to its kit's rating: 5.5 V thick and 1.98 V core on SKY130, 3.3 V and 1.32 V on SG13G2 (`doc/stress_notes.md`). The missed rows, the SG13G2 start-up rows that gave no value, and the jitter and shifter Monte Carlo rows, which have no bench yet, stand in `signoff/pending` with their figures. At VEX = 0.4 V (stretch rows) the delay reaches 7.3 ns at ff_hot on SKY130 and 5.0 ns at ff_hot on SG13G2. The hold and re-arm benches and their limits are described in `doc/hold_notes.md`.
 
 ## Start-up
 
@@ -150,3 +154,15 @@ Measured on one machine of 8 cores in one session: `signoff run -j 2` on each co
 Both kits together, the benches that existed at 06bc869 now take 59 % of their run time (6545 s against 11153 s), and the faults 66 % of their wall time (1211 s against 1840 s). Both miss the target of half. The re-arm bench is the largest part left: its HOLD 11 runs (VEX = 3.3 V) keep every breakpoint, because their hold and re-arm fill the whole 100 ns window, and every probe still runs from zero. Running the probes and hold settings one after another in one transient would save a settling and a `reset` each, but the cell does not yet return to the same state between photons (`doc/bench_cost.md`), so that waits for the restore of R17 and the power-on design of R16.
 
 Scaled by these ratios, the 0d3eead table's 48 minutes at two cores become about 30 minutes for the same steps (build, pytest, ring rule and pin check, about 1.5 minutes, unchanged). That is at the 30 minutes that leave room for a machine twice as slow, with nothing to spare for the benches still to come.
+
+The count-rate work then added the `rate` bench (10 runs per kit), 40 static samples at ff_hot and 40 mismatch samples at ss_hot per kit, and the cascoded row mirror. In its own sign-off runs (`-j 2`, the two kits side by side with a design study, so about as loaded as the table above) they cost:
+
+| Step | SKY130 | SG13G2 |
+|---|---|---|
+| rate bench, 10 runs of 29 photons | 286 s (28.6 s each) | 761 s (76.1 s each) |
+| static bench, 50 runs (40 more) | 106 s | 128 s |
+| mismatch bench, 80 runs (40 more) | 218 s | 479 s |
+| spec, wall time at -j 2 | 1055 s | 2588 s |
+| faults, wall time at -j 2 | 375 s | not run (the run was stopped after spec) |
+
+Scaled to the 0d3eead machine as above, that brings the whole CI to about 36 minutes at two cores, 6 minutes over the 30, of which the rate bench takes about 4 minutes, 3 of them on SG13G2. The rate bench is already as short as its rows allow for this cell: a train of 12 photons does not reach the final walk (`doc/detector_notes.md`).

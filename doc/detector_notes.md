@@ -38,6 +38,29 @@ All figures below are photon to OUT at VEX = 1.0 V with 50 fF on OUT. "Extracted
 
 The pass switch of 8 um kicked the anode up by about 20 mV when it reconnected after the recharge, which crossed 0.02 VEX again at ff_cold and read as an 11.9 ns recharge. The recharge pulse therefore ends only after the pass switch is back on, which absorbs the kick. The hold-off work then narrowed the pass switch to 4 um with a dummy beside it (`doc/hold_notes.md`). At HOLD 11 the timer's slow input left `qb` 1.5 ns behind `hold_end` at ss_hot, which gave a 5.05 ns recharge. A small feedback PMOS on the timer node now sharpens the trip, and the recharge at ss_hot is 3.76 ns (`signoff sim` on the extracted cell).
 
+## Count rate
+
+The restore works one way (R17): each re-arm leaves `det_g` a few mV higher, the follower only pulls up, and the sink takes about 0.1 mV/ns away. The `rate` bench measures what that does to the delay. It fires one photon after the 2 us settling to learn the dead time, then a train of 12 photons, each 1 ns after the previous dead time ends, and then 16 photons at random times after re-arm (the dead time, the 1 ns gap and an exponential wait of 10 ns mean, fixed seed, rounded to 10 ps). Every photon time is a whole number of 10 ps, so the six digits that a time keeps as a string hold it exactly. Its rows are `rate_walk` (largest minus smallest delay over the train), `rate_spread` (rms delay of the random run), each at most 5 ps, and `rate_armed` (every photon meets OUT low and gives one edge), at every corner and at VEX = 1.0 and 3.3 V.
+
+Figures of the sign-off runs of this tree (extracted, HOLD 00, the row mirror cascoded, `signoff run -j 2` on each kit):
+
+| Kit | Corner | Walk, VEX 1.0 V, ps | Spread, VEX 1.0 V, ps rms | Walk, VEX 3.3 V, ps | Spread, VEX 3.3 V, ps rms |
+|---|---|---|---|---|---|
+| SKY130 | tt | 21.7 | 13.2 | 2.3 | 1.8 |
+| SKY130 | ss_cold | 13.1 | 9.8 | 2.1 | 1.5 |
+| SKY130 | ss_hot | 46.1 | 20.7 | 3.5 | 2.0 |
+| SKY130 | ff_cold | 19.2 | 13.0 | 2.2 | 2.1 |
+| SKY130 | ff_hot | 80.7 | 30.9 | 6.1 | 3.8 |
+| SG13G2 | tt | 5.4 | 2.4 | 1.6 | 0.7 |
+| SG13G2 | ss_cold | 7.7 | 2.0 | 2.3 | 0.8 |
+| SG13G2 | ss_hot | 4.9 | 3.9 | 0.4 | 0.9 |
+| SG13G2 | ff_cold | 9.5 | 2.3 | 2.9 | 0.9 |
+| SG13G2 | ff_hot | 3.4 | 3.6 | 1.2 | 0.8 |
+
+On SKY130 at VEX = 1.0 V the walk and the spread miss at every corner, worst at ff_hot, where `det_g − vref` climbs from 17 mV to 84 mV over the 12 photons of the train and the delay falls from 0.971 ns to 0.890 ns, still about 2 ps per photon at the end. The train is therefore not long enough to reach the final walk of this cell, which R17 found after about 120 photons; its length is to be chosen again from one measured run per kit once the restore works both ways. At VEX = 3.3 V the anode's larger step swamps the few mV on `det_g`, and the walk stays within a few ps, though the 6.1 ps at ff_hot on SKY130 misses too.
+
+A restore in both directions is not built yet. A design study of one (a switch from `det_g` to a filtered copy of `vref` inside the recharge pulse, a weak hold device between restores, charge-cancelling dummies and a capacitor on `vref`) was still running on SKY130 when the bench landed and is not part of this tree. On SG13G2 the walk is smaller and misses at tt, ss_cold and ff_cold at VEX = 1.0 V (at most 9.5 ps), and the spread of the random run stays within 3.9 ps rms, inside its limit.
+
 ## Bench stepping
 
 The benches now fire the first photon 2 us after power-up, once the restore has settled, and let the step grow outside the photon windows, to 1 ns in the runs quoted here (20 ns since the sign-off cost work, `doc/bench_cost.md`). Breakpoints every 50 ps from 0.1 ns before a photon to 4 ns after it, and every 0.5 ns to 100 ns, keep the step short there. In scratch runs of the photon deck on the schematic at ss_cold, VEX = 1.0 V, this gave 0.7782 ns from photon to OUT, against 0.7785 ns with a 20 ps maximum step everywhere and 0.7835 ns with the 50 ps step of the earlier benches. ngspice drops breakpoints closer than 5e-5 of the maximum step, so the 50 ps grid needs a maximum step below 1 us, and the dark bench takes 500 ns.
