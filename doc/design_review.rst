@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review raised findings R1 to R9 on the plan, R10 to R14 on the landed SKY130 cell and R15 to R20 on the cell of both kits at 06bc869. The first two tables below give each finding with the severity the review gave it, what we changed in the cell, and the row, test or run that keeps it. Where the cover comes with a later issue, the table says so and names the item that stays open in ``signoff/pending``. The third table holds the cases of the second review of the plan, each with what was run and what it showed, and the row or test that now keeps it.
+The design review raised findings R1 to R9 on the plan, R10 to R14 on the landed SKY130 cell and R15 to R20 on the cell of both kits at 06bc869; R21 is the recharge fault of issue 26. The first two tables below give each finding with the severity the review gave it, what we changed in the cell, and the row, test or run that keeps it. Where the cover comes with a later issue, the table says so and names the item that stays open in ``signoff/pending``. The third table holds the cases of the second review of the plan, each with what was run and what it showed, and the row or test that now keeps it.
 
 Findings R1 to R14
 ------------------
@@ -38,7 +38,7 @@ Findings R1 to R14
    * - R5
      - The recharge criterion could be read as a level near VSS or a level near VEX, and the second reading lets a slow recharge pass.
      - medium
-     - The photon bench alone defines it. ANODE is recharged when V(ANODE) ≤ 0.02·VEX, taken at the last downward crossing before the next photon.
+     - The photon bench alone defines it. ANODE is recharged once it stays within 0.02·VEX of its armed level, VSS, on both sides: the recharge time runs from ``hold_end`` to the last moment before the next photon at which ANODE is outside that band, and an anode outside it at the end of the run gives no value.
      - Row ``recharge`` and the fault ``recharge_narrowed``. The numpy second reader is not built yet (``unbuilt:check:second_reader``).
    * - R6
      - The locked shifter Monte Carlo row runs at minimum VDDL, the easy end, so a pull-down pair that fails only at maximum VDDL would pass.
@@ -87,7 +87,7 @@ Findings R1 to R14
      - SG13G2 rows ``delay`` (1.759 ns at ss_hot before the change, met after it), ``dead_time``, ``recharge``, ``static_current`` and the own rows of the photon, static, mismatch, dark, hold and re-arm benches, met at every corner after extraction. The SG13G2 start-up rows stand in ``signoff/pending`` (the bench does not converge at every corner, and OUT rises in the ramps with VDDL first). SKY130 was signed off again with every row met today still met.
 
 
-Findings R15 to R20
+Findings R15 to R21
 -------------------
 
 .. list-table::
@@ -102,7 +102,7 @@ Findings R15 to R20
    * - R15
      - The static bench at ff_hot with 40 mismatch samples: 6 samples above 2 uA on the extracted SKY130 cell, worst 2.40 uA.
      - high
-     - The benches' row mirror is a wide-swing cascoded thick PMOS mirror of 4/8 devices, so IBIAS gets 0.250 uA at every corner of both kits (the plain 2/2 mirror gave 0.307 uA at ff_hot). The detector still rests above ``vref`` and carries more than IBIAS, and the sizing script's hand figure of the armed current (0.650 uA with the row's two branches) is still 1.8 times below ngspice (1.198 uA at tt on SKY130); both wait for the detector rework of R17.
+     - The benches' row mirror is a wide-swing cascoded thick PMOS mirror of 4/8 devices, so IBIAS gets 0.250 uA at every corner of both kits (the plain 2/2 mirror gave 0.307 uA at ff_hot). The follower and sink of the restore are twice as wide as at first (0.8/2 and 3.2 um), which narrows the spread of ``det_g``'s rest level. The sizing script's hand figure of the armed current (0.675 uA with the row's two branches) is 1.5 times below ngspice (1.020 uA at tt on SKY130); it waits for the detector rework of R17.
      - Own row ``static_mismatch`` (40 samples at ff_hot, VEX = 1.0 V) on both kits; ``tests/test_benches.py`` holds the mirror's connections. No test holds the hand figure yet.
    * - R16
      - With the photon bench's 20 ns ramp and no photon, OUT goes to the full VDDL for 5 to 8 ns after the supplies are up.
@@ -112,7 +112,7 @@ Findings R15 to R20
    * - R17
      - A train of photons each soon after re-arm walks ``det_g`` up and shortens the delay; random arrivals spread it by 14 to 20 ps rms.
      - high
-     - Not fixed yet. The count-rate bench measures it on both kits.
+     - Not fixed yet. The count-rate bench measures it on both kits. On SG13G2 ``vref`` is decoupled to VDDH by 200 fF, which keeps the spread inside its limit there.
      - Own rows ``rate_walk``, ``rate_spread`` and ``rate_armed`` of the ``rate`` bench; the first two stand in ``signoff/pending`` with their figures.
    * - R18
      - HOLD switched from 00 to 11 during a hold-off gives a hold shorter than either setting's.
@@ -129,6 +129,11 @@ Findings R15 to R20
      - high
      - The power-on design of issue 19, shared with R16.
      - The SG13G2 start-up rows, from issue 19.
+   * - R21
+     - The recharge switch's turn-off left ANODE 40 mV below VSS at VEX = 1.0 V.
+     - high
+     - A dummy on ``rch_b``, half the pass dummy off at the pulse's start, no wire beside ANODE.
+     - Row ``recharge``, read on both sides.
 
 Second review of the plan
 -------------------------

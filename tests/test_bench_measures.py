@@ -68,13 +68,17 @@ iavalanche avl ANODE pwl(0 0 {tphoton} 0 {tphoton+10p} {first_peak} {tphoton+rel
 # The photon bench's stand-in: the hold is 5 ns times 1, 2, 4 or 8 units by the HOLD setting. OUT
 # rises d_out after each photon and falls fall_after past the hold, and a second photon after that
 # fall raises it again d_second later. ANODE falls over 0.5 ns from 1 ns past the hold to low_level.
+# After that a dip of depth dip from dip_at past the hold to dip_end, and a bump of height bump from
+# bump_at to bump_end, each with 0.1 ns edges, move it off its level.
 PHOTON_DUT = """
-.param d_out=1n fall_after=5n d_second=1.2n low_level=0 photon_on=1
+.param d_out=1n fall_after=5n d_second=1.2n low_level=0 photon_on=1 dip=0 dip_at=3n dip_end=7n bump=0 bump_at=3n bump_end=7n
 .param hold_t={5n*(1 + hold0 + 3*hold1 + 3*hold0*hold1)}
 .param t_fall_out={tphoton+hold_t+fall_after}
 .param second_amp={t2 > t_fall_out ? vdd : 0}
 .subckt quench_frontend ANODE OUT HOLD0 HOLD1 IBIAS VDDH VDDL VSS
-vanode ANODE 0 pwl(0 0 {tphoton+0.2n} 0 {tphoton+0.4n} {vex} {tphoton+hold_t+1n} {vex} {tphoton+hold_t+1.5n} {low_level})
+vanode ANODE moved pwl(0 0 {tphoton+0.2n} 0 {tphoton+0.4n} {vex} {tphoton+hold_t+1n} {vex} {tphoton+hold_t+1.5n} {low_level})
+vdip moved bumped pwl(0 0 {tphoton+hold_t+dip_at} 0 {tphoton+hold_t+dip_at+0.1n} {-dip} {tphoton+hold_t+dip_end} {-dip} {tphoton+hold_t+dip_end+0.1n} 0)
+vbump bumped 0 pwl(0 0 {tphoton+hold_t+bump_at} 0 {tphoton+hold_t+bump_at+0.1n} {bump} {tphoton+hold_t+bump_end} {bump} {tphoton+hold_t+bump_end+0.1n} 0)
 vdet det 0 pwl(0 {vddh} {tphoton+0.3n} {vddh} {tphoton+0.3n+2p} 0 {tphoton+hold_t+1.6n} 0 {tphoton+hold_t+1.6n+2p} {vddh})
 vhold hold_end 0 pwl(0 0 {tphoton+hold_t} 0 {tphoton+hold_t+2p} {vddh})
 vqb qb 0 pwl(0 {vddh} {tphoton+0.3n} {vddh} {tphoton+0.3n+2p} 0 {tphoton+hold_t+0.2n} 0 {tphoton+hold_t+0.2n+2p} {vddh})
@@ -141,6 +145,37 @@ def test_photon_anode_that_stays_up_gives_no_recharge_time(decks, tmp_path):
     figures = run(tmp_path, decks["photon"], PHOTON_DUT, low_level=0.5)
     assert figures["not_recharged"] == 1
     assert "t_recharge_ns" not in figures and "t_release_ns" not in figures
+
+
+def test_photon_anode_below_the_band_at_the_end_gives_no_recharge_time(decks, tmp_path):
+    # VEX is 1.0 V, so the band is 20 mV either side of VSS.
+    figures = run(tmp_path, decks["photon"], PHOTON_DUT, low_level=-0.021)
+    assert figures["not_recharged"] == 1
+    assert "t_recharge_ns" not in figures
+
+
+def test_photon_anode_just_inside_the_band_below_is_recharged(decks, tmp_path):
+    figures = run(tmp_path, decks["photon"], PHOTON_DUT, low_level=-0.019)
+    assert figures["t_recharge_ns"] == pytest.approx(1.0 + 0.5 * 0.98 / 1.019, abs=0.003)
+
+
+def test_photon_dip_just_past_the_band_ends_the_recharge_after_it(decks, tmp_path):
+    figures = run(tmp_path, decks["photon"], PHOTON_DUT, dip=0.021)
+    assert figures["t_recharge_ns"] == pytest.approx(7.0 + 0.1 / 21, abs=0.003)
+    assert figures["t_release_ns"] == pytest.approx(1.511, abs=0.003)
+
+
+def test_photon_dip_just_inside_the_band_leaves_the_recharge(decks, tmp_path):
+    figures = run(tmp_path, decks["photon"], PHOTON_DUT, dip=0.019, bump=0.019)
+    assert figures["t_recharge_ns"] == pytest.approx(1.49, abs=0.003)
+
+
+@pytest.mark.parametrize("dip_span, bump_span", [(("5n", "7n"), ("3n", "4n")), (("3n", "4n"), ("5n", "7n"))])
+def test_photon_recharge_ends_at_the_later_of_dip_and_bump(decks, tmp_path, dip_span, bump_span):
+    # A dip and a bump of 30 mV, the later one ending at 7 ns past the hold either way round.
+    figures = run(tmp_path, decks["photon"], PHOTON_DUT, dip=0.03, bump=0.03, dip_at=dip_span[0], dip_end=dip_span[1],
+                  bump_at=bump_span[0], bump_end=bump_span[1])
+    assert figures["t_recharge_ns"] == pytest.approx(7.0 + 0.1 / 3, abs=0.003)
 
 
 def test_photon_without_an_out_edge_is_missed(decks, tmp_path):

@@ -189,7 +189,17 @@ def test_every_deck_feeds_ibias_from_the_row_mirror(decks):
         assert mirror["Xrowmaster"][:3] == ["rowmaster", "rowgate", "ROWREF_SUPPLY"], bench
         assert mirror["Xrowmastercasc"][:3] == ["rowgate", "rowcasc", "rowmaster"], bench
         assert mirror["Xrowbias"][:2] == ["rowcasc", "rowcasc"], bench
-        assert "Iref rowgate 0 0.25u" in text and "Irefcasc rowcasc 0 0.25u" in text, bench
+        if bench == "startup":
+            # Each reference current is 0.25 uA times V(ROWREF_SUPPLY)/VDDH: 0.25 uA once the supply is up.
+            assert "Grefgate rowgate 0 ROWREF_SUPPLY 0 {0.25u/vddh}" in text, bench
+            assert "Grefcasc rowcasc 0 ROWREF_SUPPLY 0 {0.25u/vddh}" in text, bench
+            assert not re.search(r"^I\S* row", text, flags=re.MULTILINE), bench
+        else:
+            # The row's reference is up from the start, on DC supplies, with its fixed currents.
+            assert "Iref rowgate 0 0.25u" in text and "Irefcasc rowcasc 0 0.25u" in text, bench
+            assert "Vrowref ROWREF_SUPPLY 0 {vddh}" in text and "Vrowout ROWOUT_SUPPLY 0 {vddh}" in text, bench
+            assert not re.search(r"^G\S* row", text, flags=re.MULTILINE), bench
+        assert "Crowgate rowgate ROWREF_SUPPLY 1p" in text and "Crowcasc rowcasc ROWREF_SUPPLY 1p" in text, bench
 
 
 def test_static_counts_a_quarter_of_the_row_reference(decks):
@@ -247,7 +257,8 @@ def test_photon_dead_time_ends_when_out_falls(decks):
     assert photon.count("meas tran t_out_fall when v(OUT)=out_mid fall=1 from=$&t_edge") == 4
     assert photon.count("let t_end = t_out_fall") == 4
     assert "t_rch_off gt t_anode" not in photon
-    assert photon.count("if t_anode gt t_hold") == 4
+    assert photon.count("if (t_anode gt t_hold) and (abs(v_end) lt recharged)") == 4
+    assert photon.count("meas tran t_under when v(ANODE)=under rise=last from=$&t_hold") == 4
 
 
 def test_hold_deck_runs_the_longest_hold_then_a_late_photon(decks):

@@ -254,15 +254,42 @@ def test_floorplan_file_is_read_or_refused(tmp_path):
     assert plan.rows == [["XMn1", "XMp1"], ["XMcap"]] and plan.weights == {"det_g": 10.0, "hit": 2.5}
     assert placer.read_hint(_write(tmp_path, "weights.toml", "[weights]\ndet = 1\n")).rows is None
     lower = placer.read_hint(_write(tmp_path, "bottom.toml", 'bottom = ["ANODE"]\ncore = "bottom"\n'))
-    assert lower.bottom == ["ANODE"] and lower.core == "bottom"
+    assert lower.bottom == ["ANODE"] and lower.core == "bottom" and lower.spaced == []
+    assert placer.read_hint(_write(tmp_path, "spaced.toml", 'spaced = ["ANODE"]\n')).spaced == ["ANODE"]
     for text, says in (("rows = [[XMn1]]\n", "does not parse"), ('rows = "XMn1"\n', "list of lists"),
                        ('bottom = "ANODE"\n', "list of port names"), ('core = "left"\n', "top or bottom"),
                        ("[weights]\ndet = -1\n", "positive"), ('[weights]\ndet = "x"\n', "positive"),
-                       ("[weights]\ndet = true\n", "positive"), ("order = 1\n", "unknown key")):
+                       ("[weights]\ndet = true\n", "positive"), ("order = 1\n", "unknown key"),
+                       ('spaced = "ANODE"\n', "list of net names"), ("spaced = [1]\n", "list of net names")):
         with pytest.raises(placer.PlacementError, match=says):
             placer.read_hint(_write(tmp_path, "bad.toml", text))
     with pytest.raises(placer.PlacementError, match="does not exist"):
         placer.read_hint(tmp_path / "none.toml")
+
+
+def test_floorplan_rows_of_a_kit_replace_the_common_rows(tmp_path):
+    text = 'rows = [["XMn1"]]\n[kit_rows]\nsky130 = [["XMp1"], ["XMn2"]]\n'
+    path = _write(tmp_path, "kits.toml", text)
+    assert placer.read_hint(path, "sky130").rows == [["XMp1"], ["XMn2"]]
+    assert placer.read_hint(path, "nokit").rows == [["XMn1"]]
+    assert placer.read_hint(path).rows == [["XMn1"]]
+    for text, says in (('kit_rows = "x"\n', "table of kits"), ('[kit_rows]\nsky130 = "XMn1"\n', "kit_rows.sky130"),
+                       ('[kit_rows]\nsky130 = [["XMn1", 2]]\n', "kit_rows.sky130")):
+        with pytest.raises(placer.PlacementError, match=says):
+            placer.read_hint(_write(tmp_path, "bad.toml", text), "sky130")
+
+
+def test_written_rows_place_the_cell_as_before(composed, kit, table, tmp_path):
+    import tomllib
+    from tauquench.layout import __main__ as cli
+    circuit = netlist.read(CASES / "small.spice")
+    parts = fake_parts(kit, tmp_path, circuit)
+    first = build.search(circuit, parts, table, placer.Floorplan(), steps=300, jobs=1)
+    entry = cli.rows_entry("sky130", first)
+    rows = tomllib.loads(entry)["sky130"]
+    again = build.search(circuit, parts, table, placer.Floorplan(rows=rows), jobs=1)
+    assert [[p.name for p in r.parts] for r in again.rows] == [[p.name for p in r.parts] for r in first.rows]
+    assert again.size == first.size
 
 
 def _write(folder, name, text):
@@ -419,6 +446,21 @@ def test_a_port_on_the_lower_edge_is_labelled_there(composed):
     assert label.rect.y0 < plan.outer[1] < plan.inner[1] < min(other.rect.y0 for other in others)
     with pytest.raises(build.LayoutError, match="not ports"):
         composed("small", bottom=("nowhere",))
+
+
+def test_a_spaced_net_has_no_wire_on_the_tracks_beside_it(composed):
+    _, _, plain = composed("small")
+    _, _, plan = composed("small", spaced=("mid",))
+    for channel in plan.channels:
+        for segment in channel.segments_of("mid"):
+            x0, x1 = channel.spans[segment]
+            for other, track in channel.tracks.items():
+                if channel.owner[other] != "mid" and abs(track - channel.tracks[segment]) == 1:
+                    a0, a1 = channel.spans[other]
+                    assert a1 <= x0 or x1 <= a0, (segment, other)
+    assert sum(c.count for c in plan.channels) >= sum(c.count for c in plain.channels)
+    with pytest.raises(build.LayoutError, match="not nets of the cell"):
+        composed("small", spaced=("nowhere",))
 
 
 def test_search_gives_the_same_rows_in_one_process_or_two(kit, table, tmp_path):

@@ -90,3 +90,62 @@ def test_a_port_column_runs_to_its_own_edge(rules):
     wanted, _ = router.columns([channel], {"VSS": 3}, {"a": 0, "VSS": 6}, (0, 2000), rules)
     assert (wanted["a"].low, wanted["a"].high) == (0, 2)
     assert (wanted["VSS"].low, wanted["VSS"].high) == (3, 6)
+
+
+# SPACED NETS
+
+def overlapping(channel, a, b):
+    (a0, a1), (b0, b1) = channel.spans[a], channel.spans[b]
+    return a0 < b1 + 0 and b0 < a1
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_a_spaced_net_keeps_free_tracks_beside_it_in_either_order(rules, order):
+    # Three nets over the same span: packed plainly they take three adjacent tracks.
+    drops = [("a", 0, UPPER), ("a", 400, UPPER), ("s", 100, UPPER), ("s", 500, UPPER), ("b", 50, UPPER),
+             ("b", 450, UPPER)]
+    plain = channel_of(*(drops if order == 0 else drops[::-1]))
+    router.split(plain, rules)
+    router.pack(plain, [], rules)
+    assert plain.count == 3
+    channel = channel_of(*(drops if order == 0 else drops[::-1]))
+    router.split(channel, rules)
+    router.pack(channel, [], rules, spaced=("s",))
+    tracks = channel.tracks
+    for other in ("a", "b"):
+        assert abs(tracks[other] - tracks["s"]) >= 2, tracks
+    assert channel.count == max(tracks.values()) + 1
+
+
+def test_a_spaced_net_under_a_constraint_still_keeps_its_free_track(rules):
+    # a's upper pin lies over s's lower pin, so a must be above s, and one track must stay free between them.
+    channel = channel_of(("a", 0, UPPER), ("s", 0, LOWER), ("s", 400, UPPER), ("s", 600, LOWER))
+    assert not router.split(channel, rules)
+    router.pack(channel, [], rules, spaced=("s",))
+    assert channel.tracks["s"] - channel.tracks["a"] == 2
+
+
+def test_nets_beside_each_other_are_packed_as_before_without_spacing(rules):
+    drops = [("a", 0, UPPER), ("a", 400, UPPER), ("s", 100, UPPER), ("s", 500, UPPER)]
+    one, two = channel_of(*drops), channel_of(*drops)
+    for channel, spaced in ((one, ()), (two, ("elsewhere",))):
+        router.split(channel, rules)
+        router.pack(channel, [], rules, spaced=spaced)
+    assert one.tracks == two.tracks and one.count == 2
+
+
+def test_a_spaced_column_keeps_two_pitches_from_its_neighbours(rules):
+    pitch = rules["column"] + rules["m3space"]
+    assert router.free_slot(128, [], 64, 0, 640, wide=[128]) in (0, 256)
+    assert router.free_slot(128, [64], 64, 0, 640, wide=[256]) == 128
+    assert router.free_slot(128, [128], 64, 0, 640, wide=[256]) == 64
+    # Both orders of the two columns: the spaced net is placed first or second.
+    for first, second in (("a", "s"), ("s", "a")):
+        one = channel_of((first, 100, UPPER), (second, 110, UPPER), level=0)
+        two = channel_of((first, 100, UPPER), (second, 110, UPPER), level=1)
+        for channel in (one, two):
+            channel.parted = router.split(channel, rules)
+        wanted, _ = router.columns([one, two], {}, {}, (0, 4000), rules, spaced=("s",))
+        assert abs(wanted["a"].x - wanted["s"].x) >= 2 * pitch
+        plain, _ = router.columns([one, two], {}, {}, (0, 4000), rules)
+        assert abs(plain["a"].x - plain["s"].x) == pitch

@@ -30,7 +30,8 @@ def design():
 def test_every_template_device_has_a_size(design):
     roles = template_roles()
     assert len(roles) > 60
-    assert set(design.devices) == set(roles)
+    # vref's capacitor is placed only on a kit that asks for it.
+    assert set(design.devices) == set(roles) - sizing.OPTIONAL
     for name, values in design.devices.items():
         assert values["w"] > 0 and values["l"] > 0, name
         assert isinstance(values["nf"], int) and values["nf"] >= 1, name
@@ -62,6 +63,8 @@ def test_sized_device_missing_from_the_template_fails(monkeypatch):
 def test_thick_devices_keep_the_rated_length(design):
     kit = kits.load("sky130")
     for name, role in template_roles().items():
+        if name not in design.devices:
+            continue
         device = kit.device(role)
         shortest = device.get("l_min_rated", device["l_min"]) if role.startswith("thick") else device["l_min"]
         assert design.devices[name]["l"] >= shortest, name
@@ -128,6 +131,39 @@ def test_kit_without_figures_fails(monkeypatch):
 
     monkeypatch.setattr(kits, "load", without_figures)
     with pytest.raises(SizingError, match="no \\[figures\\] table"):
+        sizing.size("sky130", ROOT)
+
+
+def with_sizing(monkeypatch, table):
+    load = kits.load
+
+    def changed(name, *args, **kwargs):
+        kit = load(name, *args, **kwargs)
+        kit.table = {key: value for key, value in kit.table.items() if key != "sizing"}
+        if table is not None:
+            kit.table["sizing"] = table
+        return kit
+
+    monkeypatch.setattr(kits, "load", changed)
+
+
+def test_recharge_dummy_follows_the_kits_share(design, monkeypatch):
+    w_rch = design.devices["Mrch"]["w"]
+    assert design.devices["Mrchdum"] == {**design.devices["Mrch"], "w": w_rch}
+    with_sizing(monkeypatch, {"recharge_dummy_share": 0.5})
+    half = sizing.size("sky130", ROOT)
+    assert half.devices["Mrchdum"]["w"] == round(w_rch * 0.5 * 2) / 2 < w_rch
+    assert half.devices["Mrch"] == design.devices["Mrch"]
+
+
+@pytest.mark.parametrize("table, says", [(None, "no recharge_dummy_share"), ({}, "no recharge_dummy_share"),
+                                         ({"recharge_dummy_share": "half"}, "no recharge_dummy_share"),
+                                         ({"recharge_dummy_share": True}, "no recharge_dummy_share"),
+                                         ({"recharge_dummy_share": 0}, "not in \\(0, 1\\]"),
+                                         ({"recharge_dummy_share": 1.01}, "not in \\(0, 1\\]")])
+def test_unusable_recharge_dummy_share_fails(monkeypatch, table, says):
+    with_sizing(monkeypatch, table)
+    with pytest.raises(SizingError, match=says):
         sizing.size("sky130", ROOT)
 
 
@@ -262,3 +298,22 @@ def test_sizing_prints_the_detector_at_every_corner(design):
         assert re.search(rf"^  {corner}: det_g rests at .* armed [0-9.]+ uA, overdrive ", text, re.MULTILINE), corner
         assert f"detector_overdrive_v_{corner}" in design.figures, corner
     assert "armed bias current" in text
+
+
+def test_vref_capacitor_is_drawn_only_where_the_kit_asks_for_it(monkeypatch):
+    sg = sizing.size("sg13g2", ROOT)
+    cap = sg.devices["Mvrefcap"]
+    # By hand: 7.43 nm of oxide give 4.65 fF/um2, so 200 fF need 43 um2, 5.4 um at 8 um.
+    assert cap["l"] == sizing.VREF_CAP_L
+    assert cap["w"] * cap["l"] * 3.45e-11 / 7.43e-9 * 1e3 == pytest.approx(200, rel=0.01)
+    assert "Mvrefcap" not in sizing.size("sky130", ROOT).devices
+    text = schematic.render("sg13g2", sg.devices)
+    assert "XMvrefcap VDDH vref VDDH VDDH" in text
+    assert "Mvrefcap" not in schematic.render("sky130", sizing.size("sky130", ROOT).devices)
+
+
+@pytest.mark.parametrize("value", [-1, "200f", True])
+def test_unusable_vref_capacitor_fails(monkeypatch, value):
+    with_sizing(monkeypatch, {"recharge_dummy_share": 1.0, "vref_cap_ff": value})
+    with pytest.raises(SizingError, match="vref_cap_ff"):
+        sizing.size("sky130", ROOT)

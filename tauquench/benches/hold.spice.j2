@@ -9,7 +9,7 @@ Vvddl VDDL 0 pwl(0 0 20n {vdd})
 Vcathode CATHODE 0 {{ cathode }}
 Vhold0 HOLD0 0 pwl(0 0 100n 0 101n {vddh})
 Vhold1 HOLD1 0 pwl(0 0 100n 0 101n {vddh})
-{% with row_supply="pwl(0 0 20n {vddh})" %}{% include "row_bias.spice.j2" %}{% endwith %}
+{% include "row_bias.spice.j2" %}
 
 * PHOTONS
 * Each photon drives TRIG to 1 V for 50 ps, which adds 4 V to the stand-in's switch control while

@@ -7,7 +7,7 @@ Vvddh VDDH 0 pwl(0 0 20n {vddh})
 Vvddl VDDL 0 pwl(0 0 20n {vdd})
 Vcathode CATHODE 0 {{ cathode }}
 Vtrig TRIG 0 pwl(0 0 {tphoton} 0 {tphoton+10p} 1 {tphoton+60p} 1 {tphoton+70p} 0)
-{% with row_supply="pwl(0 0 20n {vddh})" %}{% include "row_bias.spice.j2" %}{% endwith %}
+{% include "row_bias.spice.j2" %}
 
 * TIME GRID
 {{ timing.grid("grid1", "tphoton", short_window) }}

@@ -10,7 +10,7 @@ Vcathode CATHODE 0 {{ cathode }}
 Vhold0 HOLD0 0 pwl(0 0 100n 0 101n {hold0*vddh})
 Vhold1 HOLD1 0 pwl(0 0 100n 0 101n {hold1*vddh})
 Vtrig TRIG 0 pwl(0 0 {tphoton} 0 {tphoton+10p} 1 {tphoton+60p} 1 {tphoton+70p} 0 {t2} 0 {t2+10p} 1 {t2+60p} 1 {t2+70p} 0)
-{% with row_supply="pwl(0 0 20n {vddh})" %}{% include "row_bias.spice.j2" %}{% endwith %}
+{% include "row_bias.spice.j2" %}
 
 * TIME GRID
 * The step is long while the pixel settles. Breakpoints through each photon window and the hold
@@ -60,8 +60,18 @@ if t_edge gt 0
   meas tran t_qb when v(xdut.qb)=hv_mid rise=1 from={{ t_photon }}
   meas tran t_rch_on when v(xdut.rch)=hv_mid rise=1 from={{ t_photon }}
   meas tran t_rch_off when v(xdut.rch)=hv_mid fall=1 from={{ t_photon }}
+* Recharged: ANODE stays within 0.02 VEX of its armed level, VSS, on both sides. t_anode is the
+* last fall into the band from above and t_under the last rise into it from below.
   let t_anode = 0
-  meas tran t_anode when v(ANODE)=recharged fall=last from={{ t_photon }}
+  let t_under = 0
+  let under = -recharged
+  meas tran t_anode when v(ANODE)=recharged fall=last from=$&t_hold
+  meas tran t_under when v(ANODE)=under rise=last from=$&t_hold
+  let v_end = v(ANODE)[length(time) - 1]
+  let t_settled = t_anode
+  if t_under gt t_settled
+    let t_settled = t_under
+  end
   let t_out_fall = 0
   meas tran t_out_fall when v(OUT)=out_mid fall=1 from=$&t_edge
   let t_after = t_trip + 1n
@@ -72,9 +82,11 @@ if t_edge gt 0
   echo "t_out_ns = $&t_out_ns"
   echo "t_bbm_ns = $&t_bbm_ns"
   echo "i_spad_ua = $&i_spad_ua"
-* An anode that never falls to 0.02 VEX after the hold leaves no recharge time.
-  if t_anode gt t_hold
-    let t_recharge_ns = (t_anode - t_hold)*1e9
+* An anode that never falls into the band after the hold, or is outside it at the end of the run,
+* leaves no recharge time. t_release_ns is the time from the last fall into the band from above to
+* the end of the pulse.
+  if (t_anode gt t_hold) and (abs(v_end) lt recharged)
+    let t_recharge_ns = (t_settled - t_hold)*1e9
     let t_release_ns = (t_rch_off - t_anode)*1e9
     echo "t_recharge_ns = $&t_recharge_ns"
     echo "t_release_ns = $&t_release_ns"

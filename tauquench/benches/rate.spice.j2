@@ -7,7 +7,7 @@
 Vvddh VDDH 0 pwl(0 0 20n {vddh})
 Vvddl VDDL 0 pwl(0 0 20n {vdd})
 Vcathode CATHODE 0 {{ cathode }}
-{% with row_supply="pwl(0 0 20n {vddh})" %}{% include "row_bias.spice.j2" %}{% endwith %}
+{% include "row_bias.spice.j2" %}
 
 * PHOTONS
 * Photon k arrives at tphoton + k*period, plus the sum of the first k random waits in the random

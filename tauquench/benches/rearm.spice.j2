@@ -16,7 +16,7 @@ Vvddl VDDL 0 pwl(0 0 20n {vdd})
 Vcathode CATHODE 0 {{ cathode }}
 Vhold0 HOLD0 0 pwl(0 0 100n 0 101n {hold_on*vddh})
 Vhold1 HOLD1 0 pwl(0 0 100n 0 101n {hold_on*vddh})
-{% with row_supply="pwl(0 0 20n {vddh})" %}{% include "row_bias.spice.j2" %}{% endwith %}
+{% include "row_bias.spice.j2" %}
 
 * PHOTONS
 Vtrig TRIG 0 pwl(0 0 {tphoton} 0 {tphoton+10p} 1 {tphoton+60p} 1 {tphoton+70p} 0 {tprobe} 0 {tprobe+10p} 1 {tprobe+60p} 1 {tprobe+70p} 0 {tlate} 0 {tlate+10p} 1 {tlate+60p} 1 {tlate+70p} 0)

@@ -8,7 +8,7 @@ Vcathode CATHODE 0 {{ cathode }}
 Vhold0 HOLD0 0 pwl(0 0 100n 0 101n {hold0*vddh})
 Vhold1 HOLD1 0 pwl(0 0 100n 0 101n {hold1*vddh})
 Vtrig TRIG 0 0
-{% with row_supply="pwl(0 0 20n {vddh})" %}{% include "row_bias.spice.j2" %}{% endwith %}
+{% include "row_bias.spice.j2" %}
 
 * DEVICE UNDER TEST
 Xdut ANODE_PIN OUT HOLD0 HOLD1 IBIAS VDDH VDDL 0 quench_frontend

@@ -22,6 +22,8 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=1, help="annealing seed")
     parser.add_argument("--jobs", type=int, default=2, help="processes for the annealing runs")
     parser.add_argument("--drc", action="store_true", help="also count Magic's full DRC errors")
+    parser.add_argument("--rows-out", help="write the rows of thick devices that the layout uses, as a TOML entry of "
+                                           "the floorplan's [kit_rows] table")
     args = parser.parse_args(argv)
 
     started = time.time()
@@ -29,7 +31,7 @@ def main(argv=None):
         kit = kits.load(args.kit)
         if "layout" not in kit.table:
             raise build.LayoutError(f"kit {args.kit} has no [layout] table")
-        floorplan = placer.read_hint(args.floorplan) if args.floorplan else None
+        floorplan = placer.read_hint(args.floorplan, args.kit) if args.floorplan else None
         result = build.build(kit, args.netlist, args.cell, args.out, floorplan=floorplan, rows=args.rows,
                              check=args.drc, steps=args.steps, seed=args.seed, jobs=args.jobs)
     except (kits.KitError, netlist.NetlistError, devices.DeviceError, placer.PlacementError, magic.MagicError,
@@ -38,6 +40,9 @@ def main(argv=None):
         return 1
 
     plan = result.plan
+    if args.rows_out:
+        with open(args.rows_out, "w") as handle:
+            handle.write(rows_entry(args.kit, plan))
     width, height = plan.size
     counts = [f"{len(row.parts)}{row.kind}" for row in plan.rows]
     print(f"layout {result.cell}: back end Magic {magic.version()} (batch, -dnull), kit {args.kit}")
@@ -56,6 +61,17 @@ def main(argv=None):
           f"{result.seconds['layout']:.1f} s layout, "
           f"{time.time() - started:.1f} s in all")
     return 0
+
+
+def rows_entry(kit, plan):
+    """The thick rows of a plan, bottom first, as the floorplan's [kit_rows] entry for kit, each part by its name."""
+    lines = [f"{kit} = ["]
+    for row in plan.rows:
+        if not any(part.thick for part in row.parts):
+            continue
+        lines.append("    [" + ", ".join(f'"{part.name}"' for part in row.parts) + "],")
+    lines.append("]")
+    return "\n".join(lines) + "\n"
 
 
 if __name__ == "__main__":

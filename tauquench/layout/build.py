@@ -118,10 +118,11 @@ def core_row(core, rules, supplies):
     return placer.core_line(placer.order(core, set(supplies)), gaps) if core else None
 
 
-def compose(circuit, parts, table, rows=None, spacer=None, bottom=(), core_below=False):
+def compose(circuit, parts, table, rows=None, spacer=None, bottom=(), core_below=False, spaced=()):
     """Place, route and ring parts whose cells are known, and return the plan with the top cell's drawing.
     The rows are given as thick device names, bottom row first (by default the placer's first guess). Ports named
-    in bottom get their pins on the lower edge, and core_below puts the core row under the rings."""
+    in bottom get their pins on the lower edge, core_below puts the core row under the rings, and the wires of the
+    nets in spaced keep a free track and column slot on each side."""
     rules = internal(table)
     kit_rules = spacing.load(table)
     ground, thick_supply, core_supply = table["ground"], table["thick_supply"], table["core_supply"]
@@ -189,15 +190,18 @@ def compose(circuit, parts, table, rows=None, spacer=None, bottom=(), core_below
     unknown = set(bottom) - set(circuit.ports)
     if unknown:
         raise LayoutError(f"pins on the lower edge name {', '.join(sorted(unknown))}, which are not ports")
+    strange = set(spaced) - {net for part in parts for net in part.nets.values()}
+    if strange:
+        raise LayoutError(f"spaced nets {', '.join(sorted(strange))} are not nets of the cell")
     low_side = {ground: ground in bottom, thick_supply: thick_supply in bottom}
     rings = {ground: sides["inner_low" if low_side[ground] else "inner_high"],
              thick_supply: sides["outer_low" if low_side[thick_supply] else "outer_high"]}
     edges = {port: 0 if port in bottom else top_level for port in circuit.ports}
     width = max([line.width for line in lines] + ([top_row.width] if top_row else []) + [rules["column"]])
-    wanted, jogs = router.columns(every, rings, edges, (0, width), rules)
+    wanted, jogs = router.columns(every, rings, edges, (0, width), rules, spaced)
     for channel in every:
         here = [c for c in wanted.values() if channel.level in c.levels] + [j for j in jogs if j.low == channel.level]
-        router.pack(channel, here, rules)
+        router.pack(channel, here, rules, spaced)
 
     # WELLS OF THE PMOS ROWS
     groups, current = [], None
@@ -523,11 +527,12 @@ def search(circuit, parts, table, floorplan=None, rows=None, steps=None, seed=1,
     weights = floorplan.weights if floorplan else {}
     bottom = floorplan.bottom if floorplan else ()
     below = bool(floorplan and floorplan.core == "bottom")
+    spaced = tuple(floorplan.spaced) if floorplan else ()
     if floorplan and floorplan.rows:
-        return compose(circuit, parts, table, rows=floorplan.rows, bottom=bottom, core_below=below)
+        return compose(circuit, parts, table, rows=floorplan.rows, bottom=bottom, core_below=below, spaced=spaced)
     thick = [p for p in parts if p.thick]
     if not thick:
-        return compose(circuit, parts, table, bottom=bottom, core_below=below)
+        return compose(circuit, parts, table, bottom=bottom, core_below=below, spaced=spaced)
     rules = internal(table)
     spacer = placer.Spacer(spacing.load(table))
     supplies = {"n": table["ground"], "p": table["thick_supply"]}
@@ -564,12 +569,12 @@ def search(circuit, parts, table, floorplan=None, rows=None, steps=None, seed=1,
     long = [(count, kinds, names, seed + 1, steps) for _, count, kinds, names in rough[:2]]
     tried = []
     for _, count, kinds, names in _run(long, jobs):
-        plan = compose(circuit, parts, table, rows=names, spacer=spacer, bottom=bottom, core_below=below)
+        plan = compose(circuit, parts, table, rows=names, spacer=spacer, bottom=bottom, core_below=below, spaced=spaced)
         tried.append((score(plan, weights, model.alpha), count, names))
     _shared.clear()
     # The parts carry the positions of the last plan composed, so the best is composed again.
     best = min(tried, key=lambda t: t[:2])[2]
-    return compose(circuit, parts, table, rows=best, spacer=spacer, bottom=bottom, core_below=below)
+    return compose(circuit, parts, table, rows=best, spacer=spacer, bottom=bottom, core_below=below, spaced=spaced)
 
 
 _shared = {}  # the model, handed to forked workers

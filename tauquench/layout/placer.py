@@ -31,6 +31,7 @@ class Floorplan:
     weights: dict = field(default_factory=dict)  # net: weight of its wire length
     bottom: list = field(default_factory=list)  # ports with their pin on the lower edge
     core: str = "top"  # the edge the core row sits on
+    spaced: list = field(default_factory=list)  # nets that keep a free track and a free column slot on each side
 
 
 def width(part):
@@ -495,9 +496,11 @@ def hinted(parts, hint):
     return rows
 
 
-def read_hint(path):
+def read_hint(path, kit=None):
     """A floorplan file: rows = [["Mdet", "Mkeep"], ...] bottom row first, bottom = [ports with their pin on the
-    lower edge], core = "top" or "bottom" for the core row, and a [weights] table of nets."""
+    lower edge], core = "top" or "bottom" for the core row, spaced = [nets that no other wire runs beside], a
+    [weights] table of nets, and a [kit_rows] table whose entry for kit, where there is one, gives that kit's rows
+    in place of rows."""
     path = Path(path)
     if not path.is_file():
         raise PlacementError(f"floorplan {path} does not exist")
@@ -505,10 +508,20 @@ def read_hint(path):
         table = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise PlacementError(f"floorplan {path} does not parse: {error}") from None
-    rows = table.get("rows")
-    if rows is not None and (not isinstance(rows, list)
-                             or not all(isinstance(r, list) and all(isinstance(n, str) for n in r) for r in rows)):
-        raise PlacementError(f"floorplan {path}: rows must be a list of lists of device names")
+    def checked(rows, what):
+        if rows is not None and (not isinstance(rows, list)
+                                 or not all(isinstance(r, list) and all(isinstance(n, str) for n in r) for r in rows)):
+            raise PlacementError(f"floorplan {path}: {what} must be a list of lists of device names")
+        return rows
+
+    rows = checked(table.get("rows"), "rows")
+    kit_rows = table.get("kit_rows", {})
+    if not isinstance(kit_rows, dict):
+        raise PlacementError(f"floorplan {path}: kit_rows must be a table of kits")
+    for name, given in kit_rows.items():
+        checked(given, f"kit_rows.{name}")
+    if kit in kit_rows:
+        rows = kit_rows[kit]
     weights = table.get("weights", {})
     if not isinstance(weights, dict) or not all(isinstance(v, (int, float)) and not isinstance(v, bool) and v > 0
                                                 for v in weights.values()):
@@ -519,7 +532,10 @@ def read_hint(path):
     core = table.get("core", "top")
     if core not in ("top", "bottom"):
         raise PlacementError(f"floorplan {path}: core must be top or bottom, not {core}")
-    unknown = set(table) - {"rows", "weights", "bottom", "core"}
+    spaced = table.get("spaced", [])
+    if not isinstance(spaced, list) or not all(isinstance(n, str) for n in spaced):
+        raise PlacementError(f"floorplan {path}: spaced must be a list of net names")
+    unknown = set(table) - {"rows", "kit_rows", "weights", "bottom", "core", "spaced"}
     if unknown:
         raise PlacementError(f"floorplan {path}: unknown key {', '.join(sorted(unknown))}")
-    return Floorplan(rows, {net: float(v) for net, v in weights.items()}, bottom, core)
+    return Floorplan(rows, {net: float(v) for net, v in weights.items()}, bottom, core, spaced)

@@ -164,10 +164,11 @@ def split(channel, rules):
 
 # COLUMNS
 
-def columns(channels, rings, ports, span, rules):
+def columns(channels, rings, ports, span, rules, spaced=()):
     """A column for each net in more than one channel, on a ring, or a port, and a jog for each split net that no
     column passes, each on a pitch as near to its drops as it can go. rings maps a net to the level of the ring
-    side it lands on, and ports maps a port to the level of the cell edge its pin is on."""
+    side it lands on, and ports maps a port to the level of the cell edge its pin is on. A column of a net in
+    spaced keeps two pitches from the columns beside it, so that a free slot lies on either side."""
     found = {}
     for channel in channels:
         for net in channel.nets:
@@ -204,26 +205,31 @@ def columns(channels, rings, ports, span, rules):
     ordered = sorted(wanted.values(), key=lambda c: (-(c.high - c.low), c.net)) + sorted(jogs, key=lambda c: c.net)
     for column in ordered:
         column.aim = preferred(column)
-        clashes = [other.x for other in placed if other.low <= column.high and column.low <= other.high]
-        column.x = free_slot(column.aim, clashes, pitch, low, high)
+        beside = [other for other in placed if other.low <= column.high and column.low <= other.high]
+        clashes = [other.x for other in beside if column.net not in spaced and other.net not in spaced]
+        wide = [other.x for other in beside if column.net in spaced or other.net in spaced]
+        column.x = free_slot(column.aim, clashes, pitch, low, high, wide)
         placed.append(column)
     return wanted, jogs
 
 
-def free_slot(aim, taken, pitch, low, high):
-    """The x nearest aim, on the pitch from low and at least a pitch from every x taken, past high only if it must."""
+def free_slot(aim, taken, pitch, low, high, wide=()):
+    """The x nearest aim, on the pitch from low, at least a pitch from every x taken and two pitches from every x
+    in wide, past high only if it must."""
     start = low + round((min(max(aim, low), high) - low) / pitch) * pitch
     for step in range(0, 4 * (high - low) // pitch + 400):
         for x in ((start + step * pitch, start - step * pitch) if step else (start,)):
-            if all(abs(x - other) >= pitch for other in taken):
+            if all(abs(x - other) >= pitch for other in taken) and all(abs(x - other) >= 2 * pitch for other in wide):
                 return x
     raise RoutingError("no room for a metal3 column")
 
 
 # TRACKS
 
-def pack(channel, columns_here, rules):
-    """Constrained left-edge packing: each track name on the highest track its constraints allow."""
+def pack(channel, columns_here, rules, spaced=()):
+    """Constrained packing: each track name on the highest track its constraints allow, left edge first. A segment
+    of a net in spaced keeps the tracks on either side of it free over its span, so that no other wire runs
+    beside it."""
     reach = {}
     for drop in channel.drops:
         x0, x1 = drop.centre - rules["via1_pad"], drop.centre + rules["via1_pad"]
@@ -241,19 +247,38 @@ def pack(channel, columns_here, rules):
     before = {segment: set() for segment in reach}
     for above, below in channel.edges:
         before[below].add(above)
-    placed, ends, track = {}, [], 0
-    waiting = sorted(reach, key=lambda s: (reach[s][0], s))
+    space = rules["m2space"]
+    wires, held = {}, {}  # track: spans of the segments on it, and spans kept free beside a spaced segment
+
+    def clear(spans, x0, x1):
+        return all(x1 + space <= a or b + space <= x0 for a, b in spans)
+
+    guarded = {segment for segment in reach if channel.owner[segment] in spaced}
+    placed, track = {}, 0
+    waiting = sorted(reach, key=lambda s: (s not in guarded, reach[s][0], s))
     while waiting:
-        end = None
+        if track > 4 * len(reach) + 4:
+            raise RoutingError(f"channel {channel.index}: cannot pack the tracks of {', '.join(sorted(waiting))}")
         for segment in list(waiting):
             if not all(placed.get(other, track) < track for other in before[segment]):
                 continue
             x0, x1 = reach[segment]
-            if end is None or end + rules["m2space"] <= x0:
-                placed[segment] = track
-                waiting.remove(segment)
-                end = x1
+            here = wires.get(track, []) + held.get(track, [])
+            if not clear(here, x0, x1):
+                continue
+            if segment in guarded:
+                if not clear(wires.get(track - 1, []), x0, x1):
+                    # A wire above it: this track stays free over the span, and the segment goes one lower.
+                    held.setdefault(track, []).append((x0, x1))
+                    continue
+                held.setdefault(track + 1, []).append((x0, x1))
+            elif not clear([reach[other] for other in guarded if placed.get(other) == track - 1], x0, x1):
+                continue
+            placed[segment] = track
+            wires.setdefault(track, []).append((x0, x1))
+            waiting.remove(segment)
         track += 1
+    track = max([t + 1 for t in placed.values()], default=0)
     channel.tracks = placed
     channel.spans = reach
     channel.count = track

@@ -27,8 +27,10 @@ ROW_BRANCHES = 2  # the row's master branch and its mirror's cascode bias, each 
 DETECTOR = (16.0, None)  # um; no length means the rated minimum
 REPLICA_RATIO = 1.0  # replica W over detector W at the same length
 STACK = (4.0, 2.0)
-SINK = (1.6, None)  # sets the follower's current as a share of IBIAS
+SINK = (3.2, None)  # sets the follower's current as a share of IBIAS, 0.2
 COUPLING = (16.0, 4.0)
+VREF_CAP_L = 8.0  # um, the length of vref's decoupling capacitor where a kit asks for one
+OPTIONAL = {"Mvrefcap"}  # devices of the template that a kit may leave out
 
 # SPECIFICATION TARGETS USED BY THE SIZING
 RECHARGE_NS = 5.0
@@ -47,7 +49,8 @@ CORE_PMOS_L = 0.25
 # and switches at near-minimum size, listed here as (w, l) in um; no length means the rated minimum.
 LOGIC = {
     "Mpass": (4, None), "Mpassp": (3, None), "Mpassn": (2, None), "Mgndp": (1, None), "Mgndn": (2, None),
-    "Mground": (4, None), "Mpassdum": (8, None), "Mcasc": (8, None), "Mlevel": (10, None),
+    "Mground": (4, None), "Mpassdum": (4, None), "Mpassdumr": (8, None),
+    "Mdrn": (4, None), "Mdrp": (4, None), "Mdrd": (1, None), "Mcasc": (8, None), "Mlevel": (10, None),
     "Mdetkeep": (0.42, 3), "Mdetpre": (2, None), "Mdetlatch": (0.42, 1),
     "Mhitp": (5, None), "Mhitn": (0.6, None), "Mhqp": (5, None), "Mhqn": (1, None),
     "Mqp": (10, None), "Mqn": (10, None), "Mkeepsw": (1, None),
@@ -184,12 +187,23 @@ def size(kit_name: str, root: Path | None = None) -> Design:
     design.put("Msink", *sink)
     design.put("Mfollow", max(round(share * STACK[0] / STACK[1] * follow_l, 2), kit.device("thick_nmos")["w_min"]), follow_l)
     design.put("Mcouple", w_cc, l_cc)
+    vref_cap = kit.table.get("sizing", {}).get("vref_cap_ff", 0)
+    if isinstance(vref_cap, bool) or not isinstance(vref_cap, (int, float)) or vref_cap < 0:
+        raise SizingError(f"vref_cap_ff {vref_cap!r} of kit {kit_name} is not a number of fF at or above 0")
+    if vref_cap > 0:
+        l_vc = VREF_CAP_L
+        w_vc = math.ceil(vref_cap * 1e-15 / (dev.cox["thick"] * 1e-12) / l_vc * 10) / 10
+        design.put("Mvrefcap", w_vc, l_vc)
     c_couple = dev.gate_cap("thick", w_cc, l_cc)
     c_gate = dev.gate_cap("thick", w_det, l_det) * (1 + 2 * OVERLAP_FRACTION)
     c_g = c_couple + c_gate + DETECTOR_WIRING
     ratio = c_couple / c_g
     say(f"  coupling {w_cc:g}/{l_cc:g} PMOS cap = {c_couple * 1e15:.0f} fF, detector gate {c_gate * 1e15:.0f} fF,"
         f" wiring {DETECTOR_WIRING * 1e15:.0f} fF: ratio {ratio:.2f}")
+    if "Mvrefcap" in design.devices:
+        d = design.devices["Mvrefcap"]
+        say(f"  vref decoupled to VDDH by a {d['w']:g}/{d['l']:g} PMOS cap ="
+            f" {dev.gate_cap('thick', d['w'], d['l']) * 1e15:.0f} fF, the kit's {vref_cap:g} fF")
     say(f"  IBIAS = {I_BIAS * 1e6:g} uA into the replica {w_det * REPLICA_RATIO:g}/{l_det:g} under the stacked diode"
         f" {STACK[0]:g}/{STACK[1]:g}; detector {w_det:g}/{l_det:g}")
     plateau = 1.0 - rs * i_release
@@ -237,8 +251,9 @@ def size(kit_name: str, root: Path | None = None) -> Design:
         f" which would pull a floating anode down at {i_keep / c_anode * 1e-6:.1f} mV/ns")
     i_keep_hot = dev.saturation("thick_nmos", "ff_hot", w_keep, l_keep, vddl["ff_hot"])
     say(f"  keeper at ff_hot {i_keep_hot * 1e6:.2f} uA, cut by Mkeepsw while the pixel is detected")
-    passdum = design.devices["Mpassdum"]["w"]
-    say(f"  pass switch {design.devices['Mpass']['w']:g} um with a {passdum:g} um dummy on ANODE switched the other way")
+    passdum = design.devices["Mpassdum"]["w"] + design.devices["Mpassdumr"]["w"]
+    say(f"  pass switch {design.devices['Mpass']['w']:g} um with {passdum:g} um of dummies on ANODE switched the other way;"
+        f" the half on dum_r, through a transmission gate from hitq, turns off as the recharge starts")
     say()
 
     # RECHARGE SWITCH
@@ -252,12 +267,22 @@ def size(kit_name: str, root: Path | None = None) -> Design:
     w_rch = l_n * dev.on_resistance("thick_nmos", corner, 1.0, 1.0, vddh[corner]) / r_max
     w_rch = math.ceil(w_rch * 2) / 2
     design.put("Mrch", w_rch, l_n)
+    share = kit.table.get("sizing", {}).get("recharge_dummy_share")
+    if isinstance(share, bool) or not isinstance(share, (int, float)):
+        raise SizingError(f"kit {kit_name} gives no recharge_dummy_share number in its [sizing] table")
+    if not 0 < share <= 1:
+        raise SizingError(f"recharge_dummy_share {share} of kit {kit_name} is not in (0, 1]")
+    w_dum = max(kit.device("thick_nmos")["w_min"], round(w_rch * share * 2) / 2)
+    design.put("Mrchdum", w_dum, l_n)
     r_on = dev.on_resistance("thick_nmos", corner, w_rch, l_n, vddh[corner])
     say(f"  worst start {worst_start:.2f} V to 0.02 VEX = {0.02 * min(VEX_POINTS) * 1e3:.0f} mV: {settle:.1f} time constants")
     say(f"  budget {RECHARGE_NS:g} ns / margin {RECHARGE_MARGIN:g} less 0.5 ns break before make: Ron below {r_max:.0f} ohm")
     say(f"  Mrch {w_rch:g}/{l_n:g}: Ron = {r_on:.0f} ohm at {corner}, settling {settle * r_on * c_total * 1e9:.2f} ns")
     design.figures["recharge_ron_ohm_ss_hot"] = round(r_on, 1)
     design.figures["recharge_ron_w_um"] = w_rch
+    say(f"  dummy {w_dum:g}/{l_n:g} on ANODE ({share:g} of the switch's width, the kit's share), source and drain")
+    say("  shorted, gate on rch_b: it forms its channel as the switch releases its own, and takes back the")
+    say("  charge that the switch leaves on ANODE")
     say("  the latch resets once gnd_en falls, after the pass switch is back on, so the switch absorbs")
     say("  its charge. The pulse-width delay on Mpwn ends the pulse when hit stays high. OUT may fall")
     say("  only once rel has risen, a delay on Mrdn and Mrdcap after the release, so that a photon that")
@@ -328,7 +353,7 @@ def size(kit_name: str, root: Path | None = None) -> Design:
         f" PMOS {w_out:g}/{CORE_PMOS_L:g}")
     say()
 
-    missing = sorted(set(roles) - set(design.devices))
+    missing = sorted(set(roles) - set(design.devices) - OPTIONAL)
     if missing:
         raise SizingError("devices without a size: " + ", ".join(missing))
 

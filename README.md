@@ -44,6 +44,8 @@ Every package that the plan names was served, so none was replaced. The kits are
 
 kit map (`tauquench/kits/`) → sizing script (`tauquench/blocks/quench/sizing.py`, prints its hand calculation and writes `build/KIT/sizes.json`) → schematic (`quench_frontend.spice.j2`) and benches (`tauquench/benches/`) → layout (`tauquench/layout/`, Magic Tcl, run in batch) → `signoff run signoff/KIT.toml`.
 
+The layout follows `tauquench/blocks/quench/floorplan.toml`: net weights for the placer, each kit's rows of devices, kept from the placer's run (`python -m tauquench.layout ... --rows-out FILE` writes them), and the nets that no other wire may run beside (ANODE, IBIAS and `det_g`).
+
 Open items of the specification and the parts not built yet are listed in `signoff/pending`, which CI prints.
 
 `make pins` compares the `.subckt` pin lists of the two kits' front ends, name and order (`tauquench/rules/pins.py`), and `make test` runs it after the ring rule. The photon, hold, re-arm and start-up benches of both configurations also run the stress check (`tauquench/benches/stress.py`), which prints each device class's largest terminal voltage and the count of thick devices below the rated length.
@@ -73,50 +75,50 @@ The array, mirror and pair keep every unit finger in one row with the same orien
 
 ## Results
 
-Figures from `signoff run signoff/sky130.toml -j 2` and `signoff run signoff/sg13g2.toml -j 2` on the extracted layouts (Magic extraction inside signoff, wiring capacitance only) of this tree, at the five locked corners of each kit and at VEX = 1.0, 2.0 and 3.3 V (0.4 V as well where a bench runs it). The benches feed IBIAS from a cascoded row mirror since the count-rate work (R15); brackets give the value of the run before it (the sign-off cost work, cb35ae7), where it differs. Against 06bc869 that run reproduced every figure within 1 ps or 0.1 % but those that `doc/bench_cost.md` explains. The worst figure of each row is given with where it fell. DRC, LVS and extraction of `quench_frontend` and the seven primitives are clean on both kits, the pin lists of the two front ends agree, and every planted fault of both configurations is caught.
+Figures from `signoff run signoff/sky130.toml -j 8` and `signoff run signoff/sg13g2.toml -j 8` on the extracted layouts (Magic extraction inside signoff, wiring capacitance only) of this tree, at the five locked corners of each kit and at VEX = 1.0, 2.0 and 3.3 V (0.4 V as well where a bench runs it). The recharge is read on both sides of VSS since the recharge repair (R21); brackets give the value of the run before it (the count-rate work, faec5ee), where it differs. That run read the recharge at the anode's last fall through +0.02·VEX, and its recharge figures are not comparable. The worst figure of each row is given with where it fell. DRC, LVS and extraction of `quench_frontend` and the seven primitives are clean on both kits, the pin lists of the two front ends agree, and every planted fault of both configurations is caught.
 
 | Row | Limit | SKY130 | | SG13G2 | |
 |---|---|---|---|---|---|
-| delay | 1.5 ns | 1.186 ns (ss_hot, VEX 1.0) [1.183] | met | 1.269 ns (ss_hot, VEX 1.0) [1.268] | met |
-| dead_time | 20 ns | 16.81 ns (ss_hot, VEX 1.0) [16.802] | met | 17.217 ns (ss_hot, VEX 1.0) [17.218] | met |
-| recharge | 5 ns | 3.946 ns (ss_hot, VEX 3.3) [3.948] | met | 3.596 ns (ss_hot, VEX 3.3) [3.605] | met |
-| static_current | 2 uA | 1.52703 uA (ff_cold, VEX 1.0) [1.71275] | met | 1.09631 uA (ff_cold, VEX 1.0) [1.04111] | met |
-| delay_mismatch (own) | 1.5 ns, 40 samples | 1.215 ns (ss_hot, VEX 1.0, sample 11) [0.882] | met | 1.293 ns (ss_hot, VEX 1.0, sample 13) [0.885] | met |
+| delay | 1.5 ns | 1.304 ns (ss_hot, VEX 1.0) [1.186] | met | 1.372 ns (ss_hot, VEX 1.0) [1.269] | met |
+| dead_time | 20 ns | 17.694 ns (ss_hot, VEX 1.0) [16.81] | met | 18.409 ns (ss_hot, VEX 1.0) [17.217] | met |
+| recharge | 5 ns | 4.014 ns (ss_hot, VEX 3.3) [3.946] | met | 3.527 ns (ff_hot, VEX 1.0) [3.596] | met |
+| static_current | 2 uA | 1.32336 uA (ff_hot, VEX 1.0) [1.52703] | met | 1.28694 uA (ff_cold, VEX 1.0) [1.09631] | met |
+| delay_mismatch (own) | 1.5 ns, 40 samples | 1.339 ns (ss_hot, VEX 1.0, sample 33) [1.215] | met | 1.403 ns (ss_hot, VEX 1.0, sample 26) [1.293] | met |
 | detect_mismatch (own) | detected | 1 (ss_cold, VEX 1.0, sample 1) | met | 1 (ss_cold, VEX 1.0, sample 1) | met |
-| rate_walk (own) | 5 ps over the train | 80.7164 ps (ff_hot, VEX 1.0) | missed | 9.4827 ps (ff_cold, VEX 1.0) | missed |
-| rate_spread (own) | 5 ps rms | 30.9207 ps (ff_hot, VEX 1.0) | missed | 3.85412 ps (ss_hot, VEX 1.0) | met |
+| rate_walk (own) | 5 ps over the train | 91.9776 ps (ff_hot, VEX 1.0) [80.7164] | missed | 19.95 ps (ff_hot, VEX 1.0) [9.4827] | missed |
+| rate_spread (own) | 5 ps rms | 26.0107 ps (ff_hot, VEX 1.0) [30.9207] | missed | 3.72685 ps (ss_hot, VEX 1.0) [3.85412] | met |
 | rate_armed (own) | every photon armed | 1 (tt, VEX 1.0) | met | 1 (tt, VEX 1.0) | met |
-| static_mismatch (own) | 2 uA, 40 samples | 1.85609 uA (ff_hot, VEX 1.0, sample 19) | met | 1.32068 uA in 39 samples (ff_hot, VEX 1.0); sample 1 stops with a time-step error in the supply ramp | error |
-| dark_delay (own) | 1.5 ns after 1 ms dark | 1.18663 ns (ss_hot, VEX 1.0) [1.18175] | met | 1.26582 ns (ss_hot, VEX 1.0) [1.26548] | met |
-| startup_out_low (own) | 0.5 VDDL | 0.420143 (ff_hot, VEX 1.0) [0.420547] | met | no value (start-up bench does not converge) | error |
-| startup_first_delay (own) | 1.5 ns | 1.18662 ns (ss_hot, VEX 1.0) [1.18175] | met | no value (start-up bench does not converge) | error |
-| startup_next_delay (own) | 1.5 ns | 1.17649 ns (ss_hot, VEX 1.0) [1.17217] | met | no value (start-up bench does not converge) | error |
-| startup_ready (own) | 50 us | 0 us (tt, VEX 1.0) | met | no value (start-up bench does not converge) | error |
-| hold_anode_droop (own) | 20 mV | 11.4556 mV (tt, VEX 1.0) [11.2495] | met | 5.7771 mV (ss_cold, VEX 1.0) [5.7745] | met |
-| hold_late_charge (own) | 0.05 | 0.0023823 (tt, VEX 3.3) [0.00237979] | met | 0.00259799 (ss_hot, VEX 2.0) [0.00259865] | met |
+| static_mismatch (own) | 2 uA, 40 samples | 1.50045 uA (ff_hot, VEX 1.0, sample 3) [1.85609] | met | 1.26569 uA (ff_hot, VEX 1.0, sample 24) [1.32068] | met |
+| dark_delay (own) | 1.5 ns after 1 ms dark | 1.30359 ns (ss_hot, VEX 1.0) [1.18663] | met | 1.37164 ns (ss_hot, VEX 1.0) [1.26582] | met |
+| startup_out_low (own) | 0.5 VDDL | 0.420261 (ff_hot, VEX 1.0) [0.420143] | met | no value (2 of 5 start-up runs stop with a time-step error at the bench's rowgate) | error |
+| startup_first_delay (own) | 1.5 ns | 1.30358 ns (ss_hot, VEX 1.0) [1.18662] | met | no value (2 of 5 start-up runs stop with a time-step error at the bench's rowgate) | error |
+| startup_next_delay (own) | 1.5 ns | 1.29693 ns (ss_hot, VEX 1.0) [1.17649] | met | no value (2 of 5 start-up runs stop with a time-step error at the bench's rowgate) | error |
+| startup_ready (own) | 50 us | 2.40515 us (ff_cold, VEX 1.0) [0] | met | no value (2 of 5 start-up runs stop with a time-step error at the bench's rowgate) | error |
+| hold_anode_droop (own) | 20 mV | 10.6109 mV (ss_cold, VEX 1.0) [11.4556] | met | 17.8056 mV (ss_cold, VEX 1.0) [5.7771] | met |
+| hold_late_charge (own) | 0.05 | 1.69716e-08 (ss_hot, VEX 1.0) [0.0023823] | met | 1.23155e-08 (ff_hot, VEX 1.0) [0.00259799] | met |
 | rearm_edges (own) | every probe right | 1 (tt, VEX 1.0) | met | 1 (tt, VEX 1.0) | met |
 | rearm_gap_edges (own) | halfway probe right | 1 (tt, VEX 1.0) | met | 1 (tt, VEX 1.0) | met |
-| rearm_delay (own) | 1.5 ns | 1.17638 ns (ss_hot, VEX 1.0) [1.1728] | met | 1.27401 ns (ss_hot, VEX 1.0) [1.27318] | met |
+| rearm_delay (own) | 1.5 ns | 1.29874 ns (ss_hot, VEX 1.0) [1.17638] | met | 1.36938 ns (ss_hot, VEX 1.0) [1.27401] | met |
 | second_photon (own) | edge seen | 1 (tt, VEX 1.0) | met | 1 (tt, VEX 1.0) | met |
-| quench_holds (own) | 100 uA | 1.25636e-06 uA (ff_cold, VEX 1.0) [1.25705e-06] | met | 1.06917e-06 uA (ff_cold, VEX 1.0) [1.06925e-06] | met |
-| break_before_make (own) | at least 0.05 ns | 0.431 ns (ff_cold, VEX 3.3) [0.432] | met | 0.443 ns (ff_cold, VEX 1.0) | met |
-| static_det_high (own) | at least 0.9 VDDH | 0.968382 (ss_hot, VEX 3.3) [0.964077] | met | 0.979001 (ss_hot, VEX 1.0) [0.978902] | met |
-| stress_thick_photon (own) | kit's thick rating | 3.9489 V (ff_cold, VEX 1.0) [3.9491] | met | 3.5464 V (ff_cold, VEX 3.3) [3.5493] | missed |
-| stress_thick_hold (own) | kit's thick rating | 3.9369 V (ff_cold, VEX 1.0) [3.9382] | met | 3.5649 V (ff_cold, VEX 1.0) | missed |
-| stress_thick_rearm (own) | kit's thick rating | 3.9507 V (ff_cold, VEX 1.0) [3.9509] | met | 3.5763 V (ff_cold, VEX 3.3) [3.5779] | missed |
-| stress_thick_startup (own) | kit's thick rating | 9.3113 V (ff_cold, VEX 1.0) [10.1505] | missed | no value (start-up bench does not converge) | error |
-| stress_core_photon (own) | kit's core rating | 2.2135 V (ff_cold, VEX 3.3) | missed | 1.5717 V (ff_hot, VEX 3.3) | missed |
-| stress_core_hold (own) | kit's core rating | 2.2129 V (ff_cold, VEX 3.3) [2.2128] | missed | 1.5717 V (ff_hot, VEX 3.3) | missed |
-| stress_core_rearm (own) | kit's core rating | 2.2129 V (ff_cold, VEX 3.3) [2.2128] | missed | 1.5726 V (ff_hot, VEX 3.3) [1.5723] | missed |
-| stress_core_startup (own) | kit's core rating | 2.1396 V (ff_cold, VEX 1.0) | missed | no value (start-up bench does not converge) | error |
+| quench_holds (own) | 100 uA | 1.21179e-06 uA (ff_cold, VEX 1.0) [1.25636e-06] | met | 1.01917e-06 uA (ff_cold, VEX 1.0) [1.06917e-06] | met |
+| break_before_make (own) | at least 0.05 ns | 0.485 ns (ff_cold, VEX 1.0) [0.431] | met | 0.504 ns (ff_cold, VEX 2.0) [0.443] | met |
+| static_det_high (own) | at least 0.9 VDDH | 0.974653 (ss_hot, VEX 1.0) [0.968382] | met | 0.980018 (ss_hot, VEX 1.0) [0.979001] | met |
+| stress_thick_photon (own) | kit's thick rating | 3.9043 V (ff_cold, VEX 1.0) [3.9489] | met | 3.582 V (ff_cold, VEX 1.0) [3.5464] | missed |
+| stress_thick_hold (own) | kit's thick rating | 3.8792 V (ff_cold, VEX 1.0) [3.9369] | met | 3.5876 V (ff_cold, VEX 1.0) [3.5649] | missed |
+| stress_thick_rearm (own) | kit's thick rating | 3.9048 V (ff_cold, VEX 1.0) [3.9507] | met | 3.595 V (ff_cold, VEX 3.3) [3.5763] | missed |
+| stress_thick_startup (own) | kit's thick rating | 13.318 V (ss_cold, VEX 1.0) [9.3113] | missed | no value (2 of 5 start-up runs stop with a time-step error at the bench's rowgate) | error |
+| stress_core_photon (own) | kit's core rating | 2.3312 V (ff_cold, VEX 3.3) [2.2135] | missed | 1.6776 V (ff_cold, VEX 3.3) [1.5717] | missed |
+| stress_core_hold (own) | kit's core rating | 2.3301 V (ff_cold, VEX 3.3) [2.2129] | missed | 1.6776 V (ff_cold, VEX 3.3) [1.5717] | missed |
+| stress_core_rearm (own) | kit's core rating | 2.3301 V (ff_cold, VEX 3.3) [2.2129] | missed | 1.6846 V (ff_cold, VEX 3.3) [1.5726] | missed |
+| stress_core_startup (own) | kit's core rating | 2.2238 V (tt, VEX 1.0) [2.1396] | missed | no value (2 of 5 start-up runs stop with a time-step error at the bench's rowgate) | error |
 | stress_thick_length (own) | 0 short thick devices | 0 (tt, VEX 1.0) | met | 0 (tt, VEX 1.0) | met |
-| area (stretch) | 400 um2 | 3021 um2 | missed | 3609 um2 | missed |
+| area (stretch) | 400 um2 | 3597 um2 [3021] | missed | 4139 um2 [3609] | missed |
 
-The armed current counts the pixel's own current from every pin, IBIAS included, and a quarter of the row's two reference branches of 0.25 uA each (the master and the cascode bias of its mirror). It rose from 1.16 uA on SKY130 when the detector's cascode moved to VDDH for R14, and fell from 1.71 uA to 1.49 uA at ff_hot when the row mirror was cascoded, because the plain mirror gave 0.307 uA into IBIAS there (`doc/detector_notes.md`). The count-rate rows measure the delay's walk with the count rate, which the one-way restore of R17 causes; they miss on SKY130 at VEX = 1.0 V and the walk misses on SG13G2 too, and both stand in `signoff/pending` until a restore in both directions is built. The stress rows hold each device to its kit's rating: 5.5 V thick and 1.98 V core on SKY130, 3.3 V and 1.32 V on SG13G2 (`doc/stress_notes.md`). The missed rows, the SG13G2 start-up rows that gave no value, and the jitter and shifter Monte Carlo rows, which have no bench yet, stand in `signoff/pending` with their figures. At VEX = 0.4 V (stretch rows) the delay reaches 7.3 ns at ff_hot on SKY130 and 5.0 ns at ff_hot on SG13G2. The hold and re-arm benches and their limits are described in `doc/hold_notes.md`.
+The armed current counts the pixel's own current from every pin, IBIAS included, and a quarter of the row's two reference branches of 0.25 uA each (the master and the cascode bias of its mirror). It fell on SKY130 from 1.53 uA (ff_cold) to 1.32 uA (ff_hot) when the restore's follower and sink were widened, because `det_g` now rests closer to `vref`; the delay rose by 0.12 ns at ss_hot with it, and by about 0.1 ns on SG13G2 (`doc/detector_notes.md`). The count-rate rows measure the delay's walk with the count rate, which the one-way restore of R17 causes; they miss on SKY130 at VEX = 1.0 V and the walk misses on SG13G2 too, and they stand in `signoff/pending` until a restore in both directions is built. The anode no longer sits 35 to 40 mV below VSS after a recharge, which had pulled `det_g` down at each re-arm; on SG13G2 a 200 fF capacitor on `vref` keeps the spread inside its limit. The stress rows hold each device to its kit's rating: 5.5 V thick and 1.98 V core on SKY130, 3.3 V and 1.32 V on SG13G2 (`doc/stress_notes.md`). The missed rows, the SG13G2 start-up rows that gave no value, and the jitter and shifter Monte Carlo rows, which have no bench yet, stand in `signoff/pending` with their figures. At VEX = 0.4 V (stretch rows) the delay reaches 5.3 ns at ff_hot on SG13G2, and on SKY130 the photon at ff_hot is not detected in one of the five runs (the delay was 7.3 ns there in the run before), so the VEX = 0.4 V rows give no value at ff_hot on SKY130. The hold and re-arm benches and their limits are described in `doc/hold_notes.md`.
 
 ## Start-up
 
-The cathode is biased throughout, and the supplies are ramped one after the other over 10 us and 1 ms in both orders. A photon arrives when the later supply is at 40 % of its final value, and it may not raise OUT above half the final VDDL. The stated ready time is 5 us: a photon 5 us after both supplies are inside their locked ranges, and another 20 ns later, must reach OUT within 1.5 ns. OUT can rise only once VDDH is above about 60 % of its final value (`doc/detector_notes.md`). `startup_ready` is the time after both supplies are in range until `hit` is low and `det_g` stays within 10 mV of its level at the first photon. It was 0 in every case of the run above, because the pixel had settled before the supplies entered their ranges, so this figure does not show how short a ramp the pixel can follow. On SG13G2 the start-up bench stops with a time-step error at the row mirror's gate in 3 of its 5 runs, and where it finishes, OUT rises to the full VDDL in the ramps with VDDL first, because the supply-good gate's threshold does not hold on that kit; both stand in `signoff/pending`.
+The cathode is biased throughout, and the supplies are ramped one after the other over 10 us and 1 ms in both orders. A photon arrives when the later supply is at 40 % of its final value, and it may not raise OUT above half the final VDDL. The stated ready time is 5 us: a photon 5 us after both supplies are inside their locked ranges, and another 20 ns later, must reach OUT within 1.5 ns. OUT can rise only once VDDH is above about 60 % of its final value (`doc/detector_notes.md`). `startup_ready` is the time after both supplies are in range until `hit` is low and `det_g` stays within 10 mV of its level at the first photon. In the run above it was 0 us in some ramps and 0.44 us to 2.41 us in others, against 0 in every case in the run before; the start-up bench's row reference currents now grow with their ramped supply, and whether that or the cell's changes moved it was not studied. On SG13G2 the start-up bench stops with a time-step error at the row mirror's gate in 2 of its 5 runs, and where it finishes, OUT rises to the full VDDL in the ramps with VDDL first, because the supply-good gate's threshold does not hold on that kit; both stand in `signoff/pending`.
 
 ## Primitives on both kits
 

@@ -6,12 +6,12 @@ The detector is an AC-coupled thick NMOS whose gate `det_g` is held at a level s
 
 The row supplies a current into IBIAS (0.25 uA from one output of a thick PMOS mirror). Inside the pixel it flows through a stacked diode (`Mstack`, 4/2) into a replica of the detector (`Mref`, 16/0.5), so `vref` is the detector's gate voltage at 0.25 uA and IBIAS sits one stacked diode above it.
 
-- A follower (`Mfollow`, 0.42/2, drain on VDDH) matched to the stacked diode drives `det_g`, and a sink (`Msink`, 1.6/0.5) matched to the replica pulls it down with a tenth of the reference current. The follower pulls `det_g` up hard from below, and the sink pulls it down with about 25 nA, so a photon's step is hardly restored away while it is being detected.
+- A follower (`Mfollow`, 0.8/2, drain on VDDH) matched to the stacked diode drives `det_g`, and a sink (`Msink`, 3.2 um at the replica's length) matched to the replica pulls it down with a fifth of the reference current. The follower pulls `det_g` up hard from below, and the sink pulls it down with about 50 nA, so a photon's step is hardly restored away while it is being detected. The pair sets the level that `det_g` rests at against `vref`, and so the detector's armed current. It has twice the area of the pair for a tenth (0.42/2 and 1.6 um), so by the area rule of mismatch its spread is about 0.7 of that pair's.
 - The coupling node follows ANODE while the pixel is armed and is grounded once `hitq` rises. `det_g` therefore returns to its rest level right after the detection, and the anode's hold and recharge never reach it. The ground switch is driven through a second inverter, so it turns on after the pass switch is off.
 - The cascode between the detector and DET has its gate on VDDH and is never switched, because the enable that the first cell used rose too slowly through thick PMOS at VDDL = 1.62 V. Until the SG13G2 issue its gate sat on VDDL, which held `det_d` near the replica's drain level. On SG13G2 a gate at VDDL = 1.08 V left the cascode with about 0.1 V of overdrive at ss_hot (R14), and the extracted delay was 1.759 ns there (sign-off run at 8a0d7b2). With the gate on VDDH, `det_d` sits near VDDH less a threshold, the detector's drain-induced barrier lowering raises its armed current, and the SKY130 armed current went from 1.16 to 1.71 uA at ff_hot (sign-off runs at bd47480 and f6a38b2).
 - No node of the detector floats, so the delay does not depend on how long the pixel was dark.
 
-The sizing script prints the operating point at every corner. At ss_cold it gives 0.769 V for `vref`. The test `test_detector_rest_hand_figure_against_ngspice` runs the replica alone in ngspice and finds 0.792 V, and it fails when the two differ by more than 60 mV. On the extracted cell `det_g` rests 8 mV above `vref` at ss_cold and 40 mV above it at ss_hot (scratch ngspice runs of `signoff extract` netlists), because the follower sees a larger drain voltage than the stacked diode.
+The sizing script prints the operating point at every corner. At ss_cold it gives 0.769 V for `vref`. The test `test_detector_rest_hand_figure_against_ngspice` runs the replica alone in ngspice and finds 0.792 V, and it fails when the two differ by more than 60 mV. On the extracted cell `det_g` rests between 9.1 mV below `vref` (ss_cold) and 3.0 mV above it (ff_hot) on SKY130, and 9.3 to 10.6 mV above it on SG13G2, 2 us after power-up at VEX = 1.0 V (scratch ngspice reads of the sign-off photon runs of this tree).
 
 ## Supply ramps
 
@@ -40,7 +40,7 @@ The pass switch of 8 um kicked the anode up by about 20 mV when it reconnected a
 
 ## Count rate
 
-The restore works one way (R17): each re-arm leaves `det_g` a few mV higher, the follower only pulls up, and the sink takes about 0.1 mV/ns away. The `rate` bench measures what that does to the delay. It fires one photon after the 2 us settling to learn the dead time, then a train of 12 photons, each 1 ns after the previous dead time ends, and then 16 photons at random times after re-arm (the dead time, the 1 ns gap and an exponential wait of 10 ns mean, fixed seed, rounded to 10 ps). Every photon time is a whole number of 10 ps, so the six digits that a time keeps as a string hold it exactly. Its rows are `rate_walk` (largest minus smallest delay over the train), `rate_spread` (rms delay of the random run), each at most 5 ps, and `rate_armed` (every photon meets OUT low and gives one edge), at every corner and at VEX = 1.0 and 3.3 V.
+The restore works one way (R17): each re-arm leaves `det_g` a few mV higher, the follower only pulls up, and the sink takes about 0.2 mV/ns away. The `rate` bench measures what that does to the delay. It fires one photon after the 2 us settling to learn the dead time, then a train of 12 photons, each 1 ns after the previous dead time ends, and then 16 photons at random times after re-arm (the dead time, the 1 ns gap and an exponential wait of 10 ns mean, fixed seed, rounded to 10 ps). Every photon time is a whole number of 10 ps, so the six digits that a time keeps as a string hold it exactly. Its rows are `rate_walk` (largest minus smallest delay over the train), `rate_spread` (rms delay of the random run), each at most 5 ps, and `rate_armed` (every photon meets OUT low and gives one edge), at every corner and at VEX = 1.0 and 3.3 V.
 
 Figures of the sign-off runs of this tree (extracted, HOLD 00, the row mirror cascoded, `signoff run -j 2` on each kit):
 

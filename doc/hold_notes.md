@@ -8,19 +8,25 @@ At detection `hitq`, a high-trip inverter on DET of its own, turns the quench st
 
 - The anode keeper (`Mkeep`, 0.42/4 with its gate on VDDL) reaches ANODE only through `Mkeepsw`, whose gate is `pass_en`. The keeper is therefore cut for the whole hold, and nothing else on ANODE conducts.
 - The switch sits on the ANODE side of the keeper, so no node between them charges from the anode when it is cut.
-- Opening the 4 um pass switch takes its gate charge out of ANODE, and the detector's gate charge pulls the coupling node with it, before the stack has turned on. An 8 um dummy (`Mpassdum`, source and drain on ANODE) switched by `hitq` puts that charge back. It is twice the half-width that the pass switch alone would need, because the stack comes on about 0.2 ns after the stand-in's release at the hot corners.
+- Opening the 4 um pass switch takes its gate charge out of ANODE, and the detector's gate charge pulls the coupling node with it, before the stack has turned on. Two dummies with source and drain on ANODE put that charge back: `Mpassdum` (4 um) on `hitq`, and `Mpassdumr` (8 um) on `dum_r`, which follows `hitq` through a transmission gate. Together they are more than the half-width that the pass switch alone would need, because the stack comes on about 0.2 ns after the stand-in's release at the hot corners, and `dum_r` rises a little after `hitq`.
 
 `hitq` carries the quench gate, the pass switch and its dummy, so `hit` drives only the DET latch and the shifter's set side. The photon edge to OUT got faster when `hit` lost that load (1.196 ns worst in the sign-off run at 797ac22, against 1.22 ns before), and the later changes in these notes moved it to 1.243 ns (run below).
 
 ## Recharge and re-arm
 
-The hold timer fires `hold_end`, `qb` rises and the recharge latch sets `rch`. The recharge switch pulls ANODE down, `Mlevel` lets DET rise once the anode is below its threshold, and `hitq` and `hit` fall. `pass_en` then reconnects the coupling node and the dummy turns off. All of this happens while the switch is still on, so the switch absorbs their charge.
+The hold timer fires `hold_end`, `qb` rises and the recharge latch sets `rch`. The transmission gate to `dum_r` opens and `dum_r` is grounded as the pulse starts, so `Mpassdumr` gives its charge back while the anode is still far above VSS. The recharge switch pulls ANODE down, `Mlevel` lets DET rise once the anode is below its threshold, and `hitq` and `hit` fall. `pass_en` then reconnects the coupling node and `Mpassdum` turns off. All of this happens while the switch is still on, so the switch absorbs their charge; with only the 4 um dummy left to switch there, the anode stays inside the 2 % band at VEX = 1.0 V.
 
 - The recharge latch resets as soon as `gnd_en` falls, which follows the pass switch back on and turns the coupling node's ground switch off. The pulse-width delay (`Mpwn` on `Mpwcap`) ends the pulse only when `hit` stays high, as after a photon early in the pulse, so such an avalanche is held for at most one pulse width.
 - The shifter's reset side passes through `Mlsr2`, whose gate is `rel`. `rel` rises a delay after the latch has released the switch (`Mrdn` discharging `Mrdcap`) and falls as soon as a new pulse starts. A photon that meets the released switch, or an avalanche held until the release, is detected within that delay, and OUT then stays high.
 - The dead time runs from the photon to OUT falling, in the photon bench and in every later view.
 
-The photon bench prints `t_release_ns`, the time from the anode's last crossing of 0.02·VEX to the end of the pulse. In the run below it was 0.89 ns (ff_cold, VEX = 1.0 V) to 1.69 ns (ss_hot, VEX = 2.0 V) at HOLD 00. R13 found 2.9 ns at ss_cold in the first cell, and here it is 1.38 ns there. The switch is still on for that time, and a carrier in it is held until the pulse ends, without an OUT edge.
+### Recharge switch release
+
+When `rch` falls, the switch leaves part of its channel charge on ANODE, and after that only the keeper holds the anode, at about 1 mV/ns. `Mrchdum`, a dummy on ANODE with source and drain shorted and its gate on `rch_b`, forms its channel as the switch releases its own and takes that charge back. Its width is the switch's width times the kit's share (`recharge_dummy_share` in `tauquench/kits/*.toml`): 1.0 on SKY130 (4/0.5) and 0.73 on SG13G2 (4/0.6, against the 5.5/0.6 switch). The shares are set on the extracted cells, where the wiring beside the switch and its dummy couples charge of its own, and the recharge row holds them: a layout that puts more or less of `rch` and `rch_b` beside ANODE moves the anode after the release, by 4 to 6 mV for each fF between ANODE and `rch` on SG13G2 at VEX = 1.0 V (scratch ngspice runs of an extracted netlist of this cell from a `signoff sim` photon run, before its last layout, with 1 fF added, at tt, ff_cold and ss_hot). By hand, 1 fF swung by the 3.0 V of VDDH puts 3 fC on about 300 fF, 10 mV, of which the switch still absorbs the part that comes while it conducts. The layout keeps a free metal2 track and a free metal3 slot on each side of every wire of ANODE, IBIAS and `det_g` (`spaced` in `tauquench/blocks/quench/floorplan.toml`), so that the release delay and the shifter, which switch after the release, do not run beside the anode, and no edge runs beside the two nodes that are restored only slowly from above. The floorplan also fixes each kit's rows of devices (`kit_rows`), so that a change of sizes does not place the cell again and move that wiring.
+
+The photon bench reads the recharge on both sides of VSS: `t_recharge_ns` is the time from `hold_end` to the last moment before the next photon at which ANODE is more than 0.02·VEX from VSS, and an anode outside that band at the end of the run gives no value.
+
+The photon bench prints `t_release_ns`, the time from the anode's last fall through +0.02·VEX to the end of the pulse. In the run below it was 1.21 ns (ff_cold, VEX = 1.0 V) to 2.33 ns (ss_hot, VEX = 2.0 V) at HOLD 00. R13 found 2.9 ns at ss_cold in the first cell, and here it is 1.90 ns there. The switch is still on for that time, and a carrier in it is held until the pulse ends, without an OUT edge.
 
 ## Benches
 
@@ -39,17 +45,19 @@ The gap from the end of the pulse to OUT falling is 1.59 ns (ff_cold) to 2.91 ns
 
 ## Results
 
-`signoff run signoff/sky130.toml -j 2` at bd47480, extracted layout, every corner. The README has the whole table.
+`signoff run signoff/sky130.toml -j 8` and `signoff run signoff/sg13g2.toml -j 8` on this tree, extracted layout, every corner. The README has the whole table.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| hold_anode_droop | 20 mV | 6.8 mV | tt, VEX = 3.3 V |
-| hold_late_charge | 0.05 | 0.0025 | ss_cold, VEX = 3.3 V |
-| rearm_edges | every probe right | every probe right | every run |
-| rearm_gap_edges | halfway probe right | right | every run |
-| rearm_delay | 1.5 ns | 1.238 ns | ss_hot, VEX = 1.0 V |
-| dead_time | 20 ns | 16.77 ns | ss_hot, VEX = 1.0 V |
-| recharge | 5 ns | 3.80 ns | ss_hot, VEX = 3.3 V |
+| Row | Limit | SKY130 worst | Where | SG13G2 worst | Where |
+|---|---|---|---|---|---|
+| hold_anode_droop | 20 mV | 10.6 mV | ss_cold, VEX = 1.0 V | 17.8 mV | ss_cold, VEX = 1.0 V |
+| hold_late_charge | 0.05 | 1.7e-08 | ss_hot, VEX = 1.0 V | 1.2e-08 | ff_hot, VEX = 1.0 V |
+| rearm_edges | every probe right | every probe right | every run | every probe right | every run |
+| rearm_gap_edges | halfway probe right | right | every run | right | every run |
+| rearm_delay | 1.5 ns | 1.299 ns | ss_hot, VEX = 1.0 V | 1.369 ns | ss_hot, VEX = 1.0 V |
+| dead_time | 20 ns | 17.69 ns | ss_hot, VEX = 1.0 V | 18.41 ns | ss_hot, VEX = 1.0 V |
+| recharge | 5 ns | 4.01 ns | ss_hot, VEX = 3.3 V | 3.53 ns | ff_hot, VEX = 1.0 V |
+
+The late photon of the hold bench now draws at most 1.7e-08 of the first photon's charge, against 0.0024 in the cell before the split pass dummy (README, brackets); why it fires so little now was not studied.
 
 ## What we tried
 
@@ -74,4 +82,4 @@ Scratch ngspice runs of `signoff extract` netlists at HOLD 00 and VEX = 1.0 and 
 
 ## Hold timer spread
 
-The hold is a thick PMOS (0.42/1, gate on DET) charging the timer node. At HOLD 00 the time from the photon to `hold_end` ran from 4.4 ns (ff_cold) to 9.6 ns (ss_hot) in the scratch runs above, a ratio of 2.2 that comes from mobility over temperature and from process. We did not narrow it. A timer current set from IBIAS would need a mirror of about 140 from 0.25 uA to the 36 uA that the present capacitors use, or capacitors of a few fF next to about 50 fF of switch and wiring capacitance on the node. A 60 um PMOS output switched at its source would kick its own gate node, which recovers through the diode's few uS only over tens of ns. A bias low enough in impedance to shrug off that kick would draw more static current than the 2 uA limit leaves. The dead time has 3.2 ns of margin at ss_hot (16.77 ns in the run at bd47480), the same as before the later end point, because the shorter re-arm sequence paid for the release delay.
+The hold is a thick PMOS (0.42/1, gate on DET) charging the timer node. At HOLD 00 the time from the photon to `hold_end` ran from 4.4 ns (ff_cold) to 9.6 ns (ss_hot) in the scratch runs above, a ratio of 2.2 that comes from mobility over temperature and from process. We did not narrow it. A timer current set from IBIAS would need a mirror of about 140 from 0.25 uA to the 36 uA that the present capacitors use, or capacitors of a few fF next to about 50 fF of switch and wiring capacitance on the node. A 60 um PMOS output switched at its source would kick its own gate node, which recovers through the diode's few uS only over tens of ns. A bias low enough in impedance to shrug off that kick would draw more static current than the 2 uA limit leaves. The dead time has 2.3 ns of margin at ss_hot on SKY130 and 1.6 ns on SG13G2 (17.69 ns and 18.41 ns in the runs above).
