@@ -12,7 +12,7 @@ The pin list and its order are the same on both kits.
 |---|---|---|---|
 | ANODE | inout | VDDH | SPAD anode; it reaches VEX − 60 mV, which can be above VDDH |
 | OUT | output | VDDL | high from detection until the pixel can detect again; the rising edge marks the photon, and the dead time ends when it falls; at most 50 fF of load |
-| HOLD0, HOLD1 | input | VDDH | static hold-off setting; 00 is the shortest, and the settings are in the ratio 1 : 2 : 4 : 8 |
+| HOLD0, HOLD1 | input | VDDH | static hold-off setting; 00 is the shortest. HOLD[1:0] add 0, 1, 3 and 7 capacitor units to the timing node, and the hold-off and the dead time grow less than in proportion: the dead time at tt, VEX = 1.0 V is 11.9, 18.3, 28.7 and 50.2 ns on SKY130 and 11.5, 16.8, 24.5 and 41.5 ns on SG13G2 (the results below) |
 | IBIAS | input | VDDH | bias current of 0.25 uA into the pin, from one output of the row's thick PMOS mirror (the 1x4 row shares one reference); 0.2 to 0.3 uA was probed at ss_hot only, on the cell of the detector issue (scratch runs, `doc/detector_notes.md`) |
 | VDDH | supply | | thick-oxide supply, 3.0 to 3.6 V on SKY130, 2.7 to 3.3 V on SG13G2 |
 | VDDL | supply | | core supply, 1.62 to 1.98 V on SKY130, 1.08 to 1.32 V on SG13G2 |
