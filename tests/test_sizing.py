@@ -150,19 +150,20 @@ def with_sizing(monkeypatch, table):
 def test_recharge_dummy_follows_the_kits_share(design, monkeypatch):
     w_rch = design.devices["Mrch"]["w"]
     assert design.devices["Mrchdum"] == {**design.devices["Mrch"], "w": w_rch}
-    with_sizing(monkeypatch, {"recharge_dummy_share": 0.5})
+    with_sizing(monkeypatch, {"recharge_dummy_share": 0.5, "vref_cap_ff": 0})
     half = sizing.size("sky130", ROOT)
     assert half.devices["Mrchdum"]["w"] == round(w_rch * 0.5 * 2) / 2 < w_rch
     assert half.devices["Mrch"] == design.devices["Mrch"]
 
 
-@pytest.mark.parametrize("table, says", [(None, "no recharge_dummy_share"), ({}, "no recharge_dummy_share"),
+@pytest.mark.parametrize("table, says", [(None, "in its \\[sizing\\] table"), ({}, "no recharge_dummy_share"),
                                          ({"recharge_dummy_share": "half"}, "no recharge_dummy_share"),
                                          ({"recharge_dummy_share": True}, "no recharge_dummy_share"),
                                          ({"recharge_dummy_share": 0}, "not in \\(0, 1\\]"),
                                          ({"recharge_dummy_share": 1.01}, "not in \\(0, 1\\]")])
 def test_unusable_recharge_dummy_share_fails(monkeypatch, table, says):
-    with_sizing(monkeypatch, table)
+    # The kit's other sizing number is there, unless the whole table is missing.
+    with_sizing(monkeypatch, None if table is None else {"vref_cap_ff": 0, **table})
     with pytest.raises(SizingError, match=says):
         sizing.size("sky130", ROOT)
 
@@ -312,8 +313,8 @@ def test_vref_capacitor_is_drawn_only_where_the_kit_asks_for_it(monkeypatch):
     assert "Mvrefcap" not in schematic.render("sky130", sizing.size("sky130", ROOT).devices)
 
 
-@pytest.mark.parametrize("value", [-1, "200f", True])
-def test_unusable_vref_capacitor_fails(monkeypatch, value):
-    with_sizing(monkeypatch, {"recharge_dummy_share": 1.0, "vref_cap_ff": value})
+@pytest.mark.parametrize("table", [{"vref_cap_ff": -0.001}, {"vref_cap_ff": "200f"}, {"vref_cap_ff": True}, {}])
+def test_unusable_vref_capacitor_fails(monkeypatch, table):
+    with_sizing(monkeypatch, {"recharge_dummy_share": 1.0, **table})
     with pytest.raises(SizingError, match="vref_cap_ff"):
         sizing.size("sky130", ROOT)

@@ -5,24 +5,21 @@
 * mV below the supply, and their gate comes from a narrow diode on a second reference current, so
 * the output stays in saturation up to about 2.5 V on IBIAS at VDDH = 3.0 V. The master branch and
 * the cascode bias have a supply of their own, so that the static bench can count a quarter of it.
-{% if row_supply is defined -%}
-Vrowref ROWREF_SUPPLY 0 {{ row_supply }}
-Vrowout ROWOUT_SUPPLY 0 {{ row_supply }}
-* The mirror's gate lines are decoupled to their supply, as a row line is, and the two reference
-* currents grow with the master's supply and reach their value with it, as from a reference on that
-* supply, so that the start-up ramps keep the pixel biased.
+* The mirror's gate lines are decoupled to their supply, as a row line is.
 Crowgate rowgate ROWREF_SUPPLY 1p
 Crowcasc rowcasc ROWREF_SUPPLY 1p
+{% if row_supply is defined -%}
+* The start-up ramps drive the row's supply, and the two reference currents grow with it and reach
+* their value with it, as from a reference on that supply, so that the ramps keep the pixel biased.
+Vrowref ROWREF_SUPPLY 0 {{ row_supply }}
+Vrowout ROWOUT_SUPPLY 0 {{ row_supply }}
 Grefgate rowgate 0 ROWREF_SUPPLY 0 {{ '{' }}{{ ibias }}/vddh{{ '}' }}
 Grefcasc rowcasc 0 ROWREF_SUPPLY 0 {{ '{' }}{{ ibias }}/vddh{{ '}' }}
 {% else -%}
 * The row's reference is up before the pixel's supplies ramp, so the mirror starts from its operating
-* point, and its gate lines are decoupled to their supply, as a row line is; a mirror ramped with the
-* pixel stopped ngspice with a time-step error at rowgate on SG13G2.
+* point; a mirror ramped with the pixel stopped ngspice with a time-step error at rowgate on SG13G2.
 Vrowref ROWREF_SUPPLY 0 {vddh}
 Vrowout ROWOUT_SUPPLY 0 {vddh}
-Crowgate rowgate ROWREF_SUPPLY 1p
-Crowcasc rowcasc ROWREF_SUPPLY 1p
 Iref rowgate 0 {{ ibias }}
 Irefcasc rowcasc 0 {{ ibias }}
 {% endif -%}

@@ -272,8 +272,6 @@ def pack(channel, columns_here, rules, spaced=()):
                     held.setdefault(track, []).append((x0, x1))
                     continue
                 held.setdefault(track + 1, []).append((x0, x1))
-            elif not clear([reach[other] for other in guarded if placed.get(other) == track - 1], x0, x1):
-                continue
             placed[segment] = track
             wires.setdefault(track, []).append((x0, x1))
             waiting.remove(segment)

@@ -148,6 +148,14 @@ class Devices:
         return self.cox[cls] * w * l * 1e-12
 
 
+def kit_sizing(kit, key: str) -> float:
+    """A number from the kit's [sizing] table, which every kit must give."""
+    value = kit.table.get("sizing", {}).get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise SizingError(f"kit {kit.name} gives no {key} number in its [sizing] table")
+    return float(value)
+
+
 def size(kit_name: str, root: Path | None = None) -> Design:
     root = root or Path.cwd()
     kit = kits.load(kit_name)
@@ -187,9 +195,9 @@ def size(kit_name: str, root: Path | None = None) -> Design:
     design.put("Msink", *sink)
     design.put("Mfollow", max(round(share * STACK[0] / STACK[1] * follow_l, 2), kit.device("thick_nmos")["w_min"]), follow_l)
     design.put("Mcouple", w_cc, l_cc)
-    vref_cap = kit.table.get("sizing", {}).get("vref_cap_ff", 0)
-    if isinstance(vref_cap, bool) or not isinstance(vref_cap, (int, float)) or vref_cap < 0:
-        raise SizingError(f"vref_cap_ff {vref_cap!r} of kit {kit_name} is not a number of fF at or above 0")
+    vref_cap = kit_sizing(kit, "vref_cap_ff")
+    if vref_cap < 0:
+        raise SizingError(f"vref_cap_ff {vref_cap} of kit {kit_name} is below 0 fF")
     if vref_cap > 0:
         l_vc = VREF_CAP_L
         w_vc = math.ceil(vref_cap * 1e-15 / (dev.cox["thick"] * 1e-12) / l_vc * 10) / 10
@@ -253,7 +261,8 @@ def size(kit_name: str, root: Path | None = None) -> Design:
     say(f"  keeper at ff_hot {i_keep_hot * 1e6:.2f} uA, cut by Mkeepsw while the pixel is detected")
     passdum = design.devices["Mpassdum"]["w"] + design.devices["Mpassdumr"]["w"]
     say(f"  pass switch {design.devices['Mpass']['w']:g} um with {passdum:g} um of dummies on ANODE switched the other way;"
-        f" the half on dum_r, through a transmission gate from hitq, turns off as the recharge starts")
+        f" the {design.devices['Mpassdumr']['w']:g} um on dum_r, through a transmission gate from hitq, turns off"
+        f" as the recharge starts")
     say()
 
     # RECHARGE SWITCH
@@ -267,9 +276,7 @@ def size(kit_name: str, root: Path | None = None) -> Design:
     w_rch = l_n * dev.on_resistance("thick_nmos", corner, 1.0, 1.0, vddh[corner]) / r_max
     w_rch = math.ceil(w_rch * 2) / 2
     design.put("Mrch", w_rch, l_n)
-    share = kit.table.get("sizing", {}).get("recharge_dummy_share")
-    if isinstance(share, bool) or not isinstance(share, (int, float)):
-        raise SizingError(f"kit {kit_name} gives no recharge_dummy_share number in its [sizing] table")
+    share = kit_sizing(kit, "recharge_dummy_share")
     if not 0 < share <= 1:
         raise SizingError(f"recharge_dummy_share {share} of kit {kit_name} is not in (0, 1]")
     w_dum = max(kit.device("thick_nmos")["w_min"], round(w_rch * share * 2) / 2)
