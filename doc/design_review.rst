@@ -102,7 +102,7 @@ Findings R15 to R21
    * - R15
      - The static bench at ff_hot with 40 mismatch samples: 6 samples above 2 uA on the extracted SKY130 cell, worst 2.40 uA.
      - high
-     - The benches' row mirror is a wide-swing cascoded thick PMOS mirror of 4/8 devices, so IBIAS gets 0.250 uA at every corner of both kits (the plain 2/2 mirror gave 0.307 uA at ff_hot). The follower and sink of the restore are twice as wide as at first (0.8/2 and 3.2 um), which narrows the spread of ``det_g``'s rest level. The sizing script's hand figure of the armed current (0.675 uA with the row's two branches) is 1.5 times below ngspice (1.020 uA at tt on SKY130); it waits for the detector rework of R17.
+     - The benches' row mirror is a wide-swing cascoded thick PMOS mirror of 4/8 devices, so IBIAS gets 0.250 uA at every corner of both kits (the plain 2/2 mirror gave 0.307 uA at ff_hot). The follower and sink of the restore are twice as wide as at first (0.8/2 and 3.2 um), which narrows the spread of ``det_g``'s rest level. The sizing script's hand figure of the armed current (0.675 uA with the row's two branches) is 1.5 times below ngspice (1.020 uA at tt on SKY130, in the sign-off run of the README's results); it waits for the detector rework of R17.
      - Own row ``static_mismatch`` (40 samples at ff_hot, VEX = 1.0 V) on both kits; ``tests/test_benches.py`` holds the mirror's connections. No test holds the hand figure yet.
    * - R16
      - With the photon bench's 20 ns ramp and no photon, OUT goes to the full VDDL for 5 to 8 ns after the supplies are up.

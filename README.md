@@ -114,7 +114,7 @@ Figures from `signoff run signoff/sky130.toml -j 8` and `signoff run signoff/sg1
 | stress_thick_length (own) | 0 short thick devices | 0 (tt, VEX 1.0) | met | 0 (tt, VEX 1.0) | met |
 | area (stretch) | 400 um2 | 3597 um2 [3021] | missed | 4139 um2 [3609] | missed |
 
-The armed current counts the pixel's own current from every pin, IBIAS included, and a quarter of the row's two reference branches of 0.25 uA each (the master and the cascode bias of its mirror). It fell on SKY130 from 1.53 uA (ff_cold) to 1.32 uA (ff_hot) when the restore's follower and sink were widened, because `det_g` now rests closer to `vref`; the delay rose by 0.12 ns at ss_hot with it, and by about 0.1 ns on SG13G2 (`doc/detector_notes.md`). The count-rate rows measure the delay's walk with the count rate, which the one-way restore of R17 causes; they miss on SKY130 at VEX = 1.0 V and the walk misses on SG13G2 too, and they stand in `signoff/pending` until a restore in both directions is built. The anode no longer sits 35 to 40 mV below VSS after a recharge, which had pulled `det_g` down at each re-arm; on SG13G2 a 200 fF capacitor on `vref` keeps the spread inside its limit. The stress rows hold each device to its kit's rating: 5.5 V thick and 1.98 V core on SKY130, 3.3 V and 1.32 V on SG13G2 (`doc/stress_notes.md`). The missed rows, the SG13G2 start-up rows that gave no value, and the jitter and shifter Monte Carlo rows, which have no bench yet, stand in `signoff/pending` with their figures. At VEX = 0.4 V (stretch rows) the delay reaches 5.3 ns at ff_hot on SG13G2. On SKY130 the photon at ff_hot is not detected at any hold setting (the delay was 7.3 ns there in the run before), and at ss_hot the recharge pulse does not end within the run at two settings, so OUT stays high; the VEX = 0.4 V rows give no value at those two corners. Neither was studied. The hold and re-arm benches and their limits are described in `doc/hold_notes.md`.
+The armed current counts the pixel's own current from every pin, IBIAS included, and a quarter of the row's two reference branches of 0.25 uA each (the master and the cascode bias of its mirror). It fell on SKY130 from 1.53 uA (ff_cold) to 1.32 uA (ff_hot) when the restore's follower and sink were widened, with which `det_g` rests lower against `vref` (at ss_hot 6.6 mV below it, against 8 mV above it before, in scratch reads of the two runs' photon benches); the delay rose by 0.12 ns at ss_hot with it, and by about 0.1 ns on SG13G2 (the table above against its brackets; `doc/detector_notes.md`). The count-rate rows measure the delay's walk with the count rate, which the one-way restore of R17 causes; they miss on SKY130 at VEX = 1.0 V and the walk misses on SG13G2 too, and they stand in `signoff/pending` until a restore in both directions is built. The anode no longer sits 35 to 40 mV below VSS after a recharge, which had pulled `det_g` down at each re-arm; on SG13G2 a 200 fF capacitor on `vref` keeps the spread inside its limit. The stress rows hold each device to its kit's rating: 5.5 V thick and 1.98 V core on SKY130, 3.3 V and 1.32 V on SG13G2 (`doc/stress_notes.md`). The missed rows, the SG13G2 start-up rows that gave no value, and the jitter and shifter Monte Carlo rows, which have no bench yet, stand in `signoff/pending` with their figures. At VEX = 0.4 V (stretch rows) the delay reaches 5.3 ns at ff_hot on SG13G2. On SKY130 the photon at ff_hot is not detected at any hold setting (the delay was 7.3 ns there in the run before), and at ss_hot the recharge pulse does not end within the run at two settings, so OUT stays high; the VEX = 0.4 V rows give no value at those two corners. Neither was studied. The hold and re-arm benches and their limits are described in `doc/hold_notes.md`.
 
 ## Start-up
 

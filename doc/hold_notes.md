@@ -22,7 +22,7 @@ The hold timer fires `hold_end`, `qb` rises and the recharge latch sets `rch`. T
 
 ### Recharge switch release
 
-When `rch` falls, the switch leaves part of its channel charge on ANODE, and after that only the keeper holds the anode, at about 1 mV/ns. `Mrchdum`, a dummy on ANODE with source and drain shorted and its gate on `rch_b`, forms its channel as the switch releases its own and takes that charge back. Its width is the switch's width times the kit's share (`recharge_dummy_share` in `tauquench/kits/*.toml`): 1.0 on SKY130 (4/0.5) and 0.73 on SG13G2 (4/0.6, against the 5.5/0.6 switch). The shares are set on the extracted cells, where the wiring beside the switch and its dummy couples charge of its own, and the recharge row holds them: a layout that puts more or less of `rch` and `rch_b` beside ANODE moves the anode after the release, by 4 to 6 mV for each fF between ANODE and `rch` on SG13G2 at VEX = 1.0 V (scratch ngspice runs of an extracted netlist of this cell from a `signoff sim` photon run, before its last layout, with 1 fF added, at tt, ff_cold and ss_hot). By hand, 1 fF swung by the 3.0 V of VDDH puts 3 fC on about 300 fF, 10 mV, of which the switch still absorbs the part that comes while it conducts. The layout keeps a free metal2 track and a free metal3 slot on each side of every wire of ANODE, IBIAS and `det_g` (`spaced` in `tauquench/blocks/quench/floorplan.toml`), so that the release delay and the shifter, which switch after the release, do not run beside the anode, and no edge runs beside the two nodes that are restored only slowly from above. The floorplan also fixes each kit's rows of devices (`kit_rows`), so that a change of sizes does not place the cell again and move that wiring.
+When `rch` falls, the switch leaves part of its channel charge on ANODE, and after that only the keeper holds the anode, at about 1 mV/ns (extracted SKY130 runs of the cell before the repair, issue 26). `Mrchdum`, a dummy on ANODE with source and drain shorted and its gate on `rch_b`, forms its channel as the switch releases its own and takes that charge back. Its width is the switch's width times the kit's share (`recharge_dummy_share` in `tauquench/kits/*.toml`): 1.0 on SKY130 (4/0.5) and 0.73 on SG13G2 (4/0.6, against the 5.5/0.6 switch). The shares are set on the extracted cells, where the wiring beside the switch and its dummy couples charge of its own, and the recharge row holds them: a layout that puts more or less of `rch` and `rch_b` beside ANODE moves the anode after the release, by 4 to 6 mV for each fF between ANODE and `rch` on SG13G2 at VEX = 1.0 V (scratch ngspice runs of an extracted netlist of this cell from a `signoff sim` photon run, before its last layout, with 1 fF added, at tt, ff_cold and ss_hot). By hand, 1 fF swung by the 3.0 V of VDDH puts 3 fC on about 300 fF, 10 mV, of which the switch still absorbs the part that comes while it conducts. The layout keeps a free metal2 track and a free metal3 slot on each side of every wire of ANODE, IBIAS and `det_g` (`spaced` in `tauquench/blocks/quench/floorplan.toml`), so that the release delay and the shifter, which switch after the release, do not run beside the anode, and no edge runs beside the two nodes that are restored only slowly from above. The floorplan also fixes each kit's rows of devices (`kit_rows`), so that a change of sizes does not place the cell again and move that wiring.
 
 The photon bench reads the recharge on both sides of VSS: `t_recharge_ns` is the time from `hold_end` to the last moment before the next photon at which ANODE is more than 0.02·VEX from VSS, and an anode outside that band at the end of the run gives no value.
 
